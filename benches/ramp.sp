@@ -1,0 +1,20 @@
+* caddis-nest ramp: DC transfer over every code, pointer frozen at 0
+.include "$ROOT/spice/caddis_nest.spice"
+.include "$ROOT/spice/clock_tree.spice"
+.include "$ROOT/spice/unit_array.spice"
+.include "$ROOT/benches/frozen_decoder.spice"
+.include "$ROOT/benches/harness.spice"
+.include "$ROOT/benches/static_drive.spice"
+
+vcode CODE 0 0
+vptr PTR 0 0
+vsel SEL 0 -1
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+dc vcode 0 255 1
+wrdata ramp.txt i(vmp) i(vmn)
+.endc
+.end

@@ -1,0 +1,1 @@
+"""Measurements and the production tester procedure of the caddis-nest DAC."""

@@ -1,0 +1,76 @@
+"""Production tester procedure: every unit and LSB current from code differences.
+
+With the pointer frozen at p, code 4(k+1) less code 4k is unit k of subarray p
+(k < 7), and code 32m less code 32(m-1) is the whole of subarray p+m. Unit 7 is
+its subarray less the other seven. The quarter and half cells come from codes
+1 and 2.
+"""
+import numpy as np
+
+from .measure import MeasureError
+
+ULSB_CODES = [0, 4, 8, 12, 16, 20, 24, 28]
+MSB_CODES = [0, 32, 64, 96, 128, 160, 192, 224]
+CODE_SET = sorted({0, 1, 2, *ULSB_CODES, *MSB_CODES})
+POINTERS = range(8)
+
+
+def recover(readings):
+    """Element currents from tester readings.
+
+    readings maps (pointer, code) to the IOUTP current for every pointer and
+    every code of CODE_SET. Returns 66 currents in control order: unit k of
+    subarray s at 8*s + k, then the quarter cell and the half cell.
+    """
+    missing = [(p, c) for p in POINTERS for c in CODE_SET if (p, c) not in readings]
+    if missing:
+        raise MeasureError(f"tester readings missing, first {missing[0]}")
+    for key, value in readings.items():
+        if not np.isfinite(value):
+            raise MeasureError(f"tester reading {key} is not a number")
+
+    units = np.zeros(64)
+    totals = [[] for _ in range(8)]
+    for p in POINTERS:
+        for k in range(7):
+            units[8 * p + k] = readings[(p, 4 * (k + 1))] - readings[(p, 4 * k)]
+        for m in range(1, 8):
+            subarray = (p + m) % 8
+            totals[subarray].append(readings[(p, 32 * m)] - readings[(p, 32 * (m - 1))])
+
+    # each subarray total is seen from the seven other pointers
+    for s in range(8):
+        units[8 * s + 7] = np.mean(totals[s]) - units[8 * s:8 * s + 7].sum()
+
+    quarter = np.mean([readings[(p, 1)] - readings[(p, 0)] for p in POINTERS])
+    half = np.mean([readings[(p, 2)] - readings[(p, 0)] for p in POINTERS])
+    return np.concatenate((units, [quarter, half]))
+
+
+def worst_error(recovered, netlist, lsb):
+    """Worst |recovered - netlist| over the 66 elements, in LSB."""
+    recovered = np.asarray(recovered, dtype=float)
+    netlist = np.asarray(netlist, dtype=float)
+    if recovered.shape != (66,) or netlist.shape != (66,):
+        raise MeasureError("expected 66 element currents on both sides")
+    if not (np.all(np.isfinite(recovered)) and np.all(np.isfinite(netlist))):
+        raise MeasureError("element currents contain NaN")
+    if not lsb > 0:
+        raise MeasureError("lsb must be positive")
+    return float(np.max(np.abs(recovered - netlist)) / lsb)
+
+
+def frozen_controls(code, pointer):
+    """The 66 control bits for a code with the pointer frozen (rotation 0)."""
+    if not 0 <= code < 256 or not 0 <= pointer < 8:
+        raise MeasureError("code or pointer out of range")
+    msb, ulsb = code >> 5, (code >> 2) & 7
+    on = np.zeros(66, dtype=int)
+    for k in range(ulsb):
+        on[8 * pointer + k] = 1
+    for m in range(1, msb + 1):
+        s = (pointer + m) % 8
+        on[8 * s:8 * s + 8] = 1
+    on[64] = code & 1
+    on[65] = (code >> 1) & 1
+    return on
