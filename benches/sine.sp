@@ -1,4 +1,7 @@
 * caddis-nest sine: whole circuit with the d_cosim encoder, DEM on, 29/64 fs full-scale sine
+* KLU, because Sparse 1.3 spends most of the run factoring a matrix of this size
+.option klu
+
 .include "$ROOT/spice/caddis_nest.spice"
 .include "$ROOT/spice/clock_tree.spice"
 .include "$ROOT/spice/unit_array.spice"
@@ -118,8 +121,11 @@ rdrive65 drive65 D65 1k
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* XSPICE devices cut trtol to 1 for the whole circuit, which triples the timepoints of
+* the analog core; keep the analog default
+set xtrtol=7
 save v(CLK) i(vmp) i(vmn) i(vdda) i(vddd) v(VDDA) v(VDDD)
-tran 10p 740n 0 20p
+tran 20p 740n 0 100p
 wrdata sine.txt v(clk) i(vmp) i(vmn) i(vdda) i(vddd) v(vdda) v(vddd)
 .endc
 .end

@@ -1,4 +1,7 @@
 * caddis-nest step: full-scale step 0 to 255 to 0 at pointer 0, both edges and both outputs
+* KLU, because Sparse 1.3 spends most of the run factoring a matrix of this size
+.option klu
+
 .include "$ROOT/spice/caddis_nest.spice"
 .include "$ROOT/spice/clock_tree.spice"
 .include "$ROOT/spice/unit_array.spice"
@@ -116,7 +119,7 @@ save v(xdut.xarray.xu8.common) @m.xdut.xarray.xu8.xmp.msky130_fd_pr__pfet_01v8_l
 save v(xdut.xarray.xu63.common) @m.xdut.xarray.xu63.xmp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xarray.xu63.xmn.msky130_fd_pr__pfet_01v8_lvt[id]
 save v(xdut.xarray.xhalf.common) @m.xdut.xarray.xhalf.xmp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xarray.xhalf.xmn.msky130_fd_pr__pfet_01v8_lvt[id]
 save v(xdut.xarray.xquarter.common) @m.xdut.xarray.xquarter.xmp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xarray.xquarter.xmn.msky130_fd_pr__pfet_01v8_lvt[id]
-tran 5p 110n 0 5p
+tran 10p 110n 0 50p
 let vbp = v(xdut.vbp)
 let vddd = v(vddd)
 let common_u0 = v(xdut.xarray.xu0.common)

@@ -1,4 +1,7 @@
 * caddis-nest tester: production tester code set at every pointer, then each element alone
+* KLU, because Sparse 1.3 spends most of the run factoring a matrix of this size
+.option klu
+
 .include "$ROOT/spice/caddis_nest.spice"
 .include "$ROOT/spice/clock_tree.spice"
 .include "$ROOT/spice/unit_array.spice"

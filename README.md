@@ -1,0 +1,73 @@
+# caddis-nest
+
+caddis-nest is an 8-bit, 100 MS/s current-steering transmit DAC hard macro in SKY130 (sky130A) for the baseband of a low-IF transceiver. It sources up to 2 mA full scale from VDDA into 50 ohm per side with 2 pF of pad load, and its first figure of merit is the output noise density. The code is split into 3 MSB, 3 ULSB and 2 binary LSB bits, and nested-segment dynamic element matching (DEM) picks, every clock, one of eight subarrays of eight 31.25 uA units at random to serve as the ULSB segment while the MSB thermometer bits rotate over the other seven. Test pins freeze the rotation and set the pointer, so that a production tester can measure every unit.
+
+```
+ CODE[7:0] FREEZE PTR[2:0] RST_N
+      |
+ +----v-----------+ unit_on[63:0]  +----------------+ GP/GN x66 +---------------------+
+ | dem_encoder    | lsb_on[1:0]    | switch_driver  |---------->| unit_array          |--> IOUTP
+ | LFSR, rotator, |--------------->| x66, retiming  |           | 64 unit cells,      |--> IOUTN
+ | subarray select|                | latches        |           | half + quarter cell |
+ +----^-----------+                +-------^--------+           +------^--------------+
+      | LEAF falling                       | CK[65:0]                  | VBP VBC
+ CLK -+---------------------------> clock_tree          IREF --> bias_gen (MIM decoupled)
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Set-up
+
+Build the netlists and the encoder library, then run the sine bench at the typical corner:
+
+    make sim BENCH=sine CORNER=tt
+
+Run the tests, which are the measurement unit tests followed by the whole sign-off run:
+
+    make test
+
+## Pins
+
+| pin | direction | range | function |
+|---|---|---|---|
+| VDDA | supply | 1.7 to 1.9 V | array and bias supply |
+| VDDD | supply | 1.7 to 1.9 V | clock tree, switch drivers and encoder |
+| VSS | ground | 0 V | common ground |
+| CLK | input | CMOS, 100 MHz | sample clock; the output updates on its rising edge |
+| CODE[7:0] | input | CMOS | sample, offset binary |
+| RST_N | input | CMOS | asynchronous reset of the encoder, active low |
+| FREEZE | input | CMOS | high freezes DEM: the pointer is PTR and the rotation is 0 |
+| PTR[2:0] | input | CMOS | subarray that serves as the ULSB segment while FREEZE is high |
+| IREF | input | 31.25 uA into the pin, pin near 0.7 V | reference current |
+| IOUTP | output | 0 to 2 mA into 50 ohm | CODE x 7.8125 uA |
+| IOUTN | output | 0 to 2 mA into 50 ohm | (259 - CODE) x 7.8125 uA |
+
+IOUTN carries four LSB more than the complement of IOUTP, because unit 7 of the ULSB subarray always steers to IOUTN. The latency from the CODE pins to the output is one falling CLK edge (the encoder's register) and the next rising edge (the retiming latches).
+
+## Tools
+
+| tool | use |
+|---|---|
+| signoff | the project's sign-off; `signoff run signoff/caddis_nest.toml` runs every bench at every corner and holds each figure to the specification's limits. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. |
+| ngspice 45 with KLU and XSPICE d_cosim | benches |
+| xschem 3.4 | leaf schematics, netlisted by the Makefile |
+| Verilator 5 | the encoder library for d_cosim (`ngspice vlnggen`) |
+| Icarus Verilog 13, Yosys | encoder self-check and synthesis check |
+| Python 3.11 with numpy, scipy, pytest | measurements, tester procedure, tests |
+
+The kit is sky130A under `$PDK_ROOT` (default /opt/pdk). `.ci/run` installs the Python packages from requirements.txt and checks that every tool is present.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| xschem/ | leaf schematics: unit_cell, half_cell, quarter_cell, switch_driver, clock_inverter, bias_gen |
+| spice/ | hand-written levels: unit_array, clock_tree, caddis_nest (analog core) |
+| rtl/ | dem_encoder and its d_cosim wrapper |
+| benches/ | ngspice decks of the sign-off benches |
+| caddis/ | measurements, the production tester procedure, the sine stimulus generator |
+| signoff/ | sign-off configuration, the locked limits and the pending list |
+| tests/ | unit tests, block decks (tests/cases) and planted faults (tests/faults) |
+| doc/ | design review and design notes |

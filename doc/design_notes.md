@@ -1,0 +1,39 @@
+# Design notes
+
+Failures met while building the macro, each with its cause and the fix.
+
+## DC sweeps needed gmin stepping at every point
+
+The first ramp runs took about 5 CPU minutes each, and the log showed dynamic gmin
+stepping at every code. The same deck in plain ngspice took 36 s. signoff runs
+ngspice with `ngbehavior=hsa`, and in that mode every DC sweep point starts from the
+initial guess instead of the previous point. The bias loop of bias_gen (replica
+source, lvt cascode, VBC diode and the NMOS sinks) does not converge by Newton from
+zero, so each point fell back to gmin stepping. Removing any one device of the loop
+made it converge, which is why the block decks of the helpers did not show it.
+
+Fix: the common bench harness sets `.nodeset` on VBP and VBC at `vdd - 1.2 V`, close
+to the bias point at every corner. A ramp run now takes about 45 CPU seconds.
+
+## The encoder's 66-bit output vector did not build
+
+`ngspice vlnggen` generates code that does not compile for a port wider than
+64 bits, and the ngspice-45 shim reads ports of 33 to 64 bits with an `int` shift,
+which gives wrong bits. The d_cosim wrapper therefore has three output ports of at
+most 32 bits (lsb_on, units 63 to 32, units 31 to 0). Verilator orders ports by
+width class and then by declaration, so d_cosim still sees one 66-bit list with
+bit 65 first. A reversed output list makes the encoder's own deck fail, so the
+order is checked.
+
+## vlnggen exits 0 when the build fails
+
+With a syntax error in the RTL, `ngspice vlnggen` printed the compiler errors and
+returned 0, and make kept the old library. The Makefile rule now deletes the old
+library first and fails when no new one appears.
+
+## Dummy units doubled the parse time
+
+The first unit_array held the 44 dummy units of the planned layout ring, with every
+terminal on VDDA. They carry no current and changed no result, but they doubled the
+parse time of every bench. They are left out of the schematic array and come back
+with the drawn array, where LVS needs them.
