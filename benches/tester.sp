@@ -8,6 +8,7 @@
 .include "$ROOT/benches/frozen_decoder.spice"
 .include "$ROOT/benches/harness.spice"
 .include "$ROOT/benches/static_drive.spice"
+.include "$ROOT/build/driver_nodeset.spice"
 
 * tester code set {0, 1, 2, 4, 8, ..., 28, 32, 64, ..., 224} indexed 0 to 16
 vidx IDX 0 0

@@ -264,13 +264,13 @@ C {devices/lab_pin.sym} 440 390 2 0 {name=l12_3 sig_type=std_logic lab=VDDD}
 T {min size} 480 410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 420 700 0 0 {name=MOPN
 L=0.25
-W=0.42
+W=0.6
 nf=1
 mult=1
-ad=0.1218
-as=0.1218
-pd=1.42
-ps=1.42
+ad=0.174
+as=0.174
+pd=1.78
+ps=1.78
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -280,9 +280,9 @@ C {devices/lab_pin.sym} 400 700 0 0 {name=l13_0 sig_type=std_logic lab=AP}
 C {devices/lab_pin.sym} 440 700 2 0 {name=l13_1 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 440 670 2 0 {name=l13_2 sig_type=std_logic lab=GP}
 C {devices/lab_pin.sym} 440 730 2 0 {name=l13_3 sig_type=std_logic lab=VSS}
-T {L=0.25 slows the GP fall, Cgd kick into the switch drain} 480 690 0 0 0.2 0.2 {}
+T {W=0.6 lands GP early at ff, L=0.25 limits the Cgd kick} 480 690 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 420 840 0 0 {name=MOPP
-L=0.15
+L=0.3
 W=0.5
 nf=1
 mult=1
@@ -299,16 +299,16 @@ C {devices/lab_pin.sym} 400 840 0 0 {name=l14_0 sig_type=std_logic lab=AP}
 C {devices/lab_pin.sym} 440 840 2 0 {name=l14_1 sig_type=std_logic lab=VDDD}
 C {devices/lab_pin.sym} 440 870 2 0 {name=l14_2 sig_type=std_logic lab=GP}
 C {devices/lab_pin.sym} 440 810 2 0 {name=l14_3 sig_type=std_logic lab=VDDD}
-T {finishes the GP rise once the switch is off} 480 830 0 0 0.2 0.2 {}
+T {L=0.3 eases the end of the GP rise} 480 830 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 420 1120 0 0 {name=MEPP
 L=0.15
-W=0.42
+W=0.84
 nf=1
 mult=1
-ad=0.1218
-as=0.1218
-pd=1.42
-ps=1.42
+ad=0.2436
+as=0.2436
+pd=2.26
+ps=2.26
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8
@@ -318,9 +318,9 @@ C {devices/lab_pin.sym} 400 1120 0 0 {name=l15_0 sig_type=std_logic lab=X}
 C {devices/lab_pin.sym} 440 1120 2 0 {name=l15_1 sig_type=std_logic lab=VDDD}
 C {devices/lab_pin.sym} 440 1150 2 0 {name=l15_2 sig_type=std_logic lab=GPE}
 C {devices/lab_pin.sym} 440 1090 2 0 {name=l15_3 sig_type=std_logic lab=VDDD}
-T {min size, follower enable} 480 1110 0 0 0.2 0.2 {}
+T {0.84 keeps GPE up while the follower lifts GP} 480 1110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 420 1260 0 0 {name=MFPN
-L=0.2
+L=0.3
 W=0.42
 nf=1
 mult=1
@@ -337,16 +337,16 @@ C {devices/lab_pin.sym} 400 1260 0 0 {name=l16_0 sig_type=std_logic lab=GNLOW}
 C {devices/lab_pin.sym} 440 1260 2 0 {name=l16_1 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 440 1230 2 0 {name=l16_2 sig_type=std_logic lab=GP}
 C {devices/lab_pin.sym} 440 1290 2 0 {name=l16_3 sig_type=std_logic lab=GPE}
-T {follower lifts GP at the crossing, n-driven like the fall} 480 1250 0 0 0.2 0.2 {}
+T {follower lifts GP at the crossing, L=0.3 eases the start} 480 1250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 420 1540 0 0 {name=MSPN
 L=0.15
-W=1.2
+W=2.4
 nf=1
 mult=1
-ad=0.348
-as=0.348
-pd=2.98
-ps=2.98
+ad=0.696
+as=0.696
+pd=5.38
+ps=5.38
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -356,16 +356,16 @@ C {devices/lab_pin.sym} 400 1540 0 0 {name=l17_0 sig_type=std_logic lab=GP}
 C {devices/lab_pin.sym} 440 1540 2 0 {name=l17_1 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 440 1510 2 0 {name=l17_2 sig_type=std_logic lab=GPLOW}
 C {devices/lab_pin.sym} 440 1570 2 0 {name=l17_3 sig_type=std_logic lab=VSS}
-T {strong n, low threshold: GPLOW rises near 0 V} 480 1530 0 0 0.2 0.2 {}
+T {2.4 vs MSPP 0.84, low threshold: GPLOW rises near 0 V} 480 1530 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 420 1680 0 0 {name=MSPP
 L=0.15
-W=0.42
+W=0.84
 nf=1
 mult=1
-ad=0.1218
-as=0.1218
-pd=1.42
-ps=1.42
+ad=0.2436
+as=0.2436
+pd=2.26
+ps=2.26
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8
@@ -375,7 +375,7 @@ C {devices/lab_pin.sym} 400 1680 0 0 {name=l18_0 sig_type=std_logic lab=GP}
 C {devices/lab_pin.sym} 440 1680 2 0 {name=l18_1 sig_type=std_logic lab=VDDD}
 C {devices/lab_pin.sym} 440 1710 2 0 {name=l18_2 sig_type=std_logic lab=GPLOW}
 C {devices/lab_pin.sym} 440 1650 2 0 {name=l18_3 sig_type=std_logic lab=VDDD}
-T {min size} 480 1670 0 0 0.2 0.2 {}
+T {0.84 for a short detector delay at ss_cold} 480 1670 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 840 0 0 0 {name=MANN1
 L=0.65
 W=0.42
@@ -454,13 +454,13 @@ C {devices/lab_pin.sym} 860 390 2 0 {name=l22_3 sig_type=std_logic lab=VDDD}
 T {min size} 900 410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 840 700 0 0 {name=MONN
 L=0.25
-W=0.42
+W=0.6
 nf=1
 mult=1
-ad=0.1218
-as=0.1218
-pd=1.42
-ps=1.42
+ad=0.174
+as=0.174
+pd=1.78
+ps=1.78
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -470,9 +470,9 @@ C {devices/lab_pin.sym} 820 700 0 0 {name=l23_0 sig_type=std_logic lab=AN}
 C {devices/lab_pin.sym} 860 700 2 0 {name=l23_1 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 860 670 2 0 {name=l23_2 sig_type=std_logic lab=GN}
 C {devices/lab_pin.sym} 860 730 2 0 {name=l23_3 sig_type=std_logic lab=VSS}
-T {L=0.25 slows the GN fall, Cgd kick into the switch drain} 900 690 0 0 0.2 0.2 {}
+T {W=0.6 lands GN early at ff, L=0.25 limits the Cgd kick} 900 690 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 840 840 0 0 {name=MONP
-L=0.15
+L=0.3
 W=0.5
 nf=1
 mult=1
@@ -489,16 +489,16 @@ C {devices/lab_pin.sym} 820 840 0 0 {name=l24_0 sig_type=std_logic lab=AN}
 C {devices/lab_pin.sym} 860 840 2 0 {name=l24_1 sig_type=std_logic lab=VDDD}
 C {devices/lab_pin.sym} 860 870 2 0 {name=l24_2 sig_type=std_logic lab=GN}
 C {devices/lab_pin.sym} 860 810 2 0 {name=l24_3 sig_type=std_logic lab=VDDD}
-T {finishes the GN rise once the switch is off} 900 830 0 0 0.2 0.2 {}
+T {L=0.3 eases the end of the GN rise} 900 830 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 840 1120 0 0 {name=MENP
 L=0.15
-W=0.42
+W=0.84
 nf=1
 mult=1
-ad=0.1218
-as=0.1218
-pd=1.42
-ps=1.42
+ad=0.2436
+as=0.2436
+pd=2.26
+ps=2.26
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8
@@ -508,9 +508,9 @@ C {devices/lab_pin.sym} 820 1120 0 0 {name=l25_0 sig_type=std_logic lab=XB}
 C {devices/lab_pin.sym} 860 1120 2 0 {name=l25_1 sig_type=std_logic lab=VDDD}
 C {devices/lab_pin.sym} 860 1150 2 0 {name=l25_2 sig_type=std_logic lab=GNE}
 C {devices/lab_pin.sym} 860 1090 2 0 {name=l25_3 sig_type=std_logic lab=VDDD}
-T {min size, follower enable} 900 1110 0 0 0.2 0.2 {}
+T {0.84 keeps GNE up while the follower lifts GN} 900 1110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 840 1260 0 0 {name=MFNN
-L=0.2
+L=0.3
 W=0.42
 nf=1
 mult=1
@@ -527,16 +527,16 @@ C {devices/lab_pin.sym} 820 1260 0 0 {name=l26_0 sig_type=std_logic lab=GPLOW}
 C {devices/lab_pin.sym} 860 1260 2 0 {name=l26_1 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 860 1230 2 0 {name=l26_2 sig_type=std_logic lab=GN}
 C {devices/lab_pin.sym} 860 1290 2 0 {name=l26_3 sig_type=std_logic lab=GNE}
-T {follower lifts GN at the crossing, n-driven like the fall} 900 1250 0 0 0.2 0.2 {}
+T {follower lifts GN at the crossing, L=0.3 eases the start} 900 1250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 840 1540 0 0 {name=MSNN
 L=0.15
-W=1.2
+W=2.4
 nf=1
 mult=1
-ad=0.348
-as=0.348
-pd=2.98
-ps=2.98
+ad=0.696
+as=0.696
+pd=5.38
+ps=5.38
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -546,16 +546,16 @@ C {devices/lab_pin.sym} 820 1540 0 0 {name=l27_0 sig_type=std_logic lab=GN}
 C {devices/lab_pin.sym} 860 1540 2 0 {name=l27_1 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 860 1510 2 0 {name=l27_2 sig_type=std_logic lab=GNLOW}
 C {devices/lab_pin.sym} 860 1570 2 0 {name=l27_3 sig_type=std_logic lab=VSS}
-T {strong n, low threshold: GNLOW rises near 0 V} 900 1530 0 0 0.2 0.2 {}
+T {2.4 vs MSNP 0.84, low threshold: GNLOW rises near 0 V} 900 1530 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 840 1680 0 0 {name=MSNP
 L=0.15
-W=0.42
+W=0.84
 nf=1
 mult=1
-ad=0.1218
-as=0.1218
-pd=1.42
-ps=1.42
+ad=0.2436
+as=0.2436
+pd=2.26
+ps=2.26
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8
@@ -565,4 +565,4 @@ C {devices/lab_pin.sym} 820 1680 0 0 {name=l28_0 sig_type=std_logic lab=GN}
 C {devices/lab_pin.sym} 860 1680 2 0 {name=l28_1 sig_type=std_logic lab=VDDD}
 C {devices/lab_pin.sym} 860 1710 2 0 {name=l28_2 sig_type=std_logic lab=GNLOW}
 C {devices/lab_pin.sym} 860 1650 2 0 {name=l28_3 sig_type=std_logic lab=VDDD}
-T {min size} 900 1670 0 0 0.2 0.2 {}
+T {0.84 for a short detector delay at ss_cold} 900 1670 0 0 0.2 0.2 {}

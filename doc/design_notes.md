@@ -37,3 +37,9 @@ The first unit_array held the 44 dummy units of the planned layout ring, with ev
 terminal on VDDA. They carry no current and changed no result, but they doubled the
 parse time of every bench. They are left out of the schematic array and come back
 with the drawn array, where LVS needs them.
+
+## Switch pair dipped at ss_cold
+
+The first full-circuit step run at ss_cold (`signoff sim signoff/caddis_nest.toml step --corner ss_cold`, schematic) settled in 1.58 ns against 4.0, and VBP moved 0.006 mV. The switching goals missed there: the units' pair current fell to 88.0 % of the unit (goal at least 90 %) and the quarter cell's common node moved 50.4 mV (goal at most 50). At tt the same bench gave 92.2 % and 40.9 mV. The driver's block deck had shown 94.7 % at ss_cold, because it judged a single driver with its own D timing, while the step bench switches all 65 cells at once from the register drive. The crossing of GP and GN sits too high at ss, so both switches are partly off together for a moment.
+
+The waveforms showed a drop of the common node, not a rise: the incoming gate landed while the outgoing switch was still fully on, and at ss_cold the detector and the follower took about 120 ps to start the other output's rise. The dip in pair current was the rebound as the cascode recharged the node. The follower's supply node also collapsed by charge sharing at ss_cold. The fix resized the output stage and kept its structure: wider output nfets and longer output pfets, a stronger follower supply and a detector of twice the width at the same threshold. The step bench then gave, at tt, ss_cold and ff_hot, 23.9, 37.0 and 27.1 mV of node swing and 93.6, 92.4 and 93.5 % pair current, with settling of 1.34, 1.50 and 1.26 ns (`signoff sim ... step`, schematic). The drivers' block deck power rose from 0.37 to 0.45 mW for all 66.
