@@ -17,7 +17,7 @@ CORNER ?= tt
 
 .PHONY: all netlists cosim test sim signoff clean
 
-all: netlists cosim $(BUILD)/driver_nodeset.spice
+all: netlists cosim
 
 netlists: $(NETLISTS)
 
@@ -28,10 +28,6 @@ $(NETDIR)/%.spice: xschem/%.sch
 	  --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o $(abspath $(NETDIR)) -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
-
-# nodesets of the drivers for the static benches, from one operating point of the driver
-$(BUILD)/driver_nodeset.spice: $(NETDIR)/switch_driver.spice caddis/nodeset.py
-	python3 -m caddis.nodeset $< $@
 
 cosim: $(COSIM_SO)
 

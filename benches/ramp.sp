@@ -8,7 +8,6 @@
 .include "$ROOT/benches/frozen_decoder.spice"
 .include "$ROOT/benches/harness.spice"
 .include "$ROOT/benches/static_drive.spice"
-.include "$ROOT/build/driver_nodeset.spice"
 
 vcode CODE 0 0
 vptr PTR 0 0

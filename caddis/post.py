@@ -11,7 +11,7 @@ import numpy as np
 
 from . import measure, stimulus, tester
 from .measure import LSB_A, MeasureError
-from .spicedata import read_values, read_wrdata
+from .spicedata import read_wrdata
 
 
 def _print(name, value):
@@ -30,13 +30,17 @@ def ramp(folder):
 
 
 def tester_bench(folder):
-    data = read_wrdata(folder / "tester_readings.txt", ["code", "pointer", "current_p"])
-    readings = {}
-    for code, pointer, current in zip(data["code"], data["pointer"], data["current_p"]):
-        readings[(int(round(pointer)), int(round(code)))] = current
+    data = read_wrdata(folder / "tester_readings.txt", ["code", "pointer", "current_p", "voltage_p"])
+    readings, voltages = {}, {}
+    for code, pointer, current, voltage in zip(data["code"], data["pointer"], data["current_p"], data["voltage_p"]):
+        key = (int(round(pointer)), int(round(code)))
+        readings[key] = current
+        voltages[key] = voltage
     recovered = tester.recover(readings)
-    elements = read_wrdata(folder / "tester_elements.txt", ["element"])["element"]
-    _print("recon_error_lsb", tester.worst_error(recovered, elements, LSB_A))
+    sweep = read_wrdata(folder / "tester_elements.txt", ["selected", "hold", "current_p"])
+    holds = tester.hold_voltages(voltages)
+    netlist = tester.element_currents(sweep["selected"], sweep["hold"], sweep["current_p"], holds)
+    _print("recon_error_lsb", tester.worst_error(recovered, netlist, LSB_A))
 
 
 def sine(folder):

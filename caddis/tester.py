@@ -47,6 +47,56 @@ def recover(readings):
     return np.concatenate((units, [quarter, half]))
 
 
+def hold_voltages(voltages):
+    """Output voltage at which each element is recovered.
+
+    voltages maps (pointer, code) to the IOUTP voltage of a tester reading.
+    Each element gets the mean of the two readings whose difference recovers
+    it; unit 7 of subarray s is taken where subarray s is the first MSB
+    subarray (pointer s - 1, codes 0 and 32).
+    """
+    holds = np.zeros(66)
+    for s in range(8):
+        for k in range(7):
+            holds[8 * s + k] = (voltages[(s, 4 * k)] + voltages[(s, 4 * (k + 1))]) / 2
+        before = (s - 1) % 8
+        holds[8 * s + 7] = (voltages[(before, 0)] + voltages[(before, 32)]) / 2
+    holds[64] = np.mean([(voltages[(p, 0)] + voltages[(p, 1)]) / 2 for p in POINTERS])
+    holds[65] = np.mean([(voltages[(p, 0)] + voltages[(p, 2)]) / 2 for p in POINTERS])
+    return holds
+
+
+def element_currents(selected, hold, current, holds):
+    """Each element's own current at its hold voltage.
+
+    selected, hold and current come from a sweep of every element alone
+    (selected 0 to 65) and of none (66) at two output voltages. The element's
+    current is its reading less the idle one, interpolated linearly between the
+    two voltages; the output impedance of the array keeps that dependence linear.
+    """
+    selected = np.rint(np.asarray(selected, dtype=float)).astype(int)
+    hold = np.asarray(hold, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if not (selected.shape == hold.shape == current.shape) or not np.all(np.isfinite(current)):
+        raise MeasureError("element sweep is garbled")
+    levels = np.unique(np.round(hold, 6))
+    if levels.size != 2:
+        raise MeasureError("element sweep must hold the output at exactly two voltages")
+    table = {}
+    for sel, volt, amp in zip(selected, np.round(hold, 6), current):
+        table[(sel, volt)] = amp
+    result = np.zeros(66)
+    for element in range(66):
+        try:
+            own = [table[(element, level)] - table[(66, level)] for level in levels]
+        except KeyError:
+            raise MeasureError(f"element {element} is missing from the sweep") from None
+        result[element] = np.interp(holds[element], levels, own, left=np.nan, right=np.nan)
+        if np.isnan(result[element]):
+            raise MeasureError(f"hold voltage of element {element} lies outside the sweep")
+    return result
+
+
 def worst_error(recovered, netlist, lsb):
     """Worst |recovered - netlist| over the 66 elements, in LSB."""
     recovered = np.asarray(recovered, dtype=float)

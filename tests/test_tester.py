@@ -60,3 +60,42 @@ def test_missing_or_garbled_readings_fail():
         tester.recover(readings)
     with pytest.raises(MeasureError):
         tester.worst_error(elements[:65], elements[:65], LSB_A)
+
+
+def _sweep(elements, slope=1e-8):
+    selected, hold, current = [], [], []
+    for level in (0.0, 0.1):
+        for sel in range(67):
+            on = elements[sel] if sel < 66 else 0.0
+            selected.append(sel)
+            hold.append(level)
+            current.append(on * (1 - slope * level / on if on else 1) + 1e-9)
+    return selected, hold, current
+
+
+def test_element_currents_interpolate_to_the_hold_voltage():
+    elements = np.concatenate((np.full(64, 4 * LSB_A), [LSB_A, 2 * LSB_A]))
+    selected, hold, current = _sweep(elements, slope=1e-6)
+    holds = np.full(66, 0.05)
+    result = tester.element_currents(selected, hold, current, holds)
+    assert np.allclose(result, elements - 1e-6 * 0.05, rtol=0, atol=1e-12)
+    holds[3] = 0.1
+    assert tester.element_currents(selected, hold, current, holds)[3] == pytest.approx(elements[3] - 1e-7)
+
+
+def test_element_sweep_must_cover_the_hold_voltage():
+    elements = np.concatenate((np.full(64, 4 * LSB_A), [LSB_A, 2 * LSB_A]))
+    selected, hold, current = _sweep(elements)
+    with pytest.raises(MeasureError):
+        tester.element_currents(selected, hold, current, np.full(66, 0.2))
+    with pytest.raises(MeasureError):
+        tester.element_currents(selected[:-1], hold[:-1], current[:-1], np.full(66, 0.05))
+
+
+def test_hold_voltages_take_the_recovering_readings():
+    voltages = {(p, c): 50 * c * LSB_A for p in tester.POINTERS for c in tester.CODE_SET}
+    holds = tester.hold_voltages(voltages)
+    assert holds[8 * 2 + 3] == pytest.approx(50 * 14 * LSB_A)
+    assert holds[8 * 5 + 7] == pytest.approx(50 * 16 * LSB_A)
+    assert holds[64] == pytest.approx(50 * 0.5 * LSB_A)
+    assert holds[65] == pytest.approx(50 * 1.0 * LSB_A)

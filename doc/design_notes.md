@@ -4,16 +4,13 @@ Failures met while building the macro, each with its cause and the fix.
 
 ## DC sweeps needed gmin stepping at every point
 
-The first ramp runs took about 5 CPU minutes each, and the log showed dynamic gmin
-stepping at every code. The same deck in plain ngspice took 36 s. signoff runs
-ngspice with `ngbehavior=hsa`, and in that mode every DC sweep point starts from the
-initial guess instead of the previous point. The bias loop of bias_gen (replica
-source, lvt cascode, VBC diode and the NMOS sinks) does not converge by Newton from
-zero, so each point fell back to gmin stepping. Removing any one device of the loop
-made it converge, which is why the block decks of the helpers did not show it.
+The first ramp runs took about 5 CPU minutes each with stub drivers and would have taken close to an hour with the real ones, and the logs showed gmin stepping at most codes. signoff runs ngspice with `ngbehavior=hsa`, and in that mode a DC sweep solves every point with a full operating point from the initial guess instead of from the previous point. From zero, the bias loop of bias_gen and the drivers' latches and cross-coupled output stages do not converge by Newton, so most points fell back to gmin stepping. Plain ngspice solved the same sweep in about 2 minutes.
 
-Fix: the common bench harness sets `.nodeset` on VBP and VBC at `vdd - 1.2 V`, close
-to the bias point at every corner. A ramp run now takes about 45 CPU seconds.
+Fix, in two parts:
+- The bench harness sets `.nodeset` on VBP and VBC at `vdd - 1.2 V`, close to the bias point at every corner, so the first operating point converges quickly.
+- The static benches hold an XSPICE bridge that watches ground. With an event-driven instance in the circuit, ngspice takes its event-driven DC path, which warm-starts each sweep point from the previous one. A bridge on a live node (the clock pin, LEAF) toggled during source stepping and stopped the operating point with too many analog and event alternations, so it watches ground. Every nested sweep restarts from the initial guess at each outer step, so the tester sweeps one flat index instead of code and pointer.
+
+A ramp run now takes about 2 CPU minutes. Nodesets on every driver node were tried first; they removed the gmin stepping but still took about 3.5 s a code.
 
 ## The encoder's 66-bit output vector did not build
 
