@@ -8,6 +8,7 @@
 .include "$ROOT/benches/frozen_decoder.spice"
 .include "$ROOT/benches/harness.spice"
 .include "$ROOT/benches/static_drive.spice"
+.include "$ROOT/benches/sweep_mode.spice"
 
 vcode CODE 0 0
 vptr PTR 0 0

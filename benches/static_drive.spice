@@ -5,12 +5,3 @@ rclk CLKS CLK 50
 xdec VDDD CODE PTR SEL D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 D16 D17 D18 D19 D20 D21
 + D22 D23 D24 D25 D26 D27 D28 D29 D30 D31 D32 D33 D34 D35 D36 D37 D38 D39 D40 D41 D42 D43 D44 D45
 + D46 D47 D48 D49 D50 D51 D52 D53 D54 D55 D56 D57 D58 D59 D60 D61 D62 D63 D64 D65 frozen_decoder
-
-* DC SWEEP MODE
-* An XSPICE bridge watching ground, which never switches. With an event-driven instance in
-* the circuit, ngspice warm-starts every DC sweep point from the previous one, where its
-* HSPICE mode would solve each point from the initial guess (gmin stepping at most codes,
-* about 20 times slower). A bridge on a live node toggles during source stepping and stops
-* the operating point with too many analog and event alternations.
-.model sweep_bridge adc_bridge (in_low = 0.5 in_high = 0.5 rise_delay = 10p fall_delay = 10p)
-asweep [0] [sweep_d] sweep_bridge

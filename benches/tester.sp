@@ -8,6 +8,7 @@
 .include "$ROOT/benches/frozen_decoder.spice"
 .include "$ROOT/benches/harness.spice"
 .include "$ROOT/benches/static_drive.spice"
+.include "$ROOT/benches/sweep_mode.spice"
 
 * tester code set {0, 1, 2, 4, 8, ..., 28, 32, 64, ..., 224} at every pointer, as one index
 * from 0 to 135 (17 codes a pointer), so that one DC sweep covers it

@@ -59,6 +59,20 @@ IOUTN carries four LSB more than the complement of IOUTP, because unit 7 of the 
 
 The kit is sky130A under `$PDK_ROOT` (default /opt/pdk). `.ci/run` installs the Python packages from requirements.txt and checks that every tool is present.
 
+## Run time
+
+CPU time of one run of each bench, measured with `signoff sim` on this machine (8 cores):
+
+| bench | runs in `signoff run` | CPU per run |
+|---|---|---|
+| ramp | 18 (3 corners, nominal and 5 seeds) | about 2.6 min (ss_cold) |
+| tester | 6 (tt, nominal and 5 seeds) | about 1.7 min |
+| noise | 3 | under 1 min |
+| step | 3 | about 2.5 min |
+| sine | 3, and 1 more for the planted fault | about 13 min |
+
+CI_TIME_LINE
+
 ## Layout of the repository
 
 | folder | contents |
