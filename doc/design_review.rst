@@ -33,7 +33,8 @@ the benches, and no limit was eased.
      - serious
      - Every term budgeted at ss_cold, the analog part as two poles, and the VBP
        kick bounded instead of given recovery time.
-     - step bench at every corner (settle_ns, vbp_kick_mv)
+     - step bench at every corner (settle_ns, vbp_kick_mv); its ss_cold run on the
+       schematic gave 1.50 ns and 0.004 mV
    * - R3
      - The CI time left out the faults and the drawn array's configuration, about
        222 CPU minutes, over the CI limit on a 2-core machine.

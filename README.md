@@ -16,7 +16,23 @@ caddis-nest is an 8-bit, 100 MS/s current-steering transmit DAC hard macro in SK
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from the schematic netlists (no layout is drawn yet), from the run named under the table. Rows marked extracted in the specification are still judged on the schematic until the array is drawn.
+
+| row | limit | worst | where | status |
+|---|---|---|---|---|
+| DNL, pointer frozen, 5 seeds a corner | at most 0.5 LSB | 0.115 LSB | ss_cold seed 5 | met on the schematic |
+| INL, endpoint line, 5 seeds a corner | at most 0.8 LSB | 0.149 LSB | ss_cold seed 5 | met on the schematic |
+| output noise at 10 MHz, code 128 (.noise estimate of a clocked circuit) | at most 50 pA/rtHz | 13.3 pA/rtHz | ff_hot | met on the schematic |
+| full-scale step settling to 0.5 LSB | at most 4.0 ns | 1.50 ns | ss_cold | met on the schematic |
+| tester reconstruction, 5 seeds | at most 0.05 LSB | 0.0002 LSB | tt | met on the schematic |
+| power, DEM on, full-scale sine | at most 10 mW | 4.63 mW | tt | met on the schematic |
+| sine error against the best-fit line, whole circuit with the encoder | at most 1 LSB | 0.0027 LSB | ss_cold | met on the schematic |
+| SFDR, DEM gain, model agreement | see the specification | not built | | listed in signoff/pending |
+| encoder bench, reset test, flow | see the specification | not built | | listed in signoff/pending |
+
+The project's own figures, with goals: full scale 1.948 to 1.998 mA at nominal devices (goal 1.892 to 2.092 mA), least Vds - Vdsat 214 mV (goal at least 100 mV), VBP kick 0.004 mV (goal at most 0.05 mV), common-node swing 37 mV (goal at most 50 mV) and pair current 92.4 % (goal at least 90 %), each the worst over the three corners.
+
+Run: `bash .ci/run` in a fresh clone of commit 01dd208 (`signoff run signoff/caddis_nest.toml`), on the schematic netlists. The sine error at nominal devices does not include mismatch, because the sine bench runs without seeds; DEM then has nothing to average.
 
 ## Set-up
 
