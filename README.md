@@ -87,7 +87,7 @@ CPU time of one run of each bench, measured with `signoff sim` on this machine (
 | step | 3 | about 2.5 min |
 | sine | 3, and 1 more for the planted fault | about 13 min |
 
-CI_TIME_LINE
+The whole of `.ci/run` (build, 42 tests, `signoff run` with the planted fault) took 1459 s in a fresh clone of commit 01dd208 on this 8-core machine, against a budget of 30 minutes on 8 cores. It has not been timed on 2 cores; the sine runs set its length there.
 
 ## Layout of the repository
 
