@@ -31,22 +31,3 @@ def read_wrdata(path, names):
         columns[name] = rows[:, header.index(name)]
     return columns
 
-
-def read_values(path):
-    """name = number lines written by a deck's echo commands."""
-    values = {}
-    try:
-        with open(path) as handle:
-            for line in handle:
-                if not line.strip():
-                    continue
-                name, sep, number = line.partition("=")
-                if not sep:
-                    raise MeasureError(f"{path}: unreadable line {line.strip()!r}")
-                try:
-                    values[name.strip()] = float(number)
-                except ValueError:
-                    raise MeasureError(f"{path}: {name.strip()} is not a number") from None
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error}") from None
-    return values

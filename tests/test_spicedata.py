@@ -1,7 +1,7 @@
 import pytest
 
 from caddis.measure import MeasureError
-from caddis.spicedata import read_values, read_wrdata
+from caddis.spicedata import read_wrdata
 
 
 def test_reads_named_columns(tmp_path):
@@ -29,11 +29,3 @@ def test_missing_file_or_vector_fails(tmp_path):
     with pytest.raises(MeasureError):
         read_wrdata(path, ["i(vmn)"])
 
-
-def test_values_file(tmp_path):
-    path = tmp_path / "values.txt"
-    path.write_text("vbp = 0.61\nfinal_p = 1.99e-3\n")
-    assert read_values(path) == {"vbp": 0.61, "final_p": 1.99e-3}
-    path.write_text("vbp 0.61\n")
-    with pytest.raises(MeasureError):
-        read_values(path)

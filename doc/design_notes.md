@@ -10,7 +10,11 @@ Fix, in two parts:
 - The bench harness sets `.nodeset` on VBP and VBC at `vdd - 1.2 V`, close to the bias point at every corner, so the first operating point converges quickly.
 - The static benches hold an XSPICE bridge that watches ground. With an event-driven instance in the circuit, ngspice takes its event-driven DC path, which warm-starts each sweep point from the previous one. A bridge on a live node (the clock pin, LEAF) toggled during source stepping and stopped the operating point with too many analog and event alternations, so it watches ground. Every nested sweep restarts from the initial guess at each outer step, so the tester sweeps one flat index instead of code and pointer.
 
-A ramp run now takes about 2 CPU minutes. Nodesets on every driver node were tried first; they removed the gmin stepping but still took about 3.5 s a code.
+A ramp run now takes about 2.6 CPU minutes (`signoff sim signoff/caddis_nest.toml ramp --corner ss_cold`, schematic). Nodesets on every driver node were tried first; they removed the gmin stepping but still took about 3.5 s a code.
+
+## Transient benches were slow
+
+The first step run took 6.6 minutes for 110 ns and the first sine run would not finish in 12 minutes. Sparse 1.3 spent most of each iteration factoring the matrix of about 2600 devices, and the XSPICE instances of the sine bench cut trtol to 1 for the whole circuit. The transient and DC benches now use KLU (not the noise bench, where KLU breaks .noise), the sine bench sets `xtrtol=7` to keep the analog default, and the step bench's maximum step is 50 ps. Settling moved by under 5 ps. A sine run now takes about 13 CPU minutes and a step run about 2.5.
 
 ## The encoder's 66-bit output vector did not build
 
