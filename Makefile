@@ -11,13 +11,19 @@ NETLISTS := $(LEAVES:%=$(NETDIR)/%.spice)
 RTL := rtl/dem_lfsr.sv rtl/dem_rotator.sv rtl/dem_subarray_select.sv rtl/dem_delay_equalizer.sv rtl/dem_encoder.sv
 COSIM_SO := $(BUILD)/dem_encoder_cosim.so
 
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+LAYOUT_GDS := $(BUILD)/layout/unit_array.gds
+
 CONFIG := signoff/caddis_nest.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# parallel sign-off runs: one a core, and 2.5 GB of free memory for each whole-core ngspice run
+JOBS ?= $(shell awk -v cores=$$(nproc) '/^MemAvailable/ {jobs = int($$2 / 2500000); if (jobs > cores) jobs = cores; if (jobs < 1) jobs = 1; print jobs}' /proc/meminfo)
 BENCH ?= sine
 CORNER ?= tt
 
-.PHONY: all netlists cosim test sim signoff clean
+.PHONY: all deps netlists cosim layout test sim crossings clean
 
-all: netlists cosim
+all: netlists cosim layout
 
 netlists: $(NETLISTS)
 
@@ -42,12 +48,30 @@ $(COSIM_SO): $(RTL) rtl/dem_encoder_cosim.v
 	@test -f $(BUILD)/vlnggen/dem_encoder_cosim.so || { echo "vlnggen built no dem_encoder_cosim.so"; exit 1; }
 	cp $(BUILD)/vlnggen/dem_encoder_cosim.so $@
 
-test: all
-	python3 -m pytest -q tests
-	signoff run $(CONFIG)
+layout: $(LAYOUT_GDS)
 
-sim: all
+# The script reads its device sizes from the leaf schematics. Magic stays at its
+# prompt after a script error, so stdin is closed and the GDS is checked.
+$(LAYOUT_GDS): layout/unit_array.tcl xschem/unit_cell.sch xschem/half_cell.sch xschem/quarter_cell.sch
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/unit_array.tcl </dev/null
+	@test -f $@ || { echo "layout/unit_array.tcl wrote no $@"; exit 1; }
+
+deps:
+	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+test: deps all
+	python3 -m pytest -q tests
+	@echo "signoff runs $(JOBS) at once"
+	for config in $(CONFIGS); do signoff run -j $(JOBS) $$config || exit 1; done
+
+sim: deps all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# outside CI: each block's shortest bench at the crossings of the specification's ranges
+CROSSINGS := ss_cold_low,ss_hot_low,ff_hot_low,ff_cold_high,ff_passives_high,ss_passives_low
+crossings: deps all
+	signoff sim crossings/caddis_nest_crossings.toml noise step --corner $(CROSSINGS) -j $(JOBS) --out $(BUILD)/crossings
 
 clean:
 	rm -rf $(BUILD)

@@ -5,7 +5,7 @@ vddd VDDD 0 {vddd}
 * BIAS START
 * ngspice in hsa mode starts every DC sweep point afresh, and the bias loop then needs
 * gmin stepping at each one. A guess near the bias point lets Newton converge directly.
-.nodeset v(xdut.vbp)={vdd - 1.2} v(xdut.vbc)={vdd - 1.2}
+.nodeset v(xdut.vbp)={vdd - 1.32} v(xdut.vbc)={vdd - 1.19}
 
 * reference current from a bench source of 10 Mohm output resistance
 iref 0 IREF 31.25u

@@ -4,11 +4,12 @@
 
 .include "$ROOT/spice/caddis_nest.spice"
 .include "$ROOT/spice/clock_tree.spice"
-.include "$ROOT/spice/unit_array.spice"
 .include "$ROOT/benches/frozen_decoder.spice"
 .include "$ROOT/benches/harness.spice"
 .include "$ROOT/benches/static_drive.spice"
 .include "$ROOT/benches/sweep_mode.spice"
+* the first point converges directly only from the drivers' known state
+.include "$ROOT/benches/sweep_nodeset.spice"
 
 vcode CODE 0 0
 vptr PTR 0 0

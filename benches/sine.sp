@@ -1,10 +1,9 @@
-* caddis-nest sine: whole circuit with the d_cosim encoder, DEM on, 29/64 fs full-scale sine
+* caddis-nest sine: whole circuit with the d_cosim encoder, DEM on, 15/32 fs full-scale sine
 * KLU, because Sparse 1.3 spends most of the run factoring a matrix of this size
 .option klu
 
 .include "$ROOT/spice/caddis_nest.spice"
 .include "$ROOT/spice/clock_tree.spice"
-.include "$ROOT/spice/unit_array.spice"
 .include "$ROOT/benches/harness.spice"
 .include "$ROOT/benches/sine_stimulus.spice"
 
@@ -125,7 +124,7 @@ set wr_vecnames
 * the analog core; keep the analog default
 set xtrtol=7
 save v(CLK) i(vmp) i(vmn) i(vdda) i(vddd) v(VDDA) v(VDDD)
-tran 20p 740n 0 100p
+tran 20p 420n 0 100p
 wrdata sine.txt v(clk) i(vmp) i(vmn) i(vdda) i(vddd) v(vdda) v(vddd)
 .endc
 .end

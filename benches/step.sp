@@ -4,101 +4,208 @@
 
 .include "$ROOT/spice/caddis_nest.spice"
 .include "$ROOT/spice/clock_tree.spice"
-.include "$ROOT/spice/unit_array.spice"
 .include "$ROOT/benches/harness.spice"
 
 * CLOCK
 * starts high so that the latches are transparent at the operating point
-vclk CLKP 0 pulse({vddd} 0 10n 100p 100p 4.9n 10n)
-vclkdc CLKS CLKP 0
+vclk CLKS 0 pulse({vddd} 0 5n 100p 100p 4.9n 10n)
 rclk CLKS CLK 50
 
-* CODE
-* register drive of code 0 to 255 to 0, changing 0.5 ns after falling CLK edges,
-* latched on the rising edges at 35 ns and 75 ns. Unit 7 of subarray 0 stays on IOUTN.
-vstep DSP 0 pwl(0 0 30.5n 0 30.6n {vddd} 70.5n {vddd} 70.6n 0)
-vstepdc DS DSP 0
-vlow DZ 0 0
-rd0 DS D0 1k
-rd1 DS D1 1k
-rd2 DS D2 1k
-rd3 DS D3 1k
-rd4 DS D4 1k
-rd5 DS D5 1k
-rd6 DS D6 1k
-rd7 DZ D7 1k
-rd8 DS D8 1k
-rd9 DS D9 1k
-rd10 DS D10 1k
-rd11 DS D11 1k
-rd12 DS D12 1k
-rd13 DS D13 1k
-rd14 DS D14 1k
-rd15 DS D15 1k
-rd16 DS D16 1k
-rd17 DS D17 1k
-rd18 DS D18 1k
-rd19 DS D19 1k
-rd20 DS D20 1k
-rd21 DS D21 1k
-rd22 DS D22 1k
-rd23 DS D23 1k
-rd24 DS D24 1k
-rd25 DS D25 1k
-rd26 DS D26 1k
-rd27 DS D27 1k
-rd28 DS D28 1k
-rd29 DS D29 1k
-rd30 DS D30 1k
-rd31 DS D31 1k
-rd32 DS D32 1k
-rd33 DS D33 1k
-rd34 DS D34 1k
-rd35 DS D35 1k
-rd36 DS D36 1k
-rd37 DS D37 1k
-rd38 DS D38 1k
-rd39 DS D39 1k
-rd40 DS D40 1k
-rd41 DS D41 1k
-rd42 DS D42 1k
-rd43 DS D43 1k
-rd44 DS D44 1k
-rd45 DS D45 1k
-rd46 DS D46 1k
-rd47 DS D47 1k
-rd48 DS D48 1k
-rd49 DS D49 1k
-rd50 DS D50 1k
-rd51 DS D51 1k
-rd52 DS D52 1k
-rd53 DS D53 1k
-rd54 DS D54 1k
-rd55 DS D55 1k
-rd56 DS D56 1k
-rd57 DS D57 1k
-rd58 DS D58 1k
-rd59 DS D59 1k
-rd60 DS D60 1k
-rd61 DS D61 1k
-rd62 DS D62 1k
-rd63 DS D63 1k
-rd64 DS D64 1k
-rd65 DS D65 1k
+* CONTROL PINS
+* Reset holds code 0 at the operating points and ends before the first falling edge.
+* The code is 255 from the rising edge at 10 ns to the one at 30 ns, so the outputs step
+* up on the rising edge at 20 ns and down on the one at 40 ns.
+vrst RSTS 0 pwl(0 0 2n 0 2.1n {vddd})
+rrst RSTS RST_N 50
+vcode CODES 0 pwl(0 0 10n 0 10.1n {vddd} 30n {vddd} 30.1n 0)
+rcode CODES CODE 50
+ccode CODE 0 5f
+vfreeze FREEZE 0 {vddd}
+
+* ENCODER
+* register clock-to-output in the d_cosim delay, register drive as 100 ps edges behind 1 kohm
+.model input_bridge adc_bridge (in_low = {vddd/2} in_high = {vddd/2} rise_delay = 10p fall_delay = 10p)
+ain [LEAF RST_N CODE CODE CODE CODE CODE CODE CODE CODE FREEZE 0 0 0] [leaf_d rst_n_d code7_d
++ code6_d code5_d code4_d code3_d code2_d code1_d code0_d freeze_d ptr2_d ptr1_d ptr0_d]
++ input_bridge
+.model dem_encoder d_cosim (simulation = "$ROOT/build/dem_encoder_cosim.so" delay = 0.3n)
+adut [leaf_d rst_n_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d freeze_d ptr2_d ptr1_d ptr0_d] [
++ dout65 dout64 dout63 dout62 dout61 dout60 dout59 dout58 dout57 dout56 dout55 dout54 dout53 dout52
++ dout51 dout50 dout49 dout48 dout47 dout46 dout45 dout44 dout43 dout42 dout41 dout40 dout39 dout38
++ dout37 dout36 dout35 dout34 dout33 dout32 dout31 dout30 dout29 dout28 dout27 dout26 dout25 dout24
++ dout23 dout22 dout21 dout20 dout19 dout18 dout17 dout16 dout15 dout14 dout13 dout12 dout11 dout10
++ dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0]
++ null dem_encoder
+.model drive_bridge dac_bridge (out_low = 0 out_high = {vddd} out_undef = {vddd/2}
++ input_load = 1f t_rise = 100p t_fall = 100p)
+adrive [dout65 dout64 dout63 dout62 dout61 dout60 dout59 dout58 dout57 dout56 dout55 dout54 dout53
++ dout52 dout51 dout50 dout49 dout48 dout47 dout46 dout45 dout44 dout43 dout42 dout41 dout40 dout39
++ dout38 dout37 dout36 dout35 dout34 dout33 dout32 dout31 dout30 dout29 dout28 dout27 dout26 dout25
++ dout24 dout23 dout22 dout21 dout20 dout19 dout18 dout17 dout16 dout15 dout14 dout13 dout12 dout11
++ dout10 dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0]
++ [drive65 drive64 drive63 drive62 drive61 drive60 drive59 drive58 drive57 drive56 drive55 drive54
++ drive53 drive52 drive51 drive50 drive49 drive48 drive47 drive46 drive45 drive44 drive43 drive42
++ drive41 drive40 drive39 drive38 drive37 drive36 drive35 drive34 drive33 drive32 drive31 drive30
++ drive29 drive28 drive27 drive26 drive25 drive24 drive23 drive22 drive21 drive20 drive19 drive18
++ drive17 drive16 drive15 drive14 drive13 drive12 drive11 drive10 drive9 drive8 drive7 drive6 drive5
++ drive4 drive3 drive2 drive1 drive0] drive_bridge
+* vfinal only sets the DC codes of the final values and is 0 V in the transient.
+vfinal0 reg0 drive0 0
+rdrive0 reg0 D0 1k
+vfinal1 reg1 drive1 0
+rdrive1 reg1 D1 1k
+vfinal2 reg2 drive2 0
+rdrive2 reg2 D2 1k
+vfinal3 reg3 drive3 0
+rdrive3 reg3 D3 1k
+vfinal4 reg4 drive4 0
+rdrive4 reg4 D4 1k
+vfinal5 reg5 drive5 0
+rdrive5 reg5 D5 1k
+vfinal6 reg6 drive6 0
+rdrive6 reg6 D6 1k
+vfinal7 reg7 drive7 0
+rdrive7 reg7 D7 1k
+vfinal8 reg8 drive8 0
+rdrive8 reg8 D8 1k
+vfinal9 reg9 drive9 0
+rdrive9 reg9 D9 1k
+vfinal10 reg10 drive10 0
+rdrive10 reg10 D10 1k
+vfinal11 reg11 drive11 0
+rdrive11 reg11 D11 1k
+vfinal12 reg12 drive12 0
+rdrive12 reg12 D12 1k
+vfinal13 reg13 drive13 0
+rdrive13 reg13 D13 1k
+vfinal14 reg14 drive14 0
+rdrive14 reg14 D14 1k
+vfinal15 reg15 drive15 0
+rdrive15 reg15 D15 1k
+vfinal16 reg16 drive16 0
+rdrive16 reg16 D16 1k
+vfinal17 reg17 drive17 0
+rdrive17 reg17 D17 1k
+vfinal18 reg18 drive18 0
+rdrive18 reg18 D18 1k
+vfinal19 reg19 drive19 0
+rdrive19 reg19 D19 1k
+vfinal20 reg20 drive20 0
+rdrive20 reg20 D20 1k
+vfinal21 reg21 drive21 0
+rdrive21 reg21 D21 1k
+vfinal22 reg22 drive22 0
+rdrive22 reg22 D22 1k
+vfinal23 reg23 drive23 0
+rdrive23 reg23 D23 1k
+vfinal24 reg24 drive24 0
+rdrive24 reg24 D24 1k
+vfinal25 reg25 drive25 0
+rdrive25 reg25 D25 1k
+vfinal26 reg26 drive26 0
+rdrive26 reg26 D26 1k
+vfinal27 reg27 drive27 0
+rdrive27 reg27 D27 1k
+vfinal28 reg28 drive28 0
+rdrive28 reg28 D28 1k
+vfinal29 reg29 drive29 0
+rdrive29 reg29 D29 1k
+vfinal30 reg30 drive30 0
+rdrive30 reg30 D30 1k
+vfinal31 reg31 drive31 0
+rdrive31 reg31 D31 1k
+vfinal32 reg32 drive32 0
+rdrive32 reg32 D32 1k
+vfinal33 reg33 drive33 0
+rdrive33 reg33 D33 1k
+vfinal34 reg34 drive34 0
+rdrive34 reg34 D34 1k
+vfinal35 reg35 drive35 0
+rdrive35 reg35 D35 1k
+vfinal36 reg36 drive36 0
+rdrive36 reg36 D36 1k
+vfinal37 reg37 drive37 0
+rdrive37 reg37 D37 1k
+vfinal38 reg38 drive38 0
+rdrive38 reg38 D38 1k
+vfinal39 reg39 drive39 0
+rdrive39 reg39 D39 1k
+vfinal40 reg40 drive40 0
+rdrive40 reg40 D40 1k
+vfinal41 reg41 drive41 0
+rdrive41 reg41 D41 1k
+vfinal42 reg42 drive42 0
+rdrive42 reg42 D42 1k
+vfinal43 reg43 drive43 0
+rdrive43 reg43 D43 1k
+vfinal44 reg44 drive44 0
+rdrive44 reg44 D44 1k
+vfinal45 reg45 drive45 0
+rdrive45 reg45 D45 1k
+vfinal46 reg46 drive46 0
+rdrive46 reg46 D46 1k
+vfinal47 reg47 drive47 0
+rdrive47 reg47 D47 1k
+vfinal48 reg48 drive48 0
+rdrive48 reg48 D48 1k
+vfinal49 reg49 drive49 0
+rdrive49 reg49 D49 1k
+vfinal50 reg50 drive50 0
+rdrive50 reg50 D50 1k
+vfinal51 reg51 drive51 0
+rdrive51 reg51 D51 1k
+vfinal52 reg52 drive52 0
+rdrive52 reg52 D52 1k
+vfinal53 reg53 drive53 0
+rdrive53 reg53 D53 1k
+vfinal54 reg54 drive54 0
+rdrive54 reg54 D54 1k
+vfinal55 reg55 drive55 0
+rdrive55 reg55 D55 1k
+vfinal56 reg56 drive56 0
+rdrive56 reg56 D56 1k
+vfinal57 reg57 drive57 0
+rdrive57 reg57 D57 1k
+vfinal58 reg58 drive58 0
+rdrive58 reg58 D58 1k
+vfinal59 reg59 drive59 0
+rdrive59 reg59 D59 1k
+vfinal60 reg60 drive60 0
+rdrive60 reg60 D60 1k
+vfinal61 reg61 drive61 0
+rdrive61 reg61 D61 1k
+vfinal62 reg62 drive62 0
+rdrive62 reg62 D62 1k
+vfinal63 reg63 drive63 0
+rdrive63 reg63 D63 1k
+vfinal64 reg64 drive64 0
+rdrive64 reg64 D64 1k
+vfinal65 reg65 drive65 0
+rdrive65 reg65 D65 1k
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* XSPICE devices cut trtol to 1 for the whole circuit, which triples the timepoints of
+* the analog core; keep the analog default
+set xtrtol=7
 
 * FINAL VALUES
-* DC outputs of codes 0 and 255 from operating points with the latches transparent
+* DC outputs of codes 0 and 255 from operating points with the latches transparent. Reset
+* holds the encoder at code 0, and code 255 raises every control but unit 7 of subarray 0.
 op
 let rail = v(vddd)
 let p0 = i(vmp)
 let n0 = i(vmn)
 set opplot = $curplot
-alter vstepdc dc = $&rail
+let bit = 0
+while bit < 66
+  if bit <> 7
+    alter vfinal$&bit dc = $&rail
+  end
+  let bit = bit + 1
+end
 op
 let p255 = i(vmp)
 let n255 = i(vmn)
@@ -110,28 +217,27 @@ let final_n0 = {$opplot}.n0
 let final_p255 = {$fullplot}.p255
 let final_n255 = {$fullplot}.n255
 wrdata step_final.txt final_p0 final_n0 final_p255 final_n255
-alter vstepdc dc = 0
+let bit = 0
+while bit < 66
+  alter vfinal$&bit dc = 0
+  let bit = bit + 1
+end
 
 * STEP
-save v(CLK) i(vmp) i(vmn) v(xdut.vbp) v(vddd)
-save v(xdut.xarray.xu0.common) @m.xdut.xarray.xu0.xmp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xarray.xu0.xmn.msky130_fd_pr__pfet_01v8_lvt[id]
-save v(xdut.xarray.xu8.common) @m.xdut.xarray.xu8.xmp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xarray.xu8.xmn.msky130_fd_pr__pfet_01v8_lvt[id]
-save v(xdut.xarray.xu63.common) @m.xdut.xarray.xu63.xmp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xarray.xu63.xmn.msky130_fd_pr__pfet_01v8_lvt[id]
-save v(xdut.xarray.xhalf.common) @m.xdut.xarray.xhalf.xmp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xarray.xhalf.xmn.msky130_fd_pr__pfet_01v8_lvt[id]
-save v(xdut.xarray.xquarter.common) @m.xdut.xarray.xquarter.xmp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xarray.xquarter.xmn.msky130_fd_pr__pfet_01v8_lvt[id]
-tran 10p 110n 0 50p
+* the array-side gates of every pair, for the switching times
+set gates = ( )
+let bit = 0
+while bit < 66
+  set gates = ( $gates v(xdut.gp$&bit) v(xdut.gn$&bit) )
+  let bit = bit + 1
+end
+save v(CLK) i(vmp) i(vmn) v(xdut.vbp) v(vddd) $gates
+* ARRAY SAVES
+tran 10p 60n 0 50p
 let vbp = v(xdut.vbp)
 let vddd = v(vddd)
-let common_u0 = v(xdut.xarray.xu0.common)
-let pair_u0 = abs(@m.xdut.xarray.xu0.xmp.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xarray.xu0.xmn.msky130_fd_pr__pfet_01v8_lvt[id])
-let common_u8 = v(xdut.xarray.xu8.common)
-let pair_u8 = abs(@m.xdut.xarray.xu8.xmp.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xarray.xu8.xmn.msky130_fd_pr__pfet_01v8_lvt[id])
-let common_u63 = v(xdut.xarray.xu63.common)
-let pair_u63 = abs(@m.xdut.xarray.xu63.xmp.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xarray.xu63.xmn.msky130_fd_pr__pfet_01v8_lvt[id])
-let common_half = v(xdut.xarray.xhalf.common)
-let pair_half = abs(@m.xdut.xarray.xhalf.xmp.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xarray.xhalf.xmn.msky130_fd_pr__pfet_01v8_lvt[id])
-let common_quarter = v(xdut.xarray.xquarter.common)
-let pair_quarter = abs(@m.xdut.xarray.xquarter.xmp.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xarray.xquarter.xmn.msky130_fd_pr__pfet_01v8_lvt[id])
+* ARRAY PROBES
 wrdata step.txt v(clk) i(vmp) i(vmn) vbp vddd common_u0 pair_u0 common_u8 pair_u8 common_u63 pair_u63 common_half pair_half common_quarter pair_quarter
+wrdata step_gates.txt $gates
 .endc
 .end

@@ -4,11 +4,12 @@
 
 .include "$ROOT/spice/caddis_nest.spice"
 .include "$ROOT/spice/clock_tree.spice"
-.include "$ROOT/spice/unit_array.spice"
 .include "$ROOT/benches/frozen_decoder.spice"
 .include "$ROOT/benches/harness.spice"
 .include "$ROOT/benches/static_drive.spice"
 .include "$ROOT/benches/sweep_mode.spice"
+* the first point converges directly only from the drivers' known state
+.include "$ROOT/benches/sweep_nodeset.spice"
 
 * tester code set {0, 1, 2, 4, 8, ..., 28, 32, 64, ..., 224} at every pointer, as one index
 * from 0 to 135 (17 codes a pointer), so that one DC sweep covers it

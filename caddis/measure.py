@@ -3,6 +3,8 @@
 Every function checks its input and raises MeasureError on anything it cannot
 judge, so that a missing or garbled result never reads as a pass.
 """
+import re
+
 import numpy as np
 from scipy import stats
 
@@ -101,16 +103,6 @@ def excursion(time, signal, start, stop, reference):
     return float(np.max(np.abs(signal[window] - reference)))
 
 
-# NOISE
-
-def noise_current(noise_voltage, output_impedance):
-    """Output noise current density from the .noise voltage and |Zout|."""
-    for name, value in (("noise_voltage", noise_voltage), ("output_impedance", output_impedance)):
-        if not np.isfinite(value) or value <= 0:
-            raise MeasureError(f"{name} must be a positive number, got {value}")
-    return float(noise_voltage / output_impedance)
-
-
 # SINE AND POWER
 
 def best_fit_error(codes, current):
@@ -161,3 +153,54 @@ def crossings(time, signal, level, rising=True):
     t0, t1 = time[index], time[index + 1]
     s0, s1 = signal[index], signal[index + 1]
     return t0 + (t1 - t0) * (level - s0) / (s1 - s0)
+
+
+# SWITCHING SKEW
+
+def switching_time(time, gate_p, gate_n, start, stop, to_ioutp):
+    """Time at which a switch pair's gates cross inside [start, stop].
+
+    The pair steers to IOUTP when its GP falls below GN (to_ioutp) and to IOUTN
+    otherwise. It must start on the other side and cross exactly once.
+    """
+    time = _finite("time", time)
+    difference = _finite("gate_p", gate_p, time.size) - _finite("gate_n", gate_n, time.size)
+    window = (time >= start) & (time <= stop)
+    if np.count_nonzero(window) < 2:
+        raise MeasureError("switching window holds fewer than two samples")
+    sign = -1.0 if to_ioutp else 1.0
+    wanted = sign * difference[window]
+    if wanted[0] >= 0 or wanted[-1] <= 0:
+        raise MeasureError("pair does not switch the expected way inside the window")
+    found = crossings(time[window], wanted, 0.0)
+    if found.size != 1:
+        raise MeasureError(f"pair crosses {found.size} times inside the window")
+    return float(found[0])
+
+
+def spread_of_means(values, groups):
+    """Largest less smallest of the group means of values."""
+    values = _finite("values", values)
+    groups = np.asarray(groups)
+    if groups.shape != values.shape:
+        raise MeasureError("one group is needed for every value")
+    means = [np.mean(values[groups == group]) for group in np.unique(groups)]
+    if len(means) < 2:
+        raise MeasureError("need at least two groups")
+    return float(max(means) - min(means))
+
+
+# CONVERGENCE
+
+_AIDS = re.compile(r"Starting (dynamic |true |spice3 )?gmin stepping|Starting source stepping|Transient op started",
+                   re.IGNORECASE)
+
+
+def convergence_aids(log_text):
+    """Number of times an operating point needed gmin or source stepping or a transient.
+
+    The log must come from a finished ngspice run, so an empty or cut log is refused.
+    """
+    if "Simulation executed from .control section" not in log_text and "Total analysis time" not in log_text:
+        raise MeasureError("ngspice log is empty or the run did not finish")
+    return sum(1 for line in log_text.splitlines() if _AIDS.search(line))

@@ -9,13 +9,22 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, stimulus, tester
+from . import dem, measure, stimulus, tester
 from .measure import LSB_A, MeasureError
 from .spicedata import read_wrdata
 
 
 def _print(name, value):
     print(f"{name} = {value:.6g}")
+
+
+def _print_aids(folder):
+    """Operating points of the run that needed gmin or source stepping or a transient."""
+    try:
+        text = (folder / "run.log").read_text(errors="replace")
+    except OSError as error:
+        raise MeasureError(f"cannot read the run's log: {error}") from None
+    _print("op_aids", measure.convergence_aids(text))
 
 
 def ramp(folder):
@@ -27,6 +36,7 @@ def ramp(folder):
     _print("dnl_lsb", dnl)
     _print("inl_lsb", inl)
     _print("ifs_ma", measure.full_scale(data["i(vmp)"]) * 1e3)
+    _print_aids(folder)
 
 
 def tester_bench(folder):
@@ -38,9 +48,9 @@ def tester_bench(folder):
         voltages[key] = voltage
     recovered = tester.recover(readings)
     sweep = read_wrdata(folder / "tester_elements.txt", ["selected", "hold", "current_p"])
-    holds = tester.hold_voltages(voltages)
-    netlist = tester.element_currents(sweep["selected"], sweep["hold"], sweep["current_p"], holds)
+    netlist = tester.reference_currents(sweep["selected"], sweep["hold"], sweep["current_p"], voltages)
     _print("recon_error_lsb", tester.worst_error(recovered, netlist, LSB_A))
+    _print_aids(folder)
 
 
 def sine(folder):
@@ -77,17 +87,41 @@ def noise(folder):
     margin = np.min(stack["vds"][conducting] - stack["vdsat"][conducting])
     _print("margin_mv", margin * 1e3)
 
-    voltage = read_wrdata(folder / "noise_voltage.txt", ["onoise_spectrum"])
-    impedance = read_wrdata(folder / "noise_zout.txt", ["zout"])
-    for name, data in (("noise", voltage["scale"]), ("impedance", impedance["scale"])):
-        if data.size != 1 or abs(data[0] - 10e6) > 1:
-            raise MeasureError(f"{name} is not a single point at 10 MHz")
-    current = measure.noise_current(voltage["onoise_spectrum"][0], impedance["zout"][0])
-    _print("inoise_pa", current * 1e12)
+    elements = read_wrdata(folder / "noise_elements.txt", ["current"])["current"]
+    own = dem.element_currents(elements)
+    redraw = dem.redraw_noise(dem.subarray_sums(own))
+    figures = {}
+    for output in ("p", "n"):
+        spectrum = read_wrdata(folder / f"noise_current_{output}.txt", ["inoise_spectrum", "onoise_spectrum"])
+        if spectrum["scale"].size != 1 or abs(spectrum["scale"][0] - 10e6) > 1:
+            raise MeasureError(f"noise of IOUT{output.upper()} is not a single point at 10 MHz")
+        # the noise input is a current on the output itself, so inoise is onoise over |Zout|
+        thermal = float(spectrum["inoise_spectrum"][0])
+        if not (np.isfinite(thermal) and thermal > 0 and spectrum["onoise_spectrum"][0] > 0):
+            raise MeasureError(f"noise of IOUT{output.upper()} is not a positive number")
+        figures[output] = (thermal, float(np.hypot(thermal, redraw)))
+        _print(f"thermal_{output}_pa", thermal * 1e12)
+
+    # the worse output is judged; each cell steers its whole current to one side, so
+    # both outputs see the same redraw term
+    worse = max(figures, key=lambda output: figures[output][1])
+    thermal, total = figures[worse]
+    _print("thermal_pa", thermal * 1e12)
+    _print("dem_pa", redraw * 1e12)
+    _print("inoise_pa", total * 1e12)
+
+    sigma = dem.unit_sigma(own[:64])
+    part = dem.percentile_noise(sigma, float(np.mean(own[:64])))
+    _print("unit_sigma_pct", sigma * 100)
+    _print("noise_p99_pa", float(np.hypot(thermal, part)) * 1e12)
+    _print_aids(folder)
 
 
-STEP_EDGES_NS = (35.0, 75.0)
+STEP_EDGES_NS = (20.0, 40.0)
 STEP_PROBES = ("u0", "u8", "u63", "half", "quarter")
+STEP_PAIRS = 66
+STEP_HELD = 7                # unit 7 of subarray 0 stays on IOUTN
+STEP_SWITCH_WINDOW_NS = 4.9  # the latches close when CLK falls
 
 
 def step(folder):
@@ -131,6 +165,28 @@ def step(folder):
     _print("vbp_kick_mv", max(kick) * 1e3)
     _print("node_swing_mv", max(swing) * 1e3)
     _print("pair_current_pct", min(pair))
+
+    # SWITCHING TIMES
+    gate_names = [f"v(xdut.{gate}{pair})" for pair in range(STEP_PAIRS) for gate in ("gp", "gn")]
+    gates = read_wrdata(folder / "step_gates.txt", gate_names)
+    if gates["scale"].size != time.size or not np.allclose(gates["scale"], time, rtol=0, atol=1e-15):
+        raise MeasureError("step_gates.txt and step.txt do not share one time axis")
+    held = gates[f"v(xdut.gp{STEP_HELD})"] - gates[f"v(xdut.gn{STEP_HELD})"]
+    if np.min(held) <= 0:
+        raise MeasureError(f"pair {STEP_HELD} leaves IOUTN during the step")
+    toggled = np.array([pair for pair in range(STEP_PAIRS) if pair != STEP_HELD])
+    delays = []
+    for edge, to_ioutp in ((up, True), (down, False)):
+        stop = edge + STEP_SWITCH_WINDOW_NS * 1e-9
+        delays.append(np.array([
+            measure.switching_time(time, gates[f"v(xdut.gp{pair})"], gates[f"v(xdut.gn{pair})"],
+                                   edge, stop, to_ioutp) - edge
+            for pair in toggled]))
+    units = toggled < 64
+    subarray = toggled[units] // 8
+    skew = max(measure.spread_of_means(delay[units], subarray) for delay in delays)
+    _print("skew_ps", skew * 1e12)
+    _print("edge_skew_ps", float(np.max(np.abs(delays[0] - delays[1]))) * 1e12)
 
 
 def read_values_row(path, names):

@@ -6,8 +6,8 @@ import numpy as np
 
 PERIOD_NS = 10.0
 RESET_CYCLES = 8
-SAMPLES = 64
-CYCLES_IN_RECORD = 29
+SAMPLES = 32
+CYCLES_IN_RECORD = 15
 EDGE_NS = 0.1
 FIRST_CHANGE_NS = 85.0     # rising CLK edge after the eighth falling edge
 LATENCY_EDGES = 1          # dem_encoder registers once, on the falling edge

@@ -97,6 +97,29 @@ def element_currents(selected, hold, current, holds):
     return result
 
 
+def reference_currents(selected, hold, current, voltages):
+    """Netlist currents at the output voltages that the recovery of each element uses.
+
+    Units 0 to 6 and the LSB cells are taken at the mean of their two readings.
+    Unit 7 is recovered from seven subarray totals less units 0 to 6, so its
+    reference repeats that arithmetic on the netlist currents, each total at the
+    mean voltage of its own pair of readings.
+    """
+    holds = hold_voltages(voltages)
+    reference = element_currents(selected, hold, current, holds)
+    for s in range(8):
+        totals = []
+        for p in POINTERS:
+            if p == s:
+                continue
+            m = (s - p) % 8
+            level = (voltages[(p, 32 * m)] + voltages[(p, 32 * (m - 1))]) / 2
+            at_level = element_currents(selected, hold, current, np.full(66, level))
+            totals.append(at_level[8 * s:8 * s + 8].sum())
+        reference[8 * s + 7] = np.mean(totals) - reference[8 * s:8 * s + 7].sum()
+    return reference
+
+
 def worst_error(recovered, netlist, lsb):
     """Worst |recovered - netlist| over the 66 elements, in LSB."""
     recovered = np.asarray(recovered, dtype=float)

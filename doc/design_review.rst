@@ -96,3 +96,159 @@ the benches, and no limit was eased.
      - Each model sample is the output averaged over one whole clock period,
        transitions included, with a test in which a large skew must lower SFDR.
      - model bench (not built yet, listed in signoff/pending)
+
+Second round
+------------
+
+The whole circuit was then reviewed at every corner on the schematic: the
+netlists, the step and noise runs at ss_cold and ff_hot, the measurement code
+against planted slips, the stand-in decoder against the RTL, and an independent
+DEM calculation from the element currents of three tester seeds. A further
+reviewer worked the changed plan by hand and in Python.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - D1
+     - The noise row left out the DEM redraw noise, 19 to 37 pA/rtHz at tt from
+       three tester seeds and about 44 pA/rtHz at ss_cold beside 13 pA/rtHz of
+       thermal noise. At 0.236 % unit sigma the 99th-percentile part reaches
+       74 pA/rtHz.
+     - serious
+     - The noise figure is the .noise estimate in RSS with the redraw noise of the
+       run's own element currents, on five seeds at every corner. The source was
+       lengthened to L = 12 for a unit sigma near 0.11 % at ss_cold.
+     - noise bench (thermal_pa, dem_pa, inoise_pa, noise_p99_pa with a goal of
+       47.9 pA/rtHz); tests/test_dem.py holds the closed form against the
+       encoder's own LFSR sequence
+   * - D2
+     - IR drop on VDDA is invisible to every row. A linear drop of 2.1 mV end to
+       end gives 0.8 LSB of INL at a frozen pointer.
+     - serious
+     - VDDA mesh fed at the array's centre, array configuration extracted with
+       resistance, source spread at most 0.3 mV.
+     - drawn array and its configuration (listed in signoff/pending until built)
+   * - D3
+     - Wire loads far too low: a clock branch across a 350 um row carried 6 fF,
+       and no wire had resistance, so the 66 clocks arrived within 0.5 ps by
+       construction.
+     - serious
+     - Loads outside the array taken from the floorplan's lengths, with their
+       resistance.
+     - step bench (skew_ps, edge_skew_ps with goals)
+   * - D4
+     - At ss_cold both gates stay below VDDD/2 together for 375 ps and the
+       full-rail swing feeds a 5 LSB spike through to IOUTP.
+     - minor
+     - The model carries a measured glitch charge per transition.
+     - model bench (not built yet, listed in signoff/pending)
+   * - D5
+     - Full scale 2.2 % low at ss_cold, because the replica sink runs at 0.39 V
+       of Vds against the diode's 0.74 V.
+     - minor
+     - The sinks were lengthened from L = 4 to L = 8. A cascoded sink does not fit
+       under VBP (0.30 V at ss_cold), so the rest is left and held by the goal.
+     - ramp.ifs_ma goal (1.992 mA within 5 %)
+   * - D6
+     - The step bench launched D from an ideal source 0.5 ns after the CLK pin,
+       a timing that the encoder does not give.
+     - minor
+     - D is launched from the tree's LEAF edge plus the encoder's clock-to-output.
+     - step bench
+   * - V1
+     - Seven planted slips in the step, ramp and tester figures passed the suite.
+     - serious
+     - Known-answer tests with unequal values in both orders for every worst pick.
+     - tests/test_post_static.py, tests/test_step.py, tests/test_measure.py;
+       tests/test_slips.py applies each slip to a copy and requires a failure
+   * - V2
+     - The stand-in decoder of the static benches was tied to nothing.
+     - minor
+     - An ngspice DC sweep of the decoder is compared with an Icarus dump of the
+       encoder for every code and pointer.
+     - tests/test_decoder.py
+   * - V3
+     - The stretch rows sfdr_stretch and dem_gain have no bench.
+     - minor
+     - Listed as not built.
+     - signoff/pending
+   * - V5
+     - Noise was judged on IOUTP only.
+     - minor
+     - Both outputs are simulated and the worse one judged.
+     - noise bench (thermal_p_pa, thermal_n_pa)
+   * - V6
+     - The README named a Yosys synthesis check that nothing ran.
+     - minor
+     - The claim was dropped; synthesis comes with the flow script.
+     - README
+   * - V7
+     - requirements.txt did not ask for the numpy that has np.trapezoid.
+     - minor
+     - numpy 2.0 or later, and only the packages that the project imports.
+     - .ci/run installs from requirements.txt
+   * - V8
+     - The tester's reference for unit 7 was taken at one pair of readings,
+       while its recovery uses seven subarray totals less six units.
+     - minor
+     - The reference repeats the recovery's arithmetic on the netlist currents,
+       each term at the mean voltage of its own pair of readings.
+     - tests/test_tester.py (unit seven reference)
+   * - P1
+     - DEM redraws a fixed subarray difference like mismatch, so 0.3 mV of supply
+       on one subarray gives about 61 pA/rtHz.
+     - serious
+     - A budget on the subarray means (0.025 mV, 10 pA/rtHz).
+     - array configuration (listed in signoff/pending until built)
+   * - P2
+     - Skew is redrawn too: 20 ps between alternate branches gives 23 pA/rtHz.
+     - serious
+     - 7 ps between subarray means and 3 ps between edges.
+     - step bench goals; model bench for the redraw noise with measured delays
+       (not built yet)
+   * - P3
+     - 0.2 mV of VBP kick moves full scale by 0.60 LSB at ss_cold.
+     - serious
+     - VBP kick goal of 0.05 mV and the final value from an operating point.
+     - step bench
+   * - P4
+     - The finished macro needs about 218 CPU minutes against 30 minutes on 8
+       cores.
+     - serious
+     - The sine record was cut from 64 to 32 samples, the noise bench takes each
+       element's current from its operating point instead of a sweep, and the
+       measured times are in the README.
+     - README CPU table and CI time
+   * - P5
+     - The gm/I lever was overstated: lowering gm/I at a fixed L leaves
+       sigma(I)/I unchanged in strong inversion.
+     - moderate
+     - The source's length is the lever.
+     - noise bench margin_mv and noise_p99_pa
+   * - M1
+     - Eight whole-core runs at once filled 17 of 23 GB.
+     - minor
+     - The Makefile sets signoff's -j from the free memory (2.5 GB a run) and
+       the cores.
+     - Makefile, README
+   * - M2
+     - The .noise analysis did not converge directly and spent over 20 minutes
+       in source stepping.
+     - serious
+     - The cause was nrd = nrs = 0 on every transistor: BSIM4 resets those
+       resistances in its noise evaluation and the solver then crawled. The
+       schematics take the kit's 0.29 / W squares, and nodesets on every driver
+       node let the operating point converge directly.
+     - noise bench logs
+   * - M3
+     - One ramp seed lost the warm start at 64 of 256 codes.
+     - serious
+     - See signoff/pending and the design notes for what the logs of the
+       landing run show.
+     - ramp logs of the CI run

@@ -90,145 +90,4 @@ xhalf VDDA VBP VBC GP65 GN65 IOUTP IOUTN half_cell
 * The ring of 44 dummy units comes with the drawn array. Left out here, because with every
 * terminal on VDDA they carry nothing and double the parse time of every bench.
 
-* ESTIMATED WIRE LOADS
-* Each output bus is taken as 3 mm of metal at 0.13 fF/um, made of eight row trunks of
-* 350 um, a 250 um spine and the detours that equalise length per subarray.
-cbusp IOUTP VDDA 400f
-cbusn IOUTN VDDA 400f
-* Output stubs of 20 um, one per switch drain
-cstubp0 IOUTP VDDA 2.5f
-cstubn0 IOUTN VDDA 2.5f
-cstubp1 IOUTP VDDA 2.5f
-cstubn1 IOUTN VDDA 2.5f
-cstubp2 IOUTP VDDA 2.5f
-cstubn2 IOUTN VDDA 2.5f
-cstubp3 IOUTP VDDA 2.5f
-cstubn3 IOUTN VDDA 2.5f
-cstubp4 IOUTP VDDA 2.5f
-cstubn4 IOUTN VDDA 2.5f
-cstubp5 IOUTP VDDA 2.5f
-cstubn5 IOUTN VDDA 2.5f
-cstubp6 IOUTP VDDA 2.5f
-cstubn6 IOUTN VDDA 2.5f
-cstubp7 IOUTP VDDA 2.5f
-cstubn7 IOUTN VDDA 2.5f
-cstubp8 IOUTP VDDA 2.5f
-cstubn8 IOUTN VDDA 2.5f
-cstubp9 IOUTP VDDA 2.5f
-cstubn9 IOUTN VDDA 2.5f
-cstubp10 IOUTP VDDA 2.5f
-cstubn10 IOUTN VDDA 2.5f
-cstubp11 IOUTP VDDA 2.5f
-cstubn11 IOUTN VDDA 2.5f
-cstubp12 IOUTP VDDA 2.5f
-cstubn12 IOUTN VDDA 2.5f
-cstubp13 IOUTP VDDA 2.5f
-cstubn13 IOUTN VDDA 2.5f
-cstubp14 IOUTP VDDA 2.5f
-cstubn14 IOUTN VDDA 2.5f
-cstubp15 IOUTP VDDA 2.5f
-cstubn15 IOUTN VDDA 2.5f
-cstubp16 IOUTP VDDA 2.5f
-cstubn16 IOUTN VDDA 2.5f
-cstubp17 IOUTP VDDA 2.5f
-cstubn17 IOUTN VDDA 2.5f
-cstubp18 IOUTP VDDA 2.5f
-cstubn18 IOUTN VDDA 2.5f
-cstubp19 IOUTP VDDA 2.5f
-cstubn19 IOUTN VDDA 2.5f
-cstubp20 IOUTP VDDA 2.5f
-cstubn20 IOUTN VDDA 2.5f
-cstubp21 IOUTP VDDA 2.5f
-cstubn21 IOUTN VDDA 2.5f
-cstubp22 IOUTP VDDA 2.5f
-cstubn22 IOUTN VDDA 2.5f
-cstubp23 IOUTP VDDA 2.5f
-cstubn23 IOUTN VDDA 2.5f
-cstubp24 IOUTP VDDA 2.5f
-cstubn24 IOUTN VDDA 2.5f
-cstubp25 IOUTP VDDA 2.5f
-cstubn25 IOUTN VDDA 2.5f
-cstubp26 IOUTP VDDA 2.5f
-cstubn26 IOUTN VDDA 2.5f
-cstubp27 IOUTP VDDA 2.5f
-cstubn27 IOUTN VDDA 2.5f
-cstubp28 IOUTP VDDA 2.5f
-cstubn28 IOUTN VDDA 2.5f
-cstubp29 IOUTP VDDA 2.5f
-cstubn29 IOUTN VDDA 2.5f
-cstubp30 IOUTP VDDA 2.5f
-cstubn30 IOUTN VDDA 2.5f
-cstubp31 IOUTP VDDA 2.5f
-cstubn31 IOUTN VDDA 2.5f
-cstubp32 IOUTP VDDA 2.5f
-cstubn32 IOUTN VDDA 2.5f
-cstubp33 IOUTP VDDA 2.5f
-cstubn33 IOUTN VDDA 2.5f
-cstubp34 IOUTP VDDA 2.5f
-cstubn34 IOUTN VDDA 2.5f
-cstubp35 IOUTP VDDA 2.5f
-cstubn35 IOUTN VDDA 2.5f
-cstubp36 IOUTP VDDA 2.5f
-cstubn36 IOUTN VDDA 2.5f
-cstubp37 IOUTP VDDA 2.5f
-cstubn37 IOUTN VDDA 2.5f
-cstubp38 IOUTP VDDA 2.5f
-cstubn38 IOUTN VDDA 2.5f
-cstubp39 IOUTP VDDA 2.5f
-cstubn39 IOUTN VDDA 2.5f
-cstubp40 IOUTP VDDA 2.5f
-cstubn40 IOUTN VDDA 2.5f
-cstubp41 IOUTP VDDA 2.5f
-cstubn41 IOUTN VDDA 2.5f
-cstubp42 IOUTP VDDA 2.5f
-cstubn42 IOUTN VDDA 2.5f
-cstubp43 IOUTP VDDA 2.5f
-cstubn43 IOUTN VDDA 2.5f
-cstubp44 IOUTP VDDA 2.5f
-cstubn44 IOUTN VDDA 2.5f
-cstubp45 IOUTP VDDA 2.5f
-cstubn45 IOUTN VDDA 2.5f
-cstubp46 IOUTP VDDA 2.5f
-cstubn46 IOUTN VDDA 2.5f
-cstubp47 IOUTP VDDA 2.5f
-cstubn47 IOUTN VDDA 2.5f
-cstubp48 IOUTP VDDA 2.5f
-cstubn48 IOUTN VDDA 2.5f
-cstubp49 IOUTP VDDA 2.5f
-cstubn49 IOUTN VDDA 2.5f
-cstubp50 IOUTP VDDA 2.5f
-cstubn50 IOUTN VDDA 2.5f
-cstubp51 IOUTP VDDA 2.5f
-cstubn51 IOUTN VDDA 2.5f
-cstubp52 IOUTP VDDA 2.5f
-cstubn52 IOUTN VDDA 2.5f
-cstubp53 IOUTP VDDA 2.5f
-cstubn53 IOUTN VDDA 2.5f
-cstubp54 IOUTP VDDA 2.5f
-cstubn54 IOUTN VDDA 2.5f
-cstubp55 IOUTP VDDA 2.5f
-cstubn55 IOUTN VDDA 2.5f
-cstubp56 IOUTP VDDA 2.5f
-cstubn56 IOUTN VDDA 2.5f
-cstubp57 IOUTP VDDA 2.5f
-cstubn57 IOUTN VDDA 2.5f
-cstubp58 IOUTP VDDA 2.5f
-cstubn58 IOUTN VDDA 2.5f
-cstubp59 IOUTP VDDA 2.5f
-cstubn59 IOUTN VDDA 2.5f
-cstubp60 IOUTP VDDA 2.5f
-cstubn60 IOUTN VDDA 2.5f
-cstubp61 IOUTP VDDA 2.5f
-cstubn61 IOUTN VDDA 2.5f
-cstubp62 IOUTP VDDA 2.5f
-cstubn62 IOUTN VDDA 2.5f
-cstubp63 IOUTP VDDA 2.5f
-cstubn63 IOUTN VDDA 2.5f
-cstubp64 IOUTP VDDA 2.5f
-cstubn64 IOUTN VDDA 2.5f
-cstubp65 IOUTP VDDA 2.5f
-cstubn65 IOUTN VDDA 2.5f
-* Bias lines along every row
-cvbp VBP VDDA 300f
-cvbc VBC VDDA 300f
 .ends unit_array

@@ -37,6 +37,27 @@ def test_worst_is_taken_from_either_output():
     assert first[0] > 0.25
 
 
+@pytest.mark.parametrize("step_on", ["p", "n"])
+def test_worst_linearity_of_known_errors_on_both_outputs(step_on):
+    # a 1.6 LSB step at code 128 on one output, a 0.45 LSB bow on the other
+    step = CODES + 0.6 * (CODES >= 128)
+    bow = CODES + 0.45 * 4 * CODES * (255 - CODES) / 255 ** 2
+    rising_p, rising_n = (step, bow) if step_on == "p" else (bow, step)
+    dnl, inl = measure.worst_linearity(rising_p * LSB, (259 - rising_n) * LSB)
+    assert dnl == pytest.approx(255 * 1.6 / 255.6 - 1, rel=1e-9)
+    assert inl == pytest.approx(0.45 * 4 * 127 * 128 / 255 ** 2, rel=1e-9)
+
+
+@pytest.mark.parametrize("larger", ["p", "n"])
+def test_worst_linearity_of_one_figure_in_both_orders(larger):
+    small = CODES + 0.2 * (CODES >= 100)
+    large = CODES + 0.5 * (CODES >= 100)
+    rising_p, rising_n = (large, small) if larger == "p" else (small, large)
+    dnl, inl = measure.worst_linearity(rising_p * LSB, (259 - rising_n) * LSB)
+    assert dnl == pytest.approx(255 * 1.5 / 255.5 - 1, rel=1e-9)
+    assert inl == pytest.approx(100.5 * 255 / 255.5 - 100, rel=1e-9)
+
+
 def test_swapped_output_is_refused():
     with pytest.raises(MeasureError):
         measure.endpoint_linearity((255 - CODES) * LSB)
@@ -99,17 +120,48 @@ def test_settling_input_checks():
         measure.settling_time(time[::-1], signal, 1e-9, 1.0, 2e-3)
 
 
+# EXCURSION
+
+def _kicks(heights):
+    """0.3 V with triangular kicks of 0.2 ns half width, keyed by their peak time in ns."""
+    time = np.linspace(0, 20e-9, 20001)
+    signal = np.full_like(time, 0.3)
+    for peak, height in heights.items():
+        signal += height * np.clip(1 - np.abs(time - peak * 1e-9) / 0.2e-9, 0, None)
+    return time, signal
+
+
+@pytest.mark.parametrize("height", [2e-3, -2e-3])
+def test_excursion_of_one_kick_inside_the_window(height):
+    # larger kicks just before and just after the window must not count
+    time, signal = _kicks({3.7: 5e-3, 6.0: height, 10.4: -7e-3})
+    assert measure.excursion(time, signal, 4e-9, 10e-9, 0.3) == pytest.approx(2e-3, rel=1e-9)
+
+
+@pytest.mark.parametrize("heights", [{5.0: 1e-3, 8.0: -3e-3}, {5.0: -3e-3, 8.0: 1e-3},
+                                     {5.0: 3e-3, 8.0: -1e-3}, {5.0: -1e-3, 8.0: 3e-3}])
+def test_excursion_takes_the_larger_kick_in_either_order(heights):
+    time, signal = _kicks(heights)
+    assert measure.excursion(time, signal, 4e-9, 10e-9, 0.3) == pytest.approx(3e-3, rel=1e-9)
+
+
+def test_excursion_is_measured_from_the_reference():
+    time, signal = _kicks({6.0: 2e-3})
+    assert measure.excursion(time, signal, 4e-9, 10e-9, 0.299) == pytest.approx(3e-3, rel=1e-9)
+
+
+def test_excursion_input_checks():
+    time, signal = _kicks({6.0: 2e-3})
+    with pytest.raises(MeasureError):
+        measure.excursion(time, signal, 30e-9, 40e-9, 0.3)
+    with pytest.raises(MeasureError):
+        measure.excursion(time, signal[:-1], 4e-9, 10e-9, 0.3)
+    signal[7000] = np.nan
+    with pytest.raises(MeasureError):
+        measure.excursion(time, signal, 4e-9, 10e-9, 0.3)
+
+
 # NOISE
-
-def test_noise_current_divides_by_impedance():
-    assert measure.noise_current(1e-9, 50.0) == pytest.approx(20e-12)
-    with pytest.raises(MeasureError):
-        measure.noise_current(1e-9, 0.0)
-    with pytest.raises(MeasureError):
-        measure.noise_current(float("nan"), 50.0)
-
-
-# SINE AND POWER
 
 def test_best_fit_error_of_one_outlier():
     codes = np.array([10, 60, 120, 200, 250, 128, 30, 90], dtype=float)
@@ -119,6 +171,22 @@ def test_best_fit_error_of_one_outlier():
     assert 0.5 < error < 0.8
     assert measure.best_fit_error(codes, codes * LSB) == pytest.approx(0, abs=1e-9)
 
+
+@pytest.mark.parametrize("gain, sign", [(1.0, 1), (1.0, -1), (1.25, 1), (1.25, -1)])
+def test_best_fit_error_in_fitted_lsb(gain, sign):
+    # the pattern has no mean and no slope, so the fitted line is the ideal one
+    codes = np.array([0, 1, 2, 3, 4], dtype=float) * 50
+    pattern = sign * np.array([0.2, -0.3, 0.0, 0.1, 0.0])
+    current = gain * LSB * (codes + pattern) + 5e-6
+    assert measure.best_fit_error(codes, current) == pytest.approx(0.3, rel=1e-9)
+    assert measure.best_fit_error(codes[::-1], current[::-1]) == pytest.approx(0.3, rel=1e-9)
+
+
+@pytest.mark.parametrize("codes, current", [([0, 1], [0, 1]), ([0, 1, 2, 3], [0, np.nan, 2, 3]),
+                                            ([7, 7, 7], [5, 5, 5]), ([0, 1, 2], [0, 1])])
+def test_best_fit_refuses_too_few_or_garbled_samples(codes, current):
+    with pytest.raises(MeasureError):
+        measure.best_fit_error(np.asarray(codes, dtype=float), np.asarray(current, dtype=float) * LSB)
 
 def test_best_fit_refuses_inverted_output():
     codes = np.arange(0, 256, 16, dtype=float)

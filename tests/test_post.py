@@ -5,17 +5,37 @@ from caddis import post, stimulus
 from caddis.measure import LSB_A, MeasureError
 
 
+FINISHED_LOG = "Using KLU as Direct Linear Solver\n\nNo. of Data Rows : 256\nNote: Simulation executed from .control section \n"
+
+
+@pytest.fixture(autouse=True)
+def _finished_run_log(tmp_path):
+    # every post reads the deck's own log for the operating points that needed help
+    (tmp_path / "run.log").write_text(FINISHED_LOG)
+
+
 def _write(path, names, columns):
     rows = np.column_stack(columns)
     lines = [" " + " ".join(names)] + [" ".join(f"{value:.10e}" for value in row) for row in rows]
     path.write_text("\n".join(lines) + "\n")
 
 
-def _noise_files(folder, stack):
+UNIT = 31.25e-6
+
+
+def _noise_files(folder, stack, subarrays=None, thermal_p=1e-9, thermal_n=1e-9):
     _write(folder / "noise_stack.txt", ["number", "vds", "vdsat", "id"],
            [np.arange(len(stack))] + [np.array(column) for column in zip(*stack)])
-    _write(folder / "noise_voltage.txt", ["frequency", "onoise_spectrum"], [[10e6], [1e-9]])
-    _write(folder / "noise_zout.txt", ["frequency", "zout"], [[10e6], [50.0]])
+    for output, voltage in (("p", thermal_p), ("n", thermal_n)):
+        _write(folder / f"noise_current_{output}.txt", ["frequency", "inoise_spectrum", "onoise_spectrum"],
+               [[10e6], [voltage / 50.0], [voltage]])
+    sums = np.full(8, 8 * UNIT) if subarrays is None else np.asarray(subarrays)
+    own = np.concatenate((np.repeat(sums / 8, 8), [UNIT / 4, UNIT / 2]))
+    _write(folder / "noise_elements.txt", ["element", "current"], [np.arange(66), own])
+
+
+def _figures(out):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in out.strip().splitlines()}
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -23,21 +43,64 @@ def test_margin_is_the_least_of_conducting_devices(tmp_path, capsys, order):
     stack = [(0.40, 0.20, 31e-6), (0.35, 0.22, 31e-6), (0.01, 0.20, 1e-12)][::order]
     _noise_files(tmp_path, stack)
     post.noise(tmp_path)
-    out = capsys.readouterr().out
-    assert "margin_mv = 130" in out
-    assert "inoise_pa = 20" in out
+    figures = _figures(capsys.readouterr().out)
+    assert figures["margin_mv"] == pytest.approx(130)
+    # equal subarrays: no redraw noise, so the figure is the thermal part alone
+    assert figures["inoise_pa"] == pytest.approx(20)
+    assert figures["dem_pa"] == pytest.approx(0, abs=1e-6)
 
 
-def test_noise_needs_every_file(tmp_path):
+@pytest.mark.parametrize("swap", [False, True])
+def test_noise_judges_the_worse_output(tmp_path, capsys, swap):
+    # one subarray 0.9 uA high gives half of it as redraw rms, 62.6 pA/rtHz
+    high = np.full(8, 8 * UNIT)
+    high[2] += 0.9e-6
+    quiet, loud = 0.5e-9, 1.5e-9      # 10 and 30 pA/rtHz over 50 ohm
+    thermal_p, thermal_n = (quiet, loud) if swap else (loud, quiet)
+    _noise_files(tmp_path, [(0.4, 0.2, 31e-6)], subarrays=high, thermal_p=thermal_p, thermal_n=thermal_n)
+    post.noise(tmp_path)
+    figures = _figures(capsys.readouterr().out)
+    redraw = 0.45e-6 * np.sqrt(2 / 100e6) * np.sinc(0.1) * 1e12
+    assert figures["dem_pa"] == pytest.approx(redraw, rel=5e-3)
+    assert figures["thermal_pa"] == pytest.approx(30)
+    assert figures["thermal_p_pa"] == pytest.approx(10 if swap else 30)
+    assert figures["inoise_pa"] == pytest.approx(np.hypot(30, redraw), rel=5e-3)
+
+
+def test_noise_refuses_a_dead_element(tmp_path):
     _noise_files(tmp_path, [(0.4, 0.2, 31e-6)])
-    (tmp_path / "noise_zout.txt").unlink()
+    lines = (tmp_path / "noise_elements.txt").read_text().splitlines()
+    lines[5] = "4 0.0"
+    (tmp_path / "noise_elements.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError):
+        post.noise(tmp_path)
+
+
+def test_noise_percentile_part_uses_the_measured_sigma(tmp_path, capsys):
+    _noise_files(tmp_path, [(0.4, 0.2, 31e-6)])
+    units = np.full(64, UNIT)
+    units[::2] *= 1.002
+    units[1::2] *= 0.998
+    own = np.concatenate((units, [UNIT / 4, UNIT / 2]))
+    _write(tmp_path / "noise_elements.txt", ["element", "current"], [np.arange(66), own])
+    post.noise(tmp_path)
+    figures = _figures(capsys.readouterr().out)
+    assert figures["unit_sigma_pct"] == pytest.approx(0.2, rel=0.02)
+    # 0.2 % gives about 63 pA/rtHz at the 99th percentile
+    assert 55 < figures["noise_p99_pa"] < 70
+
+
+@pytest.mark.parametrize("missing", ["noise_current_p.txt", "noise_current_n.txt", "noise_elements.txt"])
+def test_noise_needs_every_file(tmp_path, missing):
+    _noise_files(tmp_path, [(0.4, 0.2, 31e-6)])
+    (tmp_path / missing).unlink()
     with pytest.raises(MeasureError):
         post.noise(tmp_path)
 
 
 def _sine_file(folder, latency_edges, swap=False):
     period = stimulus.PERIOD_NS * 1e-9
-    time = np.arange(0, 740e-9, 20e-12)
+    time = np.arange(0, 420e-9, 20e-12)
     clock = np.where(((time - 15e-9) % period) < period / 2, 1.8, 0.0)
     clock[time < 15e-9] = 1.8
     codes = stimulus.codes()
@@ -62,7 +125,7 @@ def test_sine_of_an_ideal_converter(tmp_path, capsys):
 
 
 def test_sine_with_a_wrong_latency_is_refused(tmp_path):
-    # one sample late, the samples of a 29/64 fs sine anti-correlate with their codes
+    # one sample late, the samples of a 15/32 fs sine anti-correlate with their codes
     _sine_file(tmp_path, stimulus.LATENCY_EDGES + 1)
     with pytest.raises(MeasureError):
         post.sine(tmp_path)
@@ -72,3 +135,24 @@ def test_sine_refuses_swapped_outputs(tmp_path):
     _sine_file(tmp_path, stimulus.LATENCY_EDGES, swap=True)
     with pytest.raises(MeasureError):
         post.sine(tmp_path)
+
+
+@pytest.mark.parametrize("notes, count", [([], 0), (["Note: Starting dynamic gmin stepping"], 1),
+                                          (["Note: Starting true gmin stepping", "Note: Starting source stepping",
+                                            "Note: Transient op started"], 3)])
+def test_operating_point_aids_are_counted(tmp_path, capsys, notes, count):
+    _noise_files(tmp_path, [(0.4, 0.2, 31e-6)])
+    (tmp_path / "run.log").write_text("\n".join(notes) + "\n" + FINISHED_LOG)
+    post.noise(tmp_path)
+    assert _figures(capsys.readouterr().out)["op_aids"] == count
+
+
+@pytest.mark.parametrize("text", [None, "", "Note: Starting dynamic gmin stepping\n"])
+def test_operating_point_aids_need_a_finished_log(tmp_path, text):
+    _noise_files(tmp_path, [(0.4, 0.2, 31e-6)])
+    if text is None:
+        (tmp_path / "run.log").unlink()
+    else:
+        (tmp_path / "run.log").write_text(text)
+    with pytest.raises(MeasureError):
+        post.noise(tmp_path)

@@ -18,7 +18,6 @@ ad=0.2436
 as=0.2436
 pd=2.26
 ps=2.26
-nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -37,7 +36,6 @@ ad=0.58
 as=0.58
 pd=4.58
 ps=4.58
-nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X

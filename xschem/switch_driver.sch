@@ -17,14 +17,13 @@ T {Each output rises only after the other has fallen near 0 V (detector MS*) and
 follower MF* makes the first part of the rise, so the switch pair crosses low.} -40 1960 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MDN
 L=0.15
-W=0.42
+W=1.26
 nf=1
 mult=1
-ad=0.1218
-as=0.1218
-pd=1.42
-ps=1.42
-nrd=0 nrs=0
+ad=0.3654
+as=0.3654
+pd=3.1
+ps=3.1
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -33,17 +32,16 @@ C {devices/lab_pin.sym} -20 0 0 0 {name=l0_0 sig_type=std_logic lab=D}
 C {devices/lab_pin.sym} 20 0 2 0 {name=l0_1 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 -30 2 0 {name=l0_2 sig_type=std_logic lab=DB}
 C {devices/lab_pin.sym} 20 30 2 0 {name=l0_3 sig_type=std_logic lab=VSS}
-T {min size, D comes through 1 kohm} 60 -10 0 0 0.2 0.2 {}
+T {3x min, so that DB holds against the write kickback and turn-off keeps pace with turn-on} 60 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 140 0 0 {name=MDP
 L=0.15
-W=0.42
+W=2.52
 nf=1
 mult=1
-ad=0.1218
-as=0.1218
-pd=1.42
-ps=1.42
-nrd=0 nrs=0
+ad=0.7308
+as=0.7308
+pd=5.62
+ps=5.62
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
@@ -52,7 +50,7 @@ C {devices/lab_pin.sym} -20 140 0 0 {name=l1_0 sig_type=std_logic lab=D}
 C {devices/lab_pin.sym} 20 140 2 0 {name=l1_1 sig_type=std_logic lab=VDDD}
 C {devices/lab_pin.sym} 20 170 2 0 {name=l1_2 sig_type=std_logic lab=DB}
 C {devices/lab_pin.sym} 20 110 2 0 {name=l1_3 sig_type=std_logic lab=VDDD}
-T {min size, D is early} 60 130 0 0 0.2 0.2 {}
+T {twice the nfet width for equal edges} 60 130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 420 0 0 {name=MCK
 L=0.15
 W=1
@@ -62,7 +60,6 @@ ad=0.29
 as=0.29
 pd=2.58
 ps=2.58
-nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -81,7 +78,6 @@ ad=0.29
 as=0.29
 pd=2.58
 ps=2.58
-nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -100,7 +96,6 @@ ad=0.29
 as=0.29
 pd=2.58
 ps=2.58
-nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -119,7 +114,6 @@ ad=0.1218
 as=0.1218
 pd=1.42
 ps=1.42
-nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -138,7 +132,6 @@ ad=0.1218
 as=0.1218
 pd=1.42
 ps=1.42
-nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
@@ -157,7 +150,6 @@ ad=0.1218
 as=0.1218
 pd=1.42
 ps=1.42
-nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -176,7 +168,6 @@ ad=0.1218
 as=0.1218
 pd=1.42
 ps=1.42
-nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
@@ -195,7 +186,6 @@ ad=0.1218
 as=0.1218
 pd=1.42
 ps=1.42
-nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -214,7 +204,6 @@ ad=0.1218
 as=0.1218
 pd=1.42
 ps=1.42
-nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -233,7 +222,6 @@ ad=0.2436
 as=0.2436
 pd=2.26
 ps=2.26
-nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
@@ -252,7 +240,6 @@ ad=0.1218
 as=0.1218
 pd=1.42
 ps=1.42
-nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
@@ -271,7 +258,6 @@ ad=0.174
 as=0.174
 pd=1.78
 ps=1.78
-nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -290,7 +276,6 @@ ad=0.145
 as=0.145
 pd=1.58
 ps=1.58
-nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
@@ -309,7 +294,6 @@ ad=0.2436
 as=0.2436
 pd=2.26
 ps=2.26
-nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
@@ -328,7 +312,6 @@ ad=0.1218
 as=0.1218
 pd=1.42
 ps=1.42
-nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -347,7 +330,6 @@ ad=0.696
 as=0.696
 pd=5.38
 ps=5.38
-nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -366,7 +348,6 @@ ad=0.2436
 as=0.2436
 pd=2.26
 ps=2.26
-nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
@@ -385,7 +366,6 @@ ad=0.1218
 as=0.1218
 pd=1.42
 ps=1.42
-nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -404,7 +384,6 @@ ad=0.1218
 as=0.1218
 pd=1.42
 ps=1.42
-nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -423,7 +402,6 @@ ad=0.2436
 as=0.2436
 pd=2.26
 ps=2.26
-nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
@@ -442,7 +420,6 @@ ad=0.1218
 as=0.1218
 pd=1.42
 ps=1.42
-nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
@@ -461,7 +438,6 @@ ad=0.174
 as=0.174
 pd=1.78
 ps=1.78
-nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -480,7 +456,6 @@ ad=0.145
 as=0.145
 pd=1.58
 ps=1.58
-nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
@@ -499,7 +474,6 @@ ad=0.2436
 as=0.2436
 pd=2.26
 ps=2.26
-nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
@@ -518,7 +492,6 @@ ad=0.1218
 as=0.1218
 pd=1.42
 ps=1.42
-nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -537,7 +510,6 @@ ad=0.696
 as=0.696
 pd=5.38
 ps=5.38
-nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -556,7 +528,6 @@ ad=0.2436
 as=0.2436
 pd=2.26
 ps=2.26
-nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X

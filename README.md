@@ -70,10 +70,11 @@ IOUTN carries four LSB more than the complement of IOUTP, because unit 7 of the 
 | ngspice 45 with KLU and XSPICE d_cosim | benches |
 | xschem 3.4 | leaf schematics, netlisted by the Makefile |
 | Verilator 5 | the encoder library for d_cosim (`ngspice vlnggen`) |
-| Icarus Verilog 13, Yosys | encoder self-check and synthesis check |
+| Icarus Verilog 13 | encoder self-check, and the RTL side of the stand-in decoder's test |
+| Magic 8.3, Netgen, KLayout | the drawn unit array (layout/unit_array.tcl), its DRC, LVS and extraction through signoff, and its picture |
 | Python 3.11 with numpy, scipy, pytest | measurements, tester procedure, tests |
 
-The kit is sky130A under `$PDK_ROOT` (default /opt/pdk). `.ci/run` installs the Python packages from requirements.txt and checks that every tool is present.
+The kit is sky130A under `$PDK_ROOT` (default /opt/pdk). `make sim` and `make test` install the Python packages from requirements.txt, and `.ci/run` checks that every tool is present.
 
 ## Run time
 
@@ -98,6 +99,7 @@ The whole of `.ci/run` (build, 42 tests, `signoff run` with the planted fault) t
 | rtl/ | dem_encoder and its d_cosim wrapper |
 | benches/ | ngspice decks of the sign-off benches |
 | caddis/ | measurements, the production tester procedure, the sine stimulus generator |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
+| layout/ | Magic Tcl script of the unit array and the script of its picture |
+| signoff/ | sign-off configurations (the macro, and the drawn array alone), the locked limits and the pending list |
 | tests/ | unit tests, block decks (tests/cases) and planted faults (tests/faults) |
 | doc/ | design review and design notes |

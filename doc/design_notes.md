@@ -44,3 +44,63 @@ with the drawn array, where LVS needs them.
 The first full-circuit step run at ss_cold (`signoff sim signoff/caddis_nest.toml step --corner ss_cold`, schematic) settled in 1.58 ns against 4.0, and VBP moved 0.006 mV. The switching goals missed there: the units' pair current fell to 88.0 % of the unit (goal at least 90 %) and the quarter cell's common node moved 50.4 mV (goal at most 50). At tt the same bench gave 92.2 % and 40.9 mV. The driver's block deck had shown 94.7 % at ss_cold, because it judged a single driver with its own D timing, while the step bench switches all 65 cells at once from the register drive. The crossing of GP and GN sits too high at ss, so both switches are partly off together for a moment.
 
 The waveforms showed a drop of the common node, not a rise: the incoming gate landed while the outgoing switch was still fully on, and at ss_cold the detector and the follower took about 120 ps to start the other output's rise. The dip in pair current was the rebound as the cascode recharged the node. The follower's supply node also collapsed by charge sharing at ss_cold. The fix resized the output stage and kept its structure: wider output nfets and longer output pfets, a stronger follower supply and a detector of twice the width at the same threshold. The step bench then gave, at tt, ss_cold and ff_hot, 23.9, 37.0 and 27.1 mV of node swing and 93.6, 92.4 and 93.5 % pair current, with settling of 1.34, 1.50 and 1.26 ns (`signoff sim ... step`, schematic). The drivers' block deck power rose from 0.37 to 0.45 mW for all 66.
+
+## Unit source lengthened for the redraw noise
+
+DEM turns every difference between subarray sums into white output noise, and at code 128 that term outweighs the thermal one. The first cut's source (four segments of W = 35, L = 5) gave a unit sigma of 0.26 % at ss_cold, where gm/I is highest, and a 99th-percentile part near 83 pA/rtHz of redraw noise. The budget of 47.9 pA/rtHz for the 99th-percentile part with about 13 pA/rtHz of thermal noise needs a unit sigma of at most 0.145 %.
+
+In strong inversion sigma(I)/I falls as 1/L at a fixed W, so the segments were lengthened. A block deck of the bias generator and 64 unit sources at ss -40 C 1.7 V with the kit's mismatch models (five seeds, 64 units each, /tmp scratch deck, not committed) gave:
+
+| L (um) | unit sigma, pooled | least source margin | replica sink margin |
+|---|---|---|---|
+| 5 | 0.26 % | 213 mV | 273 mV |
+| 9 | 0.144 % | 161 to 176 mV | 216 mV |
+| 10 | 0.131 % | 152 to 167 mV | 204 mV |
+| 12 | 0.112 % | 139 to 157 mV | 181 mV |
+
+L = 9 meets the budget on its mean, but the noise bench judges each run on the sigma of its own 64 units, which scatters by about 9 % from seed to seed, so L = 10 would miss the goal on roughly one run in ten. We took L = 12 (1680 um2 of source gate a unit, 2.4 times the first cut), which keeps 139 mV of margin at ss_cold. The bias sinks MD, MNR and MNB went from L = 4 to L = 8 at the same W/L, which halves their channel-length modulation against the 0.4 V that separates the diode's Vds from the replica sink's.
+
+The full scale still sits low at ss_cold: 64 units give 1.955 mA at ss_cold, 1.981 mA at tt and 2.042 mA at ff_hot (same block deck, nominal devices), inside the goal of 1.992 mA within 5 %. A cascode on the replica sink would remove the rest, but VBP is 0.30 V at ss_cold and a cascoded sink needs about 0.4 V with its margins, so the sink stays a single device.
+
+## Noise analysis hung on zero source and drain squares
+
+With nrd = 0 and nrs = 0 on every transistor (set in the first schematics), the .noise analysis of the whole core did not finish in 25 minutes at tt, while op and ac of the same deck took 25 and 42 s. BSIM4 resets a zero source or drain resistance to 1e3 mho in its noise evaluation and prints a warning for each device, and Sparse 1.3 then spent the run searching the matrix for pivots (a profile of the stuck process showed 82 % of the time in one column walk). The schematics now take the kit's default of 0.29 / W squares, and the same noise deck runs in 55 s (scratch copies of the noise bench at tt, schematic). The first guess of gmin or source stepping in the noise analysis's own operating point was wrong: with nodesets on every driver node from the code's known state the operating point converges directly.
+
+## Wire plan from the floorplan
+
+The estimated wire loads outside the drawn array now come from a floorplan with their resistance, in one `WIRE PLAN` block of `.param` lines at the top of spice/clock_tree.spice. The array is about 500 um wide with its GP and GN pins along the bottom edge in control order. The 66 switch drivers sit in a row below it at a 7.5 um pitch, grouped by subarray. The clock tree is two rows below the drivers, each leaf under its driver and each branch driver under the middle of its subarray, the group drivers at x = 90, 270 and 450 um and the root at 270 um, and the encoder below the tree.
+
+| run | length | R at tt | C |
+|---|---|---|---|
+| CLK pin to root | 200 um of met3 | 31 ohm | 26 fF |
+| trunk, root to groups 0 and 2 | 180 um each | 28 ohm | 23 fF |
+| group arms | 10 um riser and two 60 um arms | 9.4 ohm an arm | 7.8 fF an arm |
+| branch spine | 15 um riser and two 26 um halves | | 8.8 fF a branch |
+| CK leaf | 15 um of met2 | 13 ohm | 2.0 fF |
+| LEAF to the encoder, D runs | 100 um of met2 | 89 ohm | 13 fF |
+| GP and GN, driver to array edge | 20 um of met2 | 18 ohm | 2.6 fF |
+
+Resistance uses the kit's own sheet resistance parameters, so it follows the res corner. Capacitance is taken as 0.13 fF/um and is not scaled with the cap corner. Because the drivers are grouped by subarray, a branch spans 52 um of leaves, and the long run is the 360 um trunk.
+
+## Group 2 switched early
+
+With the floorplan's wire loads, subarrays 6 and 7 switched 2.5 to 3.7 ps before the others at ss_cold (skew_ps 3.70 at ss_cold and 2.13 at tt, step bench on the schematic), because group 2's arm to the LSB branch was 37.5 um long against 60 um for the other arms. That arm now makes a detour to 60 um, and skew_ps fell to 1.79, 1.50 and 1.19 ps at ss_cold, tt and ff_hot.
+
+## Turn-off later than turn-on
+
+The first skew figures showed every pair turning off 8 to 12 ps later than it turned on (edge_skew_ps 8.1, 11.8 and 5.5 ps at tt, ss_cold and ff_hot against a goal of 3 ps). Nothing in the tree or the wires caused it. When CK rises, the latch's turn-off pull-down takes its gate from DB, which came from a minimum 0.42/0.42 inverter, and the write transistor's gate-source kickback pulled DB down to 1.60 V against 1.78 V on D, so X fell about 4 ps after XB would have. The input inverter is now 1.26/2.52 um, three times the nfet width. In copies of the whole-core step run this gave 1.93 ps at ss_cold and 1.11 ps at tt, and moved settling by at most 10 ps.
+
+## Drawing the unit array
+
+The array is drawn by layout/unit_array.tcl with the kit's Magic device generator: 10 by 11 tiles of 70.8 by 51.0 um (724 by 642 um with the control-line channel at the bottom and the bias strip on the left), the 64 units in a common-centroid placement with two units of every subarray in each quadrant, the half and quarter cells beside the array's centre in the middle row, and 44 dummy tiles around them. Its own configuration (signoff/unit_array.toml, extraction with resistance) passes DRC and LVS and gives a systematic INL of 0.012 to 0.013 LSB, a source supply spread of 0.020 mV, a spread of the subarray means of 0.0014 mV and 0.14 to 0.18 pA/rtHz of redraw noise from IR drop (`signoff run signoff/unit_array.toml`, extracted). The failures met on the way:
+
+- The kit's generator shifts the channel 0.18 um off the cell's origin when the gate is contacted on one side only, so segments landed low and gate contacts broke spacing rules. The script reads each generated device's channel position back and places by it.
+- Tile cells saved as .mag files in the working folder were loaded again by the next run and doubled every device. The script keeps its cells in memory and writes only build/layout/unit_array.gds.
+- Magic refuses a parent's contacts that partly overlap a subcell's, so the via stacks sit beside each device's own contact column.
+- Latch-up rule LU.3 gave 1040 errors, because 35 um segments tapped only at the top of the tile leave diffusion more than 15 um from an n-tap. Tap columns now run down both tile edges and between the middle slots.
+- The first resistive extraction had 538k resistors, took about 8 minutes and left the bench unable to finish. Fewer vias at the strip ends cut it to 339k, and a separate n-well per tile instead of one under the whole array cut it to 31k resistors and Magic's extraction from 5.5 to 1.8 minutes. Cutting the contact coverage to 20 % was tried and reverted, because it moved the quarter cell's source supply by 0.5 mV.
+- With two units in each quadrant and the column pairing that equalises the bus lengths, no placement on this grid cancels a round bowl exactly: the subarrays' sums of squared distance from the centre range from 0.84 to 1.16 of their mean. The measured subarray spread shows that this does not matter here.
+
+## Gate lines of the drawn array overload the drivers
+
+With the drawn array extracted (capacitance only) in place of the schematic, the step bench at tt gave settling of 10.6 ns, 302 mV of node swing, 60 % pair current, skew_ps of 598 ps and edge_skew_ps of 124 ps (`signoff sim signoff/caddis_nest.toml step --corner tt` with the array's layout key set). The extraction puts 100 to 160 fF on every GP and GN line, which run up to 640 um from the pins at the bottom edge to units spread over the common-centroid placement, against the 10 fF that the drivers' output stages were sized for (switch gate and a 20 um stub). Both outputs of a driver then move slowly together, the pair turns off for hundreds of picoseconds and the low crossing is lost. The fix belongs in the driver, which needs output stages about ten times stronger or a buffer per line, and it is not made yet, so the DAC's configuration still simulates the schematic array (signoff/pending, array_in_dac). IOUTP and IOUTN carry 2.8 pF each in the drawing, against the 0.57 pF of the removed estimate.
