@@ -133,15 +133,18 @@ reviewer worked the changed plan by hand and in Python.
      - serious
      - VDDA mesh fed at the array's centre, array configuration extracted with
        resistance, source spread at most 0.3 mV.
-     - drawn array and its configuration (listed in signoff/pending until built)
+     - signoff/unit_array.toml, extracted with resistance: systematic INL
+       0.013 LSB and source spread 0.020 mV in the CI run of commit 472b9af
    * - D3
      - Wire loads far too low: a clock branch across a 350 um row carried 6 fF,
        and no wire had resistance, so the 66 clocks arrived within 0.5 ps by
        construction.
      - serious
      - Loads outside the array taken from the floorplan's lengths, with their
-       resistance.
-     - step bench (skew_ps, edge_skew_ps with goals)
+       resistance. The drawn array's own gate lines (100 to 160 fF each) are not
+       yet in the DAC's runs, because the drivers cannot drive them.
+     - step bench (skew_ps, edge_skew_ps with goals); signoff/pending
+       (array_in_dac)
    * - D4
      - At ss_cold both gates stay below VDDD/2 together for 375 ps and the
        full-rail swing feeds a 5 LSB spike through to IOUTP.
@@ -152,8 +155,10 @@ reviewer worked the changed plan by hand and in Python.
      - Full scale 2.2 % low at ss_cold, because the replica sink runs at 0.39 V
        of Vds against the diode's 0.74 V.
      - minor
-     - The sinks were lengthened from L = 4 to L = 8. A cascoded sink does not fit
-       under VBP (0.30 V at ss_cold), so the rest is left and held by the goal.
+     - The sinks were lengthened from L = 4 to L = 8, which did not move the full
+       scale (1.948 mA at ss_cold), so their channel-length modulation is not the
+       main cause, and the cause is still open. A cascoded sink does not fit under
+       VBP (0.30 V at ss_cold). The figure stays inside its goal.
      - ramp.ifs_ma goal (1.992 mA within 5 %)
    * - D6
      - The step bench launched D from an ideal source 0.5 ns after the CLK pin,
@@ -205,7 +210,8 @@ reviewer worked the changed plan by hand and in Python.
        on one subarray gives about 61 pA/rtHz.
      - serious
      - A budget on the subarray means (0.025 mV, 10 pA/rtHz).
-     - array configuration (listed in signoff/pending until built)
+     - signoff/unit_array.toml goals: subarray spread 0.0014 mV and dem_ir_pa
+       0.18 pA/rtHz in the CI run of commit 472b9af
    * - P2
      - Skew is redrawn too: 20 ps between alternate branches gives 23 pA/rtHz.
      - serious
@@ -249,6 +255,8 @@ reviewer worked the changed plan by hand and in Python.
    * - M3
      - One ramp seed lost the warm start at 64 of 256 codes.
      - serious
-     - See signoff/pending and the design notes for what the logs of the
-       landing run show.
-     - ramp logs of the CI run
+     - The first point of the ramp and tester sweeps starts from nodesets on every
+       driver node at code 0, and every ramp, tester and noise run counts its
+       operating points that needed gmin or source stepping or a transient.
+     - ramp.op_aids, tester.op_aids and noise.op_aids with goals of 0 at every
+       corner and seed; 0 in all 35 runs of the CI run of commit 472b9af

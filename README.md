@@ -16,31 +16,42 @@ caddis-nest is an 8-bit, 100 MS/s current-steering transmit DAC hard macro in SK
 
 ## Results
 
-All figures below come from the schematic netlists (no layout is drawn yet), from the run named under the table. Rows marked extracted in the specification are still judged on the schematic until the array is drawn.
+Every figure below comes from the CI run of commit 472b9af (`bash .ci/run` in a fresh clone, which runs `signoff run` on signoff/caddis_nest.toml and signoff/unit_array.toml), and is the worst over the corners and seeds that its row names. The DAC's rows are judged on the schematic netlists: the unit array is drawn and passes its own configuration, but it is not yet put back into the DAC, because its gate lines load the switch drivers far beyond their design (see below and signoff/pending). Since the drawing, the schematic array carries no estimated wire loads of its own.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| DNL, pointer frozen, 5 seeds a corner | at most 0.5 LSB | 0.115 LSB | ss_cold seed 5 | met on the schematic |
-| INL, endpoint line, 5 seeds a corner | at most 0.8 LSB | 0.149 LSB | ss_cold seed 5 | met on the schematic |
-| output noise at 10 MHz, code 128 (.noise estimate of a clocked circuit) | at most 50 pA/rtHz | 13.3 pA/rtHz | ff_hot | met on the schematic |
-| full-scale step settling to 0.5 LSB | at most 4.0 ns | 1.50 ns | ss_cold | met on the schematic |
-| tester reconstruction, 5 seeds | at most 0.05 LSB | 0.0002 LSB | tt | met on the schematic |
-| power, DEM on, full-scale sine | at most 10 mW | 4.63 mW | tt | met on the schematic |
-| sine error against the best-fit line, whole circuit with the encoder | at most 1 LSB | 0.0027 LSB | ss_cold | met on the schematic |
+| DNL, pointer frozen, 5 seeds a corner | at most 0.5 LSB | 0.051 LSB | ss_cold seed 5 | met on the schematic |
+| INL, endpoint line, 5 seeds a corner | at most 0.8 LSB | 0.067 LSB | ss_cold seed 5 | met on the schematic |
+| output noise at 10 MHz, code 128, 5 seeds a corner (.noise estimate of a clocked circuit in RSS with the DEM redraw noise) | at most 50 pA/rtHz | 40.6 pA/rtHz | ss_cold seed 5 | met on the schematic |
+| full-scale step settling to 0.5 LSB | at most 4.0 ns | 1.65 ns | ss_cold | met on the schematic |
+| tester reconstruction, 5 seeds | at most 0.05 LSB | 0.00013 LSB | tt | met on the schematic |
+| power, DEM on, full-scale sine | at most 10 mW | 4.73 mW | tt | met on the schematic |
+| sine error against the best-fit line, whole circuit with the encoder | at most 1 LSB | 0.0026 LSB | ss_cold | met on the schematic |
+| systematic INL of the drawn array alone, nominal devices | at most 0.8 LSB | 0.013 LSB | ff_hot | met on the extracted array (resistance included) |
 | SFDR, DEM gain, model agreement | see the specification | not built | | listed in signoff/pending |
 | encoder bench, reset test, flow | see the specification | not built | | listed in signoff/pending |
 
-The project's own figures, with goals: full scale 1.948 to 1.998 mA at nominal devices (goal 1.892 to 2.092 mA), least Vds - Vdsat 214 mV (goal at least 100 mV), VBP kick 0.004 mV (goal at most 0.05 mV), common-node swing 37 mV (goal at most 50 mV) and pair current 92.4 % (goal at least 90 %), each the worst over the three corners.
+The noise splits into a thermal part of 9.5 to 10.7 pA/rtHz (the worse output, every corner) and a redraw part of 9.0 to 39.4 pA/rtHz over the 15 seeds, from each seed's own subarray currents. The redraw part is a property of the part: with the unit sigma measured in each run (0.079 to 0.125 %), the part that 99 % of parts stay under gives 27.4 to 40.0 pA/rtHz in RSS with the thermal part (goal at most 47.9 pA/rtHz). The redraw noise of the drawn array's IR drop is 0.14 to 0.18 pA/rtHz, and the redraw noise of switch skew waits for the model.
 
-Run: `bash .ci/run` in a fresh clone of commit 01dd208 (`signoff run signoff/caddis_nest.toml`), on the schematic netlists. The sine error at nominal devices does not include mismatch, because the sine bench runs without seeds; DEM then has nothing to average.
+The project's own figures, with goals, worst over the three corners: full scale 1.948 to 1.988 mA at nominal devices (goal 1.892 to 2.092 mA), least Vds - Vdsat 159.6 mV at nominal devices and 143.5 mV over the seeds (goal at least 100 mV), VBP kick 0.005 mV (goal at most 0.05 mV), common-node swing 36.0 mV (goal at most 50 mV), pair current 92.4 % (goal at least 90 %), skew between the subarrays' mean switching times 2.2 ps (goal at most 7 ps) and between a pair's turn-on and turn-off 1.4 ps (goal at most 3 ps). Every ramp, tester and noise run converged without gmin or source stepping (op_aids 0 in all 35 seeded runs). The drawn array alone gives a source supply spread of 0.020 mV (goal at most 0.3 mV) and a spread of the subarray means of 0.0014 mV (goal at most 0.025 mV).
+
+The sine error at nominal devices does not include mismatch, because the sine bench runs without seeds; DEM then has nothing to average.
+
+With the drawn array extracted in place of the schematic, the step bench at tt gave settling of 10.6 ns, skew_ps of 598 ps and 60 % pair current (`signoff sim` with the array's layout key set), because every GP and GN line carries 100 to 160 fF. The crossings of the specification's ranges are in doc/crossings.md.
+
+## Layout
+
+![unit array](doc/unit_array.png)
+
+The unit array is drawn by layout/unit_array.tcl (724 by 642 um, `make layout`): 64 units in a common-centroid placement with two units of every subarray in each quadrant, the half and quarter cells beside the centre, a ring of dummies, output buses of equal length per subarray, and a VDDA mesh on metal4 and metal5 fed at the centre. The picture is made by layout/render_png.py.
 
 ## Set-up
 
-Build the netlists and the encoder library, then run the sine bench at the typical corner:
+Install the Python packages, build the netlists, the encoder library and the layout, then run the sine bench at the typical corner:
 
     make sim BENCH=sine CORNER=tt
 
-Run the tests, which are the measurement unit tests followed by the whole sign-off run:
+Run the tests, which are the measurement unit tests followed by the whole sign-off run of every configuration in signoff/:
 
     make test
 
@@ -66,7 +77,7 @@ IOUTN carries four LSB more than the complement of IOUTP, because unit 7 of the 
 
 | tool | use |
 |---|---|
-| signoff | the project's sign-off; `signoff run signoff/caddis_nest.toml` runs every bench at every corner and holds each figure to the specification's limits. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. |
+| signoff | the project's sign-off; `signoff run signoff/caddis_nest.toml` runs every bench at every corner and holds each figure to the specification's limits, and `signoff run signoff/unit_array.toml` checks the drawn array. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. |
 | ngspice 45 with KLU and XSPICE d_cosim | benches |
 | xschem 3.4 | leaf schematics, netlisted by the Makefile |
 | Verilator 5 | the encoder library for d_cosim (`ngspice vlnggen`) |
@@ -78,28 +89,30 @@ The kit is sky130A under `$PDK_ROOT` (default /opt/pdk). `make sim` and `make te
 
 ## Run time
 
-CPU time of one run of each bench, measured with `signoff sim` on this machine (8 cores):
+Wall time of one run of each bench in the CI run of commit 472b9af, with eight runs sharing the 8-core machine. Every run is one ngspice process on one thread, so this is close to its CPU time. Each whole-core run holds about 2.1 GB, and the Makefile sets signoff's parallel runs from the free memory (2.5 GB a run) and the cores.
 
-| bench | runs in `signoff run` | CPU per run |
+| bench | runs in `signoff run` | time per run |
 |---|---|---|
-| ramp | 18 (3 corners, nominal and 5 seeds) | about 2.6 min (ss_cold) |
-| tester | 6 (tt, nominal and 5 seeds) | about 1.7 min |
-| noise | 3 | under 1 min |
-| step | 3 | about 2.5 min |
-| sine | 3, and 1 more for the planted fault | about 13 min |
+| ramp | 18 (3 corners, nominal and 5 seeds) | 2.5 to 4.0 min, 3.4 on average |
+| noise | 18 (3 corners, nominal and 5 seeds) | 2.3 to 4.9 min, 3.7 on average |
+| step | 3 | 2.0 to 3.3 min |
+| tester | 6 (tt, nominal and 5 seeds) | about 5.5 min |
+| sine | 3, and 1 more for the planted fault | about 10 min |
+| unit array alone (signoff/unit_array.toml) | DRC, LVS, extraction with resistance, 3 bench runs, 1 fault | 12 min for the whole configuration |
 
-The whole of `.ci/run` (build, 42 tests, `signoff run` with the planted fault) took 1459 s in a fresh clone of commit 01dd208 on this 8-core machine, against a budget of 30 minutes on 8 cores. It has not been timed on 2 cores; the sine runs set its length there.
+The whole of `.ci/run` took 2525 s in a fresh clone of commit 472b9af on this 8-core machine, with a peak of 17.4 GB of memory in use, against an aim of 30 minutes. The DAC's benches took 1588 s of it (the 18 ramp and 18 noise runs, then the sine runs, which start last), its planted fault 479 s (a sine run at tt), the drawn array's configuration 700 s (its resistive extraction alone 256 s) and the 255 tests 111 s. It has not been timed on 2 cores.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | xschem/ | leaf schematics: unit_cell, half_cell, quarter_cell, switch_driver, clock_inverter, bias_gen |
-| spice/ | hand-written levels: unit_array, clock_tree, caddis_nest (analog core) |
+| spice/ | hand-written levels: unit_array (also the drawn array's LVS schematic), clock_tree with the wire plan, caddis_nest (analog core) |
 | rtl/ | dem_encoder and its d_cosim wrapper |
 | benches/ | ngspice decks of the sign-off benches |
-| caddis/ | measurements, the production tester procedure, the sine stimulus generator |
+| caddis/ | measurements, the DEM redraw noise, the production tester procedure, the array's device probes, the sine stimulus generator |
 | layout/ | Magic Tcl script of the unit array and the script of its picture |
 | signoff/ | sign-off configurations (the macro, and the drawn array alone), the locked limits and the pending list |
-| tests/ | unit tests, block decks (tests/cases) and planted faults (tests/faults) |
-| doc/ | design review and design notes |
+| tests/ | unit tests, block decks (tests/cases), planted faults (tests/faults) and planted measurement slips (tests/slips) |
+| crossings/ | configuration of the crossings run, `make crossings`, outside CI |
+| doc/ | design review, design notes, crossings and the layout picture |

@@ -58,9 +58,9 @@ In strong inversion sigma(I)/I falls as 1/L at a fixed W, so the segments were l
 | 10 | 0.131 % | 152 to 167 mV | 204 mV |
 | 12 | 0.112 % | 139 to 157 mV | 181 mV |
 
-L = 9 meets the budget on its mean, but the noise bench judges each run on the sigma of its own 64 units, which scatters by about 9 % from seed to seed, so L = 10 would miss the goal on roughly one run in ten. We took L = 12 (1680 um2 of source gate a unit, 2.4 times the first cut), which keeps 139 mV of margin at ss_cold. The bias sinks MD, MNR and MNB went from L = 4 to L = 8 at the same W/L, which halves their channel-length modulation against the 0.4 V that separates the diode's Vds from the replica sink's.
+L = 9 meets the budget on its mean, but the noise bench judges each run on the sigma of its own 64 units, which scatters by about 9 % from seed to seed, so L = 10 would miss the goal on roughly one run in ten. We took L = 12 (1680 um2 of source gate a unit, 2.4 times the first cut), which keeps 139 mV of margin at ss_cold. The bias sinks MD, MNR and MNB went from L = 4 to L = 8 at the same W/L, to cut their channel-length modulation against the 0.4 V that separates the diode's Vds from the replica sink's.
 
-The full scale still sits low at ss_cold: 64 units give 1.955 mA at ss_cold, 1.981 mA at tt and 2.042 mA at ff_hot (same block deck, nominal devices), inside the goal of 1.992 mA within 5 %. A cascode on the replica sink would remove the rest, but VBP is 0.30 V at ss_cold and a cascoded sink needs about 0.4 V with its margins, so the sink stays a single device.
+The full scale still sits low at ss_cold. The whole-circuit ramp of the CI run of commit 472b9af gives 1.948 mA at ss_cold (2.2 % under 1.992 mA, as before the change) and 1.988 mA at ff_hot, inside the goal of 1.992 mA within 5 %, so lengthening the sinks did not move it and their channel-length modulation is not the main cause. The cause is not found yet. A cascode on the replica sink is not an option either, because VBP is 0.30 V at ss_cold and a cascoded sink needs about 0.4 V with its margins.
 
 ## Noise analysis hung on zero source and drain squares
 
@@ -68,23 +68,23 @@ With nrd = 0 and nrs = 0 on every transistor (set in the first schematics), the 
 
 ## Wire plan from the floorplan
 
-The estimated wire loads outside the drawn array now come from a floorplan with their resistance, in one `WIRE PLAN` block of `.param` lines at the top of spice/clock_tree.spice. The array is about 500 um wide with its GP and GN pins along the bottom edge in control order. The 66 switch drivers sit in a row below it at a 7.5 um pitch, grouped by subarray. The clock tree is two rows below the drivers, each leaf under its driver and each branch driver under the middle of its subarray, the group drivers at x = 90, 270 and 450 um and the root at 270 um, and the encoder below the tree.
+The estimated wire loads outside the drawn array come from a floorplan with their resistance, in one `WIRE PLAN` block of `.param` lines at the top of spice/clock_tree.spice. The drawn array is 724 um wide with its GP and GN pins along the bottom edge in control order, so the 66 switch drivers sit in a row below it at a 10 um pitch under their pins, 80 um a subarray. The clock tree is two rows below the drivers, each leaf under its driver and each branch driver under the middle of its subarray, the group drivers under the middles of their three subarrays and the root under the array's centre, and the encoder below the tree.
 
 | run | length | R at tt | C |
 |---|---|---|---|
 | CLK pin to root | 200 um of met3 | 31 ohm | 26 fF |
-| trunk, root to groups 0 and 2 | 180 um each | 28 ohm | 23 fF |
-| group arms | 10 um riser and two 60 um arms | 9.4 ohm an arm | 7.8 fF an arm |
-| branch spine | 15 um riser and two 26 um halves | | 8.8 fF a branch |
+| trunk, root to groups 0 and 2 | 240 um each | 37 ohm | 31 fF |
+| group arms | 10 um riser and two 80 um arms | 12.5 ohm an arm | 10.4 fF an arm |
+| branch spine | 15 um riser and two 35 um halves | | 11 fF a branch |
 | CK leaf | 15 um of met2 | 13 ohm | 2.0 fF |
 | LEAF to the encoder, D runs | 100 um of met2 | 89 ohm | 13 fF |
 | GP and GN, driver to array edge | 20 um of met2 | 18 ohm | 2.6 fF |
 
-Resistance uses the kit's own sheet resistance parameters, so it follows the res corner. Capacitance is taken as 0.13 fF/um and is not scaled with the cap corner. Because the drivers are grouped by subarray, a branch spans 52 um of leaves, and the long run is the 360 um trunk.
+Resistance uses the kit's own sheet resistance parameters, so it follows the res corner. Capacitance is taken as 0.13 fF/um and is not scaled with the cap corner. The plan was first written for a 500 um array and then stretched to the drawn 724 um; the step figures of the CI run of commit 472b9af (skew_ps 2.2 ps, edge_skew_ps 1.4 ps at ss_cold) are on the stretched plan.
 
 ## Group 2 switched early
 
-With the floorplan's wire loads, subarrays 6 and 7 switched 2.5 to 3.7 ps before the others at ss_cold (skew_ps 3.70 at ss_cold and 2.13 at tt, step bench on the schematic), because group 2's arm to the LSB branch was 37.5 um long against 60 um for the other arms. That arm now makes a detour to 60 um, and skew_ps fell to 1.79, 1.50 and 1.19 ps at ss_cold, tt and ff_hot.
+With the first wire plan (for a 500 um array), subarrays 6 and 7 switched 2.5 to 3.7 ps before the others at ss_cold (skew_ps 3.70 at ss_cold and 2.13 at tt, step bench on the schematic), because group 2's arm to the LSB branch was 37.5 um long against 60 um for the other arms. That arm now makes a detour to 60 um, and skew_ps fell to 1.79, 1.50 and 1.19 ps at ss_cold, tt and ff_hot.
 
 ## Turn-off later than turn-on
 
@@ -104,3 +104,7 @@ The array is drawn by layout/unit_array.tcl with the kit's Magic device generato
 ## Gate lines of the drawn array overload the drivers
 
 With the drawn array extracted (capacitance only) in place of the schematic, the step bench at tt gave settling of 10.6 ns, 302 mV of node swing, 60 % pair current, skew_ps of 598 ps and edge_skew_ps of 124 ps (`signoff sim signoff/caddis_nest.toml step --corner tt` with the array's layout key set). The extraction puts 100 to 160 fF on every GP and GN line, which run up to 640 um from the pins at the bottom edge to units spread over the common-centroid placement, against the 10 fF that the drivers' output stages were sized for (switch gate and a 20 um stub). Both outputs of a driver then move slowly together, the pair turns off for hundreds of picoseconds and the low crossing is lost. The fix belongs in the driver, which needs output stages about ten times stronger or a buffer per line, and it is not made yet, so the DAC's configuration still simulates the schematic array (signoff/pending, array_in_dac). IOUTP and IOUTN carry 2.8 pF each in the drawing, against the 0.57 pF of the removed estimate.
+
+## Ramp seeds that lost the warm start
+
+A review's CI run saw the ramp at tt with seed 3 fall into gmin stepping at 64 of its 256 codes, which took that run to 21 minutes. On the present netlists (L = 12 sources, the kit's source and drain squares) that was not reproduced: a ramp at tt with three seeds before the change below needed gmin stepping once in one seed's log, with nothing else, and no later run showed it again. That one event came from the sweep's first operating point, which started from the bias nodesets alone. The ramp and tester decks now include nodesets on every driver node at code 0 and pointer 0 (benches/sweep_nodeset.spice, written by benches/nodesets.py), and every ramp, tester and noise run prints op_aids, the count of operating points in its log that needed gmin or source stepping or a transient, with a goal of 0. The CI run of commit 472b9af counted 0 in all 15 ramp, 5 tester and 15 noise runs with seeds, so the cause of the original seed's behaviour was not found, only its symptom guarded.
