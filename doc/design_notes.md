@@ -108,3 +108,10 @@ With the drawn array extracted (capacitance only) in place of the schematic, the
 ## Ramp seeds that lost the warm start
 
 A review's CI run saw the ramp at tt with seed 3 fall into gmin stepping at 64 of its 256 codes, which took that run to 21 minutes. On the present netlists (L = 12 sources, the kit's source and drain squares) that was not reproduced: a ramp at tt with three seeds before the change below needed gmin stepping once in one seed's log, with nothing else, and no later run showed it again. That one event came from the sweep's first operating point, which started from the bias nodesets alone. The ramp and tester decks now include nodesets on every driver node at code 0 and pointer 0 (benches/sweep_nodeset.spice, written by benches/nodesets.py), and every ramp, tester and noise run prints op_aids, the count of operating points in its log that needed gmin or source stepping or a transient, with a goal of 0. The CI run of commit 472b9af counted 0 in all 15 ramp, 5 tester and 15 noise runs with seeds, so the cause of the original seed's behaviour was not found, only its symptom guarded.
+
+Two attempts at line buffers were made after the CI run of commit 472b9af and were not kept. Both put two inverters after each of the driver's outputs (1.5/3 um, then 8/16 um, L = 0.15) and were run with the drawn array in place (`signoff sim ... step --corner ss_cold`, extracted array):
+
+- With the detectors MS* on the buffered lines, a line rose only about 600 ps after the other had fallen, so both switches conducted together for that long. The step bench gave settling of 4.13 ns (limit 4.0), 159 mV of node swing and 35 % pair current, and the skew measurement refused the pairs, whose gates sat together near 0 V and crossed twice.
+- With the detectors on the buffer inputs, the step bench's operating points at ss_cold failed gmin and source stepping and fell back to a transient operating point; the run was stopped after 16 minutes.
+
+With the first attempt the sine bench at tt gave 0.042 LSB of error and 7.2 mW (the gate lines alone add about 2.5 mW), and a sine run took 19 minutes, so the drawn array in the DAC would also take CI well past its 30-minute aim. The next step is the driver's own output stage and its nodesets, or latches placed beside the units so that only data and clock cross the array.
