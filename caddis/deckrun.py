@@ -33,6 +33,11 @@ def probe_lines(bench, devices):
     if bench == "step":
         saves, lets = probes.step_lines(devices)
         return {"* ARRAY SAVES": saves, "* ARRAY PROBES": lets}
+    if bench == "model_skew":
+        saves, lets = probes.skew_lines(devices)
+        return {"* ARRAY SAVES": saves, "* ARRAY PROBES": lets}
+    if bench == "model_static":
+        return {}
     raise MeasureError(f"no probes for bench {bench}")
 
 
@@ -56,11 +61,8 @@ def build(deck, header, netlist, root, lines):
     return "\n".join([deck_lines[0], f'.include "{header}"', f'.include "{netlist}"', *body]) + "\n"
 
 
-def run(bench):
-    folder = Path(_environment("SIGNOFF_DIR"))
-    header = _environment("SIGNOFF_HEADER")
-    netlist = Path(_environment("SIGNOFF_NETLIST"))
-    root = Path.cwd()
+def simulate(bench, folder, header, netlist, root, stem=None):
+    """Run benches/BENCH.sp in folder with the run's header and netlist, the probes placed."""
     try:
         netlist_text = netlist.read_text()
         deck = (root / "benches" / f"{bench}.sp").read_text()
@@ -68,15 +70,26 @@ def run(bench):
         raise MeasureError(str(error)) from None
 
     lines = probe_lines(bench, probes.array_devices(netlist_text))
-    (folder / "run.sp").write_text(build(deck, header, netlist, root, lines))
-    with open(folder / "run.log", "w") as log:
-        done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
+    stem = stem or bench
+    deck_path = folder / f"{stem}.sp"
+    log_path = folder / f"{stem}.log"
+    deck_path.write_text(build(deck, header, netlist, root, lines))
+    with open(log_path, "w") as log:
+        done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", deck_path.name], cwd=folder, stdout=log,
                               stderr=subprocess.STDOUT)
-    text = (folder / "run.log").read_text(errors="replace")
+    text = log_path.read_text(errors="replace")
     found = ERRORS.search(text)
     if done.returncode != 0 or found:
         reason = found.group(0).strip() if found else f"exit code {done.returncode}"
-        raise MeasureError(f"ngspice failed ({reason}), see {folder / 'run.log'}")
+        raise MeasureError(f"ngspice failed ({reason}), see {log_path}")
+    return text
+
+
+def run(bench):
+    folder = Path(_environment("SIGNOFF_DIR"))
+    header = _environment("SIGNOFF_HEADER")
+    netlist = Path(_environment("SIGNOFF_NETLIST"))
+    simulate(bench, folder, header, netlist, Path.cwd(), stem="run")
     post.BENCHES[bench](folder)
 
 

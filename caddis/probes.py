@@ -176,3 +176,18 @@ def step_lines(devices):
         lets.append(f"let common_{name} = {common}")
         lets.append(f"let pair_{name} = abs({to_p.vector('id')}) + abs({to_n.vector('id')})")
     return ["save " + " ".join(saved)], lets
+
+
+def skew_lines(devices):
+    """ngspice control lines for the model bench's skew transient: one save line before it,
+    and after it the output current of both switches of every cell, written to model_skew.txt."""
+    pairs = switches(devices)
+    saved, lets, names = [], [], []
+    for index in range(66):
+        for side, switch in zip("pn", pairs[index]):
+            saved.append(switch.vector("id"))
+            # ngspice reports a conducting pfet's id as positive, the current into the output
+            lets.append(f"let i{side}{index} = {switch.vector('id')}")
+            names.append(f"i{side}{index}")
+    lets.append("wrdata model_skew.txt v(clk) " + " ".join(names))
+    return ["save " + " ".join(saved)], lets

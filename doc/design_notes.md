@@ -115,3 +115,37 @@ Two attempts at line buffers were made after the CI run of commit 472b9af and we
 - With the detectors on the buffer inputs, the step bench's operating points at ss_cold failed gmin and source stepping and fell back to a transient operating point; the run was stopped after 16 minutes.
 
 With the first attempt the sine bench at tt gave 0.042 LSB of error and 7.2 mW (the gate lines alone add about 2.5 mW), and a sine run took 19 minutes, so the drawn array in the DAC would also take CI well past its 30-minute aim. The next step is the driver's own output stage and its nodesets, or latches placed beside the units so that only data and clock cross the array.
+
+A third attempt (after the CI run of commit 1baae7b) scaled the driver's output section for the drawn lines instead of adding buffers behind it, and was not kept either. The latch nodes X and XB went through two inverters each (0.42/0.84 then 1.26/2.52 um) so that the larger stages do not load the latch; the NAND stages AP and AN went to four times their width, the output inverters to 6.0/5.0 um (ten times), the followers to 4.2 um, their supply pfets to 4.2 um and the detectors to 9.6/3.36 um, with the same lengths and the same crossing logic.
+
+- Whole core with the drawn array (`signoff sim ... step --corner tt`, extracted array): settling 3.38 ns (limit 4.0), but 198 mV of node swing, 54.7 % pair current, skew_ps 73.7, edge_skew_ps 18.5 and a VBP kick of 0.19 mV. At ss_cold and ff_hot the step's operating points failed gmin and source stepping and fell back to a transient operating point; both runs were stopped after 12 to 18 minutes.
+- A block deck (one driver, one unit cell, lumped line capacitance, ideal VBP and VBC from the tt run; kept outside the repository) separated the causes. With 40, 150 and 210 fF to ground and no other coupling, the scaled driver gave 89.8, 94.0 and 95.0 % pair current and 36, 17 and 15 mV of node swing at tt. With 23 fF to ground and 93 fF between GP and GN, as on the longest drawn pair, it gave 71.7 % and 216 mV, and the unscaled driver 84.0 % and 358 mV.
+- The cause is in the drawing, not only in the driver. The GP and GN tracks of one control run side by side at 0.3 um spacing for up to 640 um, so the largest part of each line's load is its own partner (37 to 57 fF on average per subarray, 93 fF on the longest). When one gate falls, the partner that the driver holds at a rail is kicked by about the same amount, and the conducting switch's common node moves with it. The drawn lines also differ between subarrays: without the partner, the mean GP load is 48 to 72 fF per subarray, and at the scaled driver's 0.5 ps/fF that alone is about 12 ps of subarray skew against the goal of 7 ps.
+
+The array therefore needs a drawing change before any driver can close the switching goals on it: the GP and GN tracks apart or shielded, and the same mean load in every subarray, or the latches and drivers beside the units, where only the data and the clock cross the array. Until then the DAC's rows stay on the schematic array, with the three attempts above recorded (signoff/pending, array_in_dac).
+
+## Model bench
+
+The model bench takes every element's current from the tester procedure on a DC sweep of the array and the bias generator alone (the 136 tester points and 64 further codes 4k + 3 at pointer 0, gates at the rails that the transparent latches give), and each element's delay and glitch charges from a 60 ns transient of the whole core in which every control turns on and off at pointers 0 and 4. The delay is the halfway crossing of the element's own IOUTP switch current after the CLK pin's rising edge, and each output's charge is what flows in that clock period beyond an ideal step at that delay, so that the model's period average equals the integral of the simulated current whatever the waveform. A run takes about 45 s (sweep 5 s, transient 31 to 37 s, Icarus 6 s).
+
+- The first sweep at ss_cold with mismatch seed 2 returned 57.6 A at one point (code 0 at pointer 1), which the recovery turned into an element current of -5.8e7 A. KLU had accepted a wrong solution without a message. The same deck with Sparse gives the right point and takes half the time, so the sweep uses Sparse, and the bench now refuses any point whose IOUTP and IOUTN sum is more than 2 % from the median.
+- The first redraw-noise figures included the first sample after the model's reset, in which every element switches out of IOUTN. It counts for 115 pA/rtHz against 34.5 without it, so the bench drops the first 8 samples of the hold.
+- The encoder draws its pointer and rotation from an LFSR that leaps 15 steps a clock, so every bit of a draw is the XOR of two bits of the two draws before it. The draws are independent in pairs but not in threes. Redraw noise from mismatch depends on one draw and is not affected, but skew noise depends on two consecutive draws, and the simulated sequence then lies up to 7 % from the closed form, which assumes independent draws. The bench prints both (dem_noise_pa and dem_noise_closed_pa, skew_noise_pa and skew_noise_closed_pa), and the rows are judged on the simulated sequence.
+
+## Redraw noise of the switching times
+
+With nominal devices the model bench gives 3.3 to 3.9 pA/rtHz of skew noise at the three corners, the systematic part from the clock tree and the wires. With the mismatch seeds it gives 7.1 to 19.7 pA/rtHz (tt 9.2 to 13.6, ss_cold 15.6 to 19.7, ff_hot 7.1 to 10.0), against the goal of 10 (`signoff sim signoff/caddis_nest.toml model --corner tt,ss_cold,ff_hot --samples 3`, schematic). Splitting the measured effective delays of two ss_cold seeds showed that the noise comes from the spread of the eight subarrays' mean delays (about 4 ps rms), which is the units' random spread of 12 ps on turn-on and 8 ps on turn-off averaged over eight.
+
+The cause was found with a block deck of 40 drivers, each with its own unit cell and mismatch, at ss_cold with ideal bias (kept outside the repository), and then with a 10 mV gate offset on one device at a time. The two switches of the pair dominate: the turn-on effective delay moves 0.85 ps for every mV of threshold difference between them (0.31 ps/mV on turn-off), against 0.2 ps/mV for the driver's largest contributors (MOPN, MAPP1 and their GN-side twins). At the low crossing both gates sit near 0 V while the current moves from one switch to the other, and the gates separate at only about 1.2 mV/ps there, so the current's share during the transfer follows the switches' threshold difference. With the lvt switches' 8 to 10 mV of threshold sigma this alone is about 11 ps.
+
+Three attempts on the driver, each judged on the block deck's turn-on spread, least pair current and largest common-node swing (base: 14.3 ps, 91.2 %, 43.5 mV):
+
+- Twice the width of one device group at a time (latch, NAND stages, output stages, detectors): 13.7 to 15.2 ps, no change beyond the estimate's own scatter.
+- Detector thresholds raised and NAND lengths cut from 0.65 to 0.3 um, so that the second gate starts to rise earlier: 12.1 ps at best, pair current 88 to 90 %.
+- A faster start of the second gate's rise (follower at L = 0.15 and up to six times wider, detector pfet doubled, output pfets at L = 0.15): 11.8 ps at best, but pair current fell to 60 to 81 % and the node swing rose to 84 mV, because both switches then turn partly off together. Only the output pfets at L = 0.15 with the wider detector pfet kept the goals (13.4 ps, 90.6 %, 42.3 mV).
+
+Switches of four times the area (W = 8, L = 0.7) gave 12.7 ps, because the larger gate slows the transfer by as much as the lower threshold sigma gains. None of these was kept. Halving the spread needs a crossing at which the two gates move apart quickly while the current transfers, such as a reduced-swing gate drive whose low level sits near the switches' threshold, which changes the driver and its switching goals at every corner. The goal stays in signoff/pending with its figure, and the datasheet adds the skew noise in RSS to the noise row's figure.
+
+## DEM gain
+
+The stretch row asks DEM to raise the model's SFDR by 6 dB over the frozen pointer. Over the nine seeded model runs the gain is -0.05 to +0.04 dB. With the pointer frozen the record already gives 66.9 to 67.1 dBc, and the codes of the record alone, quantised to 8 bits, give 67.4 dBc (`caddis.model.sfdr_dbc` on `caddis.model.sine_codes(1843)`), so the largest spur is the quantiser's and no mismatch spur is left for DEM to spread. A unit sigma near 0.1 % puts the mismatch spurs some 20 dB below that. DEM does spread a systematic error: with the weak clock branch of the planted model fault (subarray 3 switching 91 ps late), the frozen pointer falls to 60.2 dBc and DEM restores 67.8 dBc, a gain of 7.6 dB. A gain on the clean design would need larger mismatch, which the noise row forbids, so the row stays unmet and is listed in signoff/pending.
