@@ -55,7 +55,8 @@ the benches, and no limit was eased.
      - minor
      - The model bench lists every leaf block, toggles all 66 controls at two
        pointers and fails on missing or uniform skews.
-     - model bench (not built yet, listed in signoff/pending)
+     - model bench (caddis/model_bench.py), tests/test_model.py (write_params
+       refuses a missing delay and all-equal delays)
    * - S1
      - DEM redraws four of eight subarrays each clock at code 128. With 0.5 %
        unit sigma that is about 0.62 uA rms of white current, about
@@ -64,8 +65,8 @@ the benches, and no limit was eased.
      - Unit source gate raised to about 700 um2 (0.22 % sigma), which brings
        the DEM term near 38 pA/rtHz. Adding the DEM term in RSS to inoise_pa
        needs the model's unit currents.
-     - unit cell sizing; the RSS term is listed in signoff/pending until the
-       model exists
+     - noise bench (dem_pa from the run's own element currents, inoise_pa in
+       RSS, noise_p99_pa goal)
    * - S2
      - With the final value read at the end of a clock, a VBP kick recovering over
        150 ns passes settle_ns while the output is far from its true final
@@ -88,14 +89,18 @@ the benches, and no limit was eased.
      - serious
      - The drawn array must be extracted with the resistance of its VDDA net,
        feed and vias included, for the ramp rows and the systematic INL row.
-     - drawn array (not built yet, listed in signoff/pending)
+     - signoff/unit_array.toml (extraction with resistance, inl row, supply and
+       subarray spreads); the DAC's rows still run on the schematic array
+       (signoff/pending, array_in_dac)
    * - S5
      - Settled samples ignore switch skew, so a 500 ps late branch leaves the
        model's SFDR unchanged.
      - serious
      - Each model sample is the output averaged over one whole clock period,
        transitions included, with a test in which a large skew must lower SFDR.
-     - model bench (not built yet, listed in signoff/pending)
+     - model/caddis_nest_model.sv; tests/test_model.py (hand-worked period
+       average, 1 ns of skew on one subarray lowers SFDR, equal skews do not);
+       the planted weak clock branch fails the skew_noise_nominal row
 
 Second round
 ------------
@@ -150,7 +155,8 @@ reviewer worked the changed plan by hand and in Python.
        full-rail swing feeds a 5 LSB spike through to IOUTP.
      - minor
      - The model carries a measured glitch charge per transition.
-     - model bench (not built yet, listed in signoff/pending)
+     - model bench (on_charge and off_charge of both outputs from its skew
+       transient)
    * - D5
      - Full scale 2.2 % low at ss_cold, because the replica sink runs at 0.39 V
        of Vds against the diode's 0.74 V.
@@ -181,8 +187,9 @@ reviewer worked the changed plan by hand and in Python.
    * - V3
      - The stretch rows sfdr_stretch and dem_gain have no bench.
      - minor
-     - Listed as not built.
-     - signoff/pending
+     - Both are printed by the model bench. dem_gain is unmet and out of reach
+       at this matching (doc/design_notes.md, DEM gain).
+     - model bench; signoff/pending (stretch_dem_gain)
    * - V5
      - Noise was judged on IOUTP only.
      - minor
@@ -191,8 +198,8 @@ reviewer worked the changed plan by hand and in Python.
    * - V6
      - The README named a Yosys synthesis check that nothing ran.
      - minor
-     - The claim was dropped; synthesis comes with the flow script.
-     - README
+     - The claim was dropped; synthesis now runs in the flow bench.
+     - flow bench (caddis/flow.py)
    * - V7
      - requirements.txt did not ask for the numpy that has np.trapezoid.
      - minor
@@ -216,8 +223,8 @@ reviewer worked the changed plan by hand and in Python.
      - Skew is redrawn too: 20 ps between alternate branches gives 23 pA/rtHz.
      - serious
      - 7 ps between subarray means and 3 ps between edges.
-     - step bench goals; model bench for the redraw noise with measured delays
-       (not built yet)
+     - step bench goals; model bench skew_noise_nominal row and skew_noise goal
+       (the goal is missed with mismatch, signoff/pending)
    * - P3
      - 0.2 mV of VBP kick moves full scale by 0.60 LSB at ss_cold.
      - serious
