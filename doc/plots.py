@@ -96,14 +96,14 @@ def spectrum(root):
             worst = (spur, path.parent.name, data)
     _, where, data = worst
     bins = np.arange(data.shape[0] // 2 + 1) / data.shape[0]
-    figure, axis = plt.subplots(figsize=(6, 3.2))
-    axis.plot(bins, _spectrum_dbfs(data[:, 2]), lw=0.6, color="tab:gray", label="pointer frozen (worst)")
-    axis.plot(bins, _spectrum_dbfs(data[:, 1]), lw=0.6, label="DEM on")
-    axis.set_xlabel("frequency / fs")
-    axis.set_ylabel("dBc")
-    axis.set_ylim(-130, 5)
-    axis.grid(alpha=0.3)
-    axis.legend(fontsize=8)
+    figure, axes = plt.subplots(2, 1, figsize=(6, 4.2), sharex=True)
+    for axis, column, label in ((axes[0], 1, "DEM on"), (axes[1], 2, "pointer frozen, worst pointer")):
+        axis.plot(bins, _spectrum_dbfs(data[:, column]), lw=0.5)
+        axis.set_ylabel("dBc")
+        axis.set_ylim(-120, 5)
+        axis.grid(alpha=0.3)
+        axis.text(0.02, 0.9, label, transform=axis.transAxes, fontsize=8)
+    axes[1].set_xlabel("frequency / fs")
     _finish(figure, DOC / "spectrum.png", f"model output, 1843/4096 fs, 4096 samples, worst run ({where})")
 
 

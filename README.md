@@ -81,9 +81,10 @@ IOUTN carries four LSB more than the complement of IOUTP, because unit 7 of the 
 | ngspice 45 with KLU and XSPICE d_cosim | benches |
 | xschem 3.4 | leaf schematics, netlisted by the Makefile |
 | Verilator 5 | the encoder library for d_cosim (`ngspice vlnggen`) |
-| Icarus Verilog 13 | encoder self-check, and the RTL side of the stand-in decoder's test |
+| Icarus Verilog 13 | the real-number model, the encoder's logic bench and reset test, the encoder self-check, and the RTL side of the stand-in decoder's test |
+| OpenROAD flow scripts (`$FLOW_HOME`), Yosys, OpenROAD | the encoder's flow bench on sky130hd (flow/, caddis/flow.py) |
 | Magic 8.3, Netgen, KLayout | the drawn unit array (layout/unit_array.tcl), its DRC, LVS and extraction through signoff, and its picture |
-| Python 3.11 with numpy, scipy, pytest | measurements, tester procedure, tests |
+| Python 3.11 with numpy, scipy, pytest, matplotlib | measurements, tester procedure, model runner, tests, the datasheet's plots |
 
 The kit is sky130A under `$PDK_ROOT` (default /opt/pdk). `make sim` and `make test` install the Python packages from requirements.txt, and `.ci/run` checks that every tool is present.
 
@@ -109,10 +110,12 @@ The whole of `.ci/run` took 2525 s in a fresh clone of commit 472b9af on this 8-
 | xschem/ | leaf schematics: unit_cell, half_cell, quarter_cell, switch_driver, clock_inverter, bias_gen |
 | spice/ | hand-written levels: unit_array (also the drawn array's LVS schematic), clock_tree with the wire plan, caddis_nest (analog core) |
 | rtl/ | dem_encoder and its d_cosim wrapper |
+| model/ | caddis_nest_model, the real-number model |
+| flow/ | the encoder's ORFS configuration, constraints and timing script |
 | benches/ | ngspice decks of the sign-off benches |
-| caddis/ | measurements, the DEM redraw noise, the production tester procedure, the array's device probes, the sine stimulus generator |
+| caddis/ | measurements, the DEM redraw noise, the production tester procedure, the array's device probes, the sine stimulus generator, the model bench and runner, the logic and flow benches |
 | layout/ | Magic Tcl script of the unit array and the script of its picture |
 | signoff/ | sign-off configurations (the macro, and the drawn array alone), the locked limits and the pending list |
 | tests/ | unit tests, block decks (tests/cases), planted faults (tests/faults) and planted measurement slips (tests/slips) |
 | crossings/ | configuration of the crossings run, `make crossings`, outside CI |
-| doc/ | design review, design notes, crossings and the layout picture |
+| doc/ | datasheet with its plots and their scripts (plots.py, summary.py), design review, design notes, crossings and the layout picture |

@@ -126,9 +126,10 @@ The array therefore needs a drawing change before any driver can close the switc
 
 ## Model bench
 
-The model bench takes every element's current from the tester procedure on a DC sweep of the array and the bias generator alone (the 136 tester points and 64 further codes 4k + 3 at pointer 0, gates at the rails that the transparent latches give), and each element's delay and glitch charges from a 60 ns transient of the whole core in which every control turns on and off at pointers 0 and 4. The delay is the halfway crossing of the element's own IOUTP switch current after the CLK pin's rising edge, and each output's charge is what flows in that clock period beyond an ideal step at that delay, so that the model's period average equals the integral of the simulated current whatever the waveform. A run takes about 45 s (sweep 5 s, transient 31 to 37 s, Icarus 6 s).
+The model bench takes every element's current from the tester procedure on a DC sweep of the whole core (the 136 tester points and 64 further codes 4k + 3 at pointer 0, the latches transparent through the frozen decoder), and each element's delay and glitch charges from a 60 ns transient of the whole core in which every control turns on and off at pointers 0 and 4. The delay is the halfway crossing of the element's own IOUTP switch current after the CLK pin's rising edge, and each output's charge is what flows in that clock period beyond an ideal step at that delay, so that the model's period average equals the integral of the simulated current whatever the waveform. A run takes about 70 s (sweep about 30 s, transient 31 to 37 s, Icarus 6 s).
 
-- The first sweep at ss_cold with mismatch seed 2 returned 57.6 A at one point (code 0 at pointer 1), which the recovery turned into an element current of -5.8e7 A. KLU had accepted a wrong solution without a message. The same deck with Sparse gives the right point and takes half the time, so the sweep uses Sparse, and the bench now refuses any point whose IOUTP and IOUTN sum is more than 2 % from the median.
+- The first sweep at ss_cold with mismatch seed 2, on a deck of the array and the bias generator alone, returned 57.6 A at one point (code 0 at pointer 1), which the recovery turned into an element current of -5.8e7 A. KLU had accepted a wrong solution without a message. The bench now refuses any point whose IOUTP and IOUTN sum is more than 2 % from the median, so such a point fails the run instead of entering the model.
+- That array-only deck drew a different part from the noise and tester benches for the same seed, because ngspice draws every device's mismatch in turn from one seeded sequence, so a deck with other devices draws other values: at tt the model's mismatch redraw noise for seeds 1 to 3 was not the noise bench's dem_pa. The sweep now simulates the whole core with the drivers' nodesets and KLU, as the tester bench does, and gives 10.08, 16.15 and 16.79 pA/rtHz against the noise bench's 10.15, 16.24 and 16.76 (`signoff sim ... model --corner tt`, schematic, three seeds). The sum check above stays.
 - The first redraw-noise figures included the first sample after the model's reset, in which every element switches out of IOUTN. It counts for 115 pA/rtHz against 34.5 without it, so the bench drops the first 8 samples of the hold.
 - The encoder draws its pointer and rotation from an LFSR that leaps 15 steps a clock, so every bit of a draw is the XOR of two bits of the two draws before it. The draws are independent in pairs but not in threes. Redraw noise from mismatch depends on one draw and is not affected, but skew noise depends on two consecutive draws, and the simulated sequence then lies up to 7 % from the closed form, which assumes independent draws. The bench prints both (dem_noise_pa and dem_noise_closed_pa, skew_noise_pa and skew_noise_closed_pa), and the rows are judged on the simulated sequence.
 
