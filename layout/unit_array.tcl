@@ -103,10 +103,10 @@ set last_slot [expr {$slot_first + 3 * $slot_pitch}]
 set cascode_x [expr {$last_slot - 2.9}]
 set switch_p_x [expr {$last_slot + 0.6}]
 set switch_n_x [expr {$last_slot + 3.6}]
-set track_first [expr {$last_slot + $half_length + 2.0}]   ;# first GP/GN track of a column
+set track_first [expr {$last_slot + $half_length + 2.0}]   ;# first lane of a column, a shield
 set track_pitch 0.6
 set track_width 0.3
-set tile_width [expr {$track_first + 18 * $track_pitch + 0.6}]
+set tile_width [expr {$track_first + 37 * $track_pitch + 0.6}]   ;# 18 gate lanes between 19 shields
 
 # Rails of every row, on metal3, as offsets from the tile's bottom edge
 array set rail {
@@ -317,11 +317,11 @@ draw_tile dummy_tile [lrepeat 4 $dummy] {}
 # ARRAY GRID
 # Ten columns of tiles with the output spine column between columns 4 and 5,
 # eleven rows with the LSB row in the middle, and the ring of dummies outside.
-# The control channel lies below row 0 and the VBP and VBC spines left of column 0.
+# The gate pins lie along the bottom edge under their lanes, and the VBP and VBC
+# spines left of column 0.
 set left_margin 8.0
 set spine_width 8.0
-set channel_height 81.0
-set net_pitch 0.6
+set channel_height 1.0
 proc column_x {c} {
     global left_margin tile_width spine_width
     return [expr {$left_margin + $tile_width * $c + ($c >= 5 ? $spine_width : 0)}]
@@ -417,35 +417,37 @@ foreach net {VBP VBC IOUTP IOUTN} {
     }
 }
 
-# CONTROL TRACKS AND CHANNEL
-# Each row owns two tracks in its column (GP, then GN); a track runs from the
-# tile's gate finger down into the channel, where every net has a horizontal
-# metal1 run of its own to its pin. Pins sit in control order along the bottom
-# edge, GP and GN of one control next to each other, 14 under each tile column
-# and clear of the track columns.
-proc pin_x {slot} {
-    return [expr {[column_x [expr {$slot / 14}]] + 3.0 + 3.4 * ($slot % 14)}]
-}
+# GATE LANES
+# Each row owns two lanes in its column (GP, then GN), and a VDDA shield runs on
+# either side of every lane, so no line couples to its partner or to another
+# control. Every lane runs the whole height of the array from its pin at the
+# bottom edge, past its own finger, so all 132 lines carry the same load. The
+# shields drop to the n-tap bar of every tile they cross.
 proc via1_at {x y} {
     box [u [expr {$x + 0.02}]] [u [expr {$y + 0.02}]] [u [expr {$x + 0.28}]] [u [expr {$y + 0.28}]]
     paint via1
 }
+proc lane_x {c k} {
+    global track_first track_pitch
+    return [expr {[column_x $c] + $track_first + $track_pitch * $k}]
+}
+set lane_top [expr {$array_top - 0.5}]
+for {set c 1} {$c <= 8} {incr c} {
+    for {set m 0} {$m <= 18} {incr m} {
+        set x [lane_x $c [expr {2 * $m}]]
+        rect metal2 $x 0 [expr {$x + $track_width}] $lane_top
+        for {set r 0} {$r <= 10} {incr r} {
+            via1_at $x [expr {[row_y $r] + [lindex $tap_bar 0] + 0.25}]
+        }
+    }
+}
 for {set element 0} {$element < 66} {incr element} {
     lassign $element_tile($element) r c kind
     foreach polarity {GP GN} gate $fingers($kind) offset {0 1} {
-        set slot [expr {2 * $element + $offset}]
-        set track [expr {2 * ($r - 1) + $offset}]
-        set x [expr {[column_x $c] + $track_first + $track_pitch * $track}]
-        set finger [expr {[row_y $r] + $gate}]
-        set run [expr {1.0 + $net_pitch * $slot}]
-        set xp [pin_x $slot]
-        rect metal2 $x [expr {$run - 0.1}] [expr {$x + $track_width}] [expr {$finger + 0.3}]
-        via1_at $x [expr {$finger - 0.15}]
-        rect metal1 [expr {min($x, $xp) - 0.1}] $run [expr {max($x, $xp) + $track_width + 0.1}] [expr {$run + 0.3}]
-        via1_at $x $run
-        via1_at $xp $run
-        rect metal2 $xp 0 [expr {$xp + $track_width}] [expr {$run + 0.4}]
-        lappend pins [list $polarity$element metal2 $xp 0 [expr {$xp + $track_width}] 0.5]
+        set x [lane_x $c [expr {2 * (2 * ($r - 1) + $offset) + 1}]]
+        rect metal2 $x 0 [expr {$x + $track_width}] $lane_top
+        via1_at $x [expr {[row_y $r] + $gate - 0.15}]
+        lappend pins [list $polarity$element metal2 $x 0 [expr {$x + $track_width}] 0.5]
     }
 }
 

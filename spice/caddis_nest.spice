@@ -7,10 +7,12 @@
 xbias VDDA VSS IREF VBP VBC bias_gen
 
 * CLOCK TREE
-xtree VDDD VSS CLK CK0 CK1 CK2 CK3 CK4 CK5 CK6 CK7 CK8 CK9 CK10 CK11 CK12 CK13 CK14 CK15 CK16 CK17
-+ CK18 CK19 CK20 CK21 CK22 CK23 CK24 CK25 CK26 CK27 CK28 CK29 CK30 CK31 CK32 CK33 CK34 CK35 CK36
-+ CK37 CK38 CK39 CK40 CK41 CK42 CK43 CK44 CK45 CK46 CK47 CK48 CK49 CK50 CK51 CK52 CK53 CK54 CK55
-+ CK56 CK57 CK58 CK59 CK60 CK61 CK62 CK63 CK64 CK65 LEAF clock_tree
+* Each branch serves one column of the drawn array, so the tree's outputs go to the units
+* of column 1 to 8 from bottom to top, then to the quarter and half cells.
+xtree VDDD VSS CLK CK7 CK15 CK23 CK31 CK26 CK18 CK10 CK2 CK39 CK47 CK55 CK63 CK58 CK50 CK42 CK34
++ CK57 CK49 CK41 CK33 CK36 CK44 CK52 CK60 CK25 CK17 CK9 CK1 CK4 CK12 CK20 CK28 CK29 CK21 CK13 CK5
++ CK0 CK8 CK16 CK24 CK61 CK53 CK45 CK37 CK32 CK40 CK48 CK56 CK35 CK43 CK51 CK59 CK62 CK54 CK46 CK38
++ CK3 CK11 CK19 CK27 CK30 CK22 CK14 CK6 CK64 CK65 LEAF clock_tree
 
 * SWITCH DRIVERS
 * Their routes are estimates from the wire plan in clock_tree.spice, until the rows below

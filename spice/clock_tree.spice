@@ -1,23 +1,24 @@
 * WIRE PLAN
 * Routes below the array, estimated from the floorplan until they are drawn (lengths in um).
-* The drawn array is 724 um wide with its GP and GN pins at 3.4 um pitch along the bottom,
-* so the drivers sit at a 10 um pitch under their pins, 80 um a subarray.
+* The drawn array is 838 um wide, ten columns of 82 um with an 8 um spine at the centre, and
+* every GP and GN pin sits at the bottom of its own lane in its unit's column. The drivers of
+* a column's eight units sit under that column at a 10 um pitch, so each clock branch serves
+* one column, and the LSB branch with the half and quarter cells sits under the spine.
 * met2 runs are 0.14 um wide and met3 runs 0.3 um. Their resistance comes from the kit's
 * rm2 and rm3, so it follows the corner.
 .param wire_cap = 0.13f               $ per um, fringe included
 .param wire_clk = 200                 $ CLK pin past the encoder up to the root, met3
-.param wire_trunk = 240               $ root to group 0, and root to group 2, met3
+.param wire_trunk = 210               $ root to group 0, and root to group 2, met3
 .param wire_trunk_tap = 10            $ root to group 1, met3
 .param wire_group_riser = 10          $ group driver up to its spine, met3
-.param wire_group_arm = 80            $ spine from a group driver to an outer branch driver, met3
-.param wire_group_arm_lsb = 80        $ group 2 to the LSB branch driver, 50 um direct, met3
+.param wire_group_arm = 82            $ spine from a group driver to an outer branch driver, met3
 .param wire_branch_riser = 15         $ branch driver up to its spine, met3
 .param wire_branch_half = 35          $ half a subarray spine, four leaves, met3
 .param wire_branch_half_lsb = 5       $ half the LSB spine, one leaf, met3
 .param wire_leaf = 15                 $ leaf inverter to its driver's CK pin, met2
 .param wire_leaf_out = 100            $ LEAF inverters down to the encoder's clock pin, met2
 .param wire_d = 100                   $ encoder output up past the tree to a driver's D pin, met2
-.param wire_gate = 20                 $ driver output to the array's GP or GN pin, met2
+.param wire_gate = 60                 $ driver output up 20 um and across to its lane's pin, met2
 
 .subckt wire_met2 A B VSS length=1
 R1 A B {rm2 * length / 0.14}
@@ -46,7 +47,7 @@ XR6 VDDD VSS ROOT TRUNK clock_inverter
 XR7 VDDD VSS ROOT TRUNK clock_inverter
 
 * TRUNK
-* The root sits under subarray 4, halfway between the outer group drivers.
+* The root sits under the spine, halfway between the outer group drivers.
 XWTRUNKL0 TRUNK TRUNKL1 VSS wire_met3 length={wire_trunk/2}
 XWTRUNKL1 TRUNKL1 TRUNK0 VSS wire_met3 length={wire_trunk/2}
 XWTRUNKC TRUNK TRUNK1 VSS wire_met3 length={wire_trunk_tap}
@@ -54,10 +55,10 @@ XWTRUNKR0 TRUNK TRUNKR1 VSS wire_met3 length={wire_trunk/2}
 XWTRUNKR1 TRUNKR1 TRUNK2 VSS wire_met3 length={wire_trunk/2}
 
 * GROUPS
-* Group 2 carries subarrays 6 and 7 and the LSB branch, two units short of the
-* others, so two load-matching dummy units sit on it. Its arm to the LSB branch is
-* detoured to the length of the other arms, because the direct run made subarrays 6
-* and 7 switch early.
+* Group 1 carries the branches of columns 4 and 5 and the LSB branch, two units short of
+* the others, so two load-matching dummy units sit on it. Its arms to the columns beside
+* the spine are 45 um direct and detoured to the length of the other arms, because a
+* shorter arm on one group made its branches switch early.
 XG0_0 VDDD VSS TRUNK0 GROUP0 clock_inverter
 XG0_1 VDDD VSS TRUNK0 GROUP0 clock_inverter
 XG0_2 VDDD VSS TRUNK0 GROUP0 clock_inverter
@@ -84,13 +85,13 @@ XG2_4 VDDD VSS TRUNK2 GROUP2 clock_inverter
 XG2_5 VDDD VSS TRUNK2 GROUP2 clock_inverter
 XWGROUP2 GROUP2 GROUP2C VSS wire_met3 length={wire_group_riser}
 XWGROUP2L GROUP2C GROUP2L VSS wire_met3 length={wire_group_arm}
-XWGROUP2R GROUP2C GROUP2R VSS wire_met3 length={wire_group_arm_lsb}
-XGDUMMY0 VDDD VSS GROUP2 GDUMMY0 clock_inverter
-XGDUMMY1 VDDD VSS GROUP2 GDUMMY1 clock_inverter
+XWGROUP2R GROUP2C GROUP2R VSS wire_met3 length={wire_group_arm}
+XGDUMMY0 VDDD VSS GROUP1 GDUMMY0 clock_inverter
+XGDUMMY1 VDDD VSS GROUP1 GDUMMY1 clock_inverter
 
-* SUBARRAY BRANCHES
-* Each branch driver sits under the middle of its subarray's eight drivers, and the
-* leaves tap the ends of its spine. The spine's own RC is under 0.1 ps.
+* COLUMN BRANCHES
+* Branch b serves the eight unit drivers under array column b + 1, its driver under the
+* middle of them, and the leaves tap the ends of its spine. The spine's own RC is under 0.1 ps.
 XB0_0 VDDD VSS GROUP0L BRANCH0 clock_inverter
 XB0_1 VDDD VSS GROUP0L BRANCH0 clock_inverter
 XB0_2 VDDD VSS GROUP0L BRANCH0 clock_inverter
@@ -119,39 +120,39 @@ XB3_3 VDDD VSS GROUP1L BRANCH3 clock_inverter
 XWBRANCH3 BRANCH3 BRANCH3C VSS wire_met3 length={wire_branch_riser}
 XWBRANCH3L BRANCH3C BRANCH3L VSS wire_met3 length={wire_branch_half}
 XWBRANCH3R BRANCH3C BRANCH3R VSS wire_met3 length={wire_branch_half}
-XB4_0 VDDD VSS GROUP1C BRANCH4 clock_inverter
-XB4_1 VDDD VSS GROUP1C BRANCH4 clock_inverter
-XB4_2 VDDD VSS GROUP1C BRANCH4 clock_inverter
-XB4_3 VDDD VSS GROUP1C BRANCH4 clock_inverter
+XB4_0 VDDD VSS GROUP1R BRANCH4 clock_inverter
+XB4_1 VDDD VSS GROUP1R BRANCH4 clock_inverter
+XB4_2 VDDD VSS GROUP1R BRANCH4 clock_inverter
+XB4_3 VDDD VSS GROUP1R BRANCH4 clock_inverter
 XWBRANCH4 BRANCH4 BRANCH4C VSS wire_met3 length={wire_branch_riser}
 XWBRANCH4L BRANCH4C BRANCH4L VSS wire_met3 length={wire_branch_half}
 XWBRANCH4R BRANCH4C BRANCH4R VSS wire_met3 length={wire_branch_half}
-XB5_0 VDDD VSS GROUP1R BRANCH5 clock_inverter
-XB5_1 VDDD VSS GROUP1R BRANCH5 clock_inverter
-XB5_2 VDDD VSS GROUP1R BRANCH5 clock_inverter
-XB5_3 VDDD VSS GROUP1R BRANCH5 clock_inverter
+XB5_0 VDDD VSS GROUP2L BRANCH5 clock_inverter
+XB5_1 VDDD VSS GROUP2L BRANCH5 clock_inverter
+XB5_2 VDDD VSS GROUP2L BRANCH5 clock_inverter
+XB5_3 VDDD VSS GROUP2L BRANCH5 clock_inverter
 XWBRANCH5 BRANCH5 BRANCH5C VSS wire_met3 length={wire_branch_riser}
 XWBRANCH5L BRANCH5C BRANCH5L VSS wire_met3 length={wire_branch_half}
 XWBRANCH5R BRANCH5C BRANCH5R VSS wire_met3 length={wire_branch_half}
-XB6_0 VDDD VSS GROUP2L BRANCH6 clock_inverter
-XB6_1 VDDD VSS GROUP2L BRANCH6 clock_inverter
-XB6_2 VDDD VSS GROUP2L BRANCH6 clock_inverter
-XB6_3 VDDD VSS GROUP2L BRANCH6 clock_inverter
+XB6_0 VDDD VSS GROUP2C BRANCH6 clock_inverter
+XB6_1 VDDD VSS GROUP2C BRANCH6 clock_inverter
+XB6_2 VDDD VSS GROUP2C BRANCH6 clock_inverter
+XB6_3 VDDD VSS GROUP2C BRANCH6 clock_inverter
 XWBRANCH6 BRANCH6 BRANCH6C VSS wire_met3 length={wire_branch_riser}
 XWBRANCH6L BRANCH6C BRANCH6L VSS wire_met3 length={wire_branch_half}
 XWBRANCH6R BRANCH6C BRANCH6R VSS wire_met3 length={wire_branch_half}
-XB7_0 VDDD VSS GROUP2C BRANCH7 clock_inverter
-XB7_1 VDDD VSS GROUP2C BRANCH7 clock_inverter
-XB7_2 VDDD VSS GROUP2C BRANCH7 clock_inverter
-XB7_3 VDDD VSS GROUP2C BRANCH7 clock_inverter
+XB7_0 VDDD VSS GROUP2R BRANCH7 clock_inverter
+XB7_1 VDDD VSS GROUP2R BRANCH7 clock_inverter
+XB7_2 VDDD VSS GROUP2R BRANCH7 clock_inverter
+XB7_3 VDDD VSS GROUP2R BRANCH7 clock_inverter
 XWBRANCH7 BRANCH7 BRANCH7C VSS wire_met3 length={wire_branch_riser}
 XWBRANCH7L BRANCH7C BRANCH7L VSS wire_met3 length={wire_branch_half}
 XWBRANCH7R BRANCH7C BRANCH7R VSS wire_met3 length={wire_branch_half}
 
 * LSB AND LEAF BRANCH
 * Half the units of a subarray branch for half its loads (CK64, CK65 and two LEAF units).
-XB8_0 VDDD VSS GROUP2R BRANCH8 clock_inverter
-XB8_1 VDDD VSS GROUP2R BRANCH8 clock_inverter
+XB8_0 VDDD VSS GROUP1C BRANCH8 clock_inverter
+XB8_1 VDDD VSS GROUP1C BRANCH8 clock_inverter
 XWBRANCH8 BRANCH8 BRANCH8C VSS wire_met3 length={wire_branch_riser}
 XWBRANCH8L BRANCH8C BRANCH8L VSS wire_met3 length={wire_branch_half_lsb}
 XWBRANCH8R BRANCH8C BRANCH8R VSS wire_met3 length={wire_branch_half_lsb}

@@ -68,19 +68,19 @@ With nrd = 0 and nrs = 0 on every transistor (set in the first schematics), the 
 
 ## Wire plan from the floorplan
 
-The estimated wire loads outside the drawn array come from a floorplan with their resistance, in one `WIRE PLAN` block of `.param` lines at the top of spice/clock_tree.spice. The drawn array is 724 um wide with its GP and GN pins along the bottom edge in control order, so the 66 switch drivers sit in a row below it at a 10 um pitch under their pins, 80 um a subarray. The clock tree is two rows below the drivers, each leaf under its driver and each branch driver under the middle of its subarray, the group drivers under the middles of their three subarrays and the root under the array's centre, and the encoder below the tree.
+The estimated wire loads outside the drawn array come from a floorplan with their resistance, in one `WIRE PLAN` block of `.param` lines at the top of spice/clock_tree.spice. The drawn array is 838 um wide, ten columns of 82 um with an 8 um output spine at the centre, and every GP and GN pin sits at the bottom of its own lane in its unit's column. The eight drivers of a column's units sit in a row under that column at a 10 um pitch, and the drivers of the half and quarter cells under the spine. The clock tree is two rows below the drivers: each leaf under its driver, each branch driver under the middle of its column, the LSB branch under the spine, the group drivers under columns 2, 4/5 and 7, the root under the spine, and the encoder below the tree.
 
 | run | length | R at tt | C |
 |---|---|---|---|
 | CLK pin to root | 200 um of met3 | 31 ohm | 26 fF |
-| trunk, root to groups 0 and 2 | 240 um each | 37 ohm | 31 fF |
-| group arms | 10 um riser and two 80 um arms | 12.5 ohm an arm | 10.4 fF an arm |
+| trunk, root to groups 0 and 2 | 210 um each | 33 ohm | 27 fF |
+| group arms | 10 um riser and two 82 um arms | 12.8 ohm an arm | 10.7 fF an arm |
 | branch spine | 15 um riser and two 35 um halves | | 11 fF a branch |
 | CK leaf | 15 um of met2 | 13 ohm | 2.0 fF |
 | LEAF to the encoder, D runs | 100 um of met2 | 89 ohm | 13 fF |
-| GP and GN, driver to array edge | 20 um of met2 | 18 ohm | 2.6 fF |
+| GP and GN, driver to its lane's pin | 60 um of met2 | 54 ohm | 7.8 fF |
 
-Resistance uses the kit's own sheet resistance parameters, so it follows the res corner. Capacitance is taken as 0.13 fF/um and is not scaled with the cap corner. The plan was first written for a 500 um array and then stretched to the drawn 724 um; the step figures of the CI run of commit 472b9af (skew_ps 2.2 ps, edge_skew_ps 1.4 ps at ss_cold) are on the stretched plan.
+Resistance uses the kit's own sheet resistance parameters, so it follows the res corner. Capacitance is taken as 0.13 fF/um and is not scaled with the cap corner. Group 1 carries the two columns beside the spine and the LSB branch, and its arms, 45 um direct, are detoured to 82 um like the others (see the next section for why). The plan was first written for a 500 um array with one branch a subarray, stretched to the first drawing of 724 um, and redrawn for the column branches when the gate lanes were drawn (see "Gate lanes of one length").
 
 ## Group 2 switched early
 
@@ -92,7 +92,7 @@ The first skew figures showed every pair turning off 8 to 12 ps later than it tu
 
 ## Drawing the unit array
 
-The array is drawn by layout/unit_array.tcl with the kit's Magic device generator: 10 by 11 tiles of 70.8 by 51.0 um (724 by 642 um with the control-line channel at the bottom and the bias strip on the left), the 64 units in a common-centroid placement with two units of every subarray in each quadrant, the half and quarter cells beside the array's centre in the middle row, and 44 dummy tiles around them. Its own configuration (signoff/unit_array.toml, extraction with resistance) passes DRC and LVS and gives a systematic INL of 0.012 to 0.013 LSB, a source supply spread of 0.020 mV, a spread of the subarray means of 0.0014 mV and 0.14 to 0.18 pA/rtHz of redraw noise from IR drop (`signoff run signoff/unit_array.toml`, extracted). The failures met on the way:
+The array is drawn by layout/unit_array.tcl with the kit's Magic device generator: 10 by 11 tiles of 82.2 by 51.0 um (838 by 562 um with the bias strip on the left and the output spine at the centre), the 64 units in a common-centroid placement with two units of every subarray in each quadrant, the half and quarter cells beside the array's centre in the middle row, and 44 dummy tiles around them. Its own configuration (signoff/unit_array.toml, extraction with resistance) passes DRC and LVS and gives a systematic INL of 0.012 to 0.013 LSB, a source supply spread of 0.019 mV, a spread of the subarray means of 0.0014 mV and 0.14 to 0.18 pA/rtHz of redraw noise from IR drop (`signoff run signoff/unit_array.toml` on the drawing with gate lanes, extracted with resistance). The failures met on the way:
 
 - The kit's generator shifts the channel 0.18 um off the cell's origin when the gate is contacted on one side only, so segments landed low and gate contacts broke spacing rules. The script reads each generated device's channel position back and places by it.
 - Tile cells saved as .mag files in the working folder were loaded again by the next run and doubled every device. The script keeps its cells in memory and writes only build/layout/unit_array.gds.
@@ -122,7 +122,20 @@ A third attempt (after the CI run of commit 1baae7b) scaled the driver's output 
 - A block deck (one driver, one unit cell, lumped line capacitance, ideal VBP and VBC from the tt run; kept outside the repository) separated the causes. With 40, 150 and 210 fF to ground and no other coupling, the scaled driver gave 89.8, 94.0 and 95.0 % pair current and 36, 17 and 15 mV of node swing at tt. With 23 fF to ground and 93 fF between GP and GN, as on the longest drawn pair, it gave 71.7 % and 216 mV, and the unscaled driver 84.0 % and 358 mV.
 - The cause is in the drawing, not only in the driver. The GP and GN tracks of one control run side by side at 0.3 um spacing for up to 640 um, so the largest part of each line's load is its own partner (37 to 57 fF on average per subarray, 93 fF on the longest). When one gate falls, the partner that the driver holds at a rail is kicked by about the same amount, and the conducting switch's common node moves with it. The drawn lines also differ between subarrays: without the partner, the mean GP load is 48 to 72 fF per subarray, and at the scaled driver's 0.5 ps/fF that alone is about 12 ps of subarray skew against the goal of 7 ps.
 
-The array therefore needs a drawing change before any driver can close the switching goals on it: the GP and GN tracks apart or shielded, and the same mean load in every subarray, or the latches and drivers beside the units, where only the data and the clock cross the array. Until then the DAC's rows stay on the schematic array, with the three attempts above recorded (signoff/pending, array_in_dac).
+The array therefore needs a drawing change before any driver can close the switching goals on it: the GP and GN tracks apart or shielded, and the same mean load in every subarray, or the latches and drivers beside the units, where only the data and the clock cross the array. The drawing was changed next (see "Gate lanes of one length").
+
+## Gate lanes of one length
+
+The first drawing ran each control's GP and GN side by side from the channel under the array to its pins in control order, so the lines differed from 100 to 160 fF and the largest part of each was its own partner. The array now carries its gate lines in lanes: each tile column holds 18 metal2 lanes between 19 VDDA shields at a 0.6 um pitch, every shield drops to the n-tap bar of every tile it crosses, and every lane runs the whole height of the array from its pin at the bottom edge past its own unit's finger. Every line then has the same length and the same neighbours, and its partner is behind a shield. The channel is gone, the tiles are 11.4 um wider and the array is 838 by 562 um.
+
+Since a pin now sits under its unit's column, the drivers sit under the columns too, and each clock branch serves one column instead of one subarray. Every subarray has two units in each of four columns, so a slow column moves every subarray of its kind (0 to 3, or 4 to 7) together, and the groups were rearranged so that the LSB branch and the encoder's LEAF sit under the spine.
+
+- The capacitance-only extraction that the DAC simulates (`signoff extract signoff/caddis_nest.toml unit_array`) gives 116.6 to 118.4 fF on every GP and GN line, of which 102 fF is to VDDA, at most 3.2 fF to all other gate lines together, and about 1.3 fF to each output.
+- With the unchanged driver the step bench at tt gave skew_ps 1.87, but settling 8.86 ns, 125 mV of node swing, 76.4 % pair current, edge_skew_ps 7.30 and a VBP kick of 0.23 mV (`signoff sim ... step --corner tt`, extracted array), so the driver still needed its output section sized for about 130 fF.
+- A driver sized in a block deck for these lines (tests/cases/driver_line.sp: one driver, one unit cell and a lumped line) was tried in the whole core on the drawn array, and it is not kept yet. Its latch nodes went through two inverters each (0.84/1.68 then 3/6 um), the NAND stages to 4.5/9 um, the output inverters to 13.75 um nfets and 4/0.2 um pfets, the followers to 8 um with 16 um supply pfets and the detectors to 14/7 um. At tt the step bench gave settling of 3.25 ns, 21.4 mV of node swing, 88.7 % pair current (goal 90), skew_ps 0.28, edge_skew_ps 0.50 and a VBP kick of 0.26 mV (goal 0.05). At ss_cold the transient stopped on a time step too small, and at ff_hot the first operating point failed gmin and source stepping even with nodesets on the new latch buffers (`signoff sim ... step`, extracted array, in a copy of the repository).
+- The extraction points to the lanes for the VBP kick, which the unchanged driver showed too (0.23 mV). Every lane crosses the VBP and VBC rails of nine rows on metal3, about 1 fF to VBP a line, and the make-before-break order lets every falling line move before its partner rises, so a full-scale step puts about 0.12 pC on VBP for the first few hundred picoseconds. The GP lanes also couple 10 fF more to VBP in all than the GN lanes, which fits the step of 0.08 mV that the bench's VBP shows after each edge and that the bias generator restores only slowly. Feeding VBP and VBC to each column from above the lanes' ends, so that no rail crosses a lane, should remove both. It is not drawn yet.
+
+The drawing change solved what the first three attempts could not: the subarrays now switch within 0.3 ps of each other and every pair's edges agree within 0.5 ps at tt. What remains is a driver for 140 fF that converges at every corner and keeps 90 % of the pair current, and the VBP feed. Until both are done, the DAC's rows stay on the schematic array (signoff/pending, array_in_dac), with the new clock branches and the gate routes of the new floorplan.
 
 ## Model bench
 
