@@ -16,8 +16,8 @@ LAYOUT_GDS := $(BUILD)/layout/unit_array.gds
 
 CONFIG := signoff/caddis_nest.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-# parallel sign-off runs: one a core, and 2.5 GB of free memory for each whole-core ngspice run
-JOBS ?= $(shell awk -v cores=$$(nproc) '/^MemAvailable/ {jobs = int($$2 / 2500000); if (jobs > cores) jobs = cores; if (jobs < 1) jobs = 1; print jobs}' /proc/meminfo)
+# parallel sign-off runs: one a core, and 3 GB of free memory for each whole-core ngspice run
+JOBS ?= $(shell awk -v cores=$$(nproc) '/^MemAvailable/ {jobs = int($$2 / 3000000); if (jobs > cores) jobs = cores; if (jobs < 1) jobs = 1; print jobs}' /proc/meminfo)
 BENCH ?= sine
 CORNER ?= tt
 

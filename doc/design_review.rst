@@ -247,7 +247,8 @@ reviewer worked the changed plan by hand and in Python.
    * - M1
      - Eight whole-core runs at once filled 17 of 23 GB.
      - minor
-     - The Makefile sets signoff's -j from the free memory (2.5 GB a run) and
+     - The Makefile sets signoff's -j from the free memory (3 GB a run, after a
+       later run with the model bench peaked at 24.1 GB with eight runs) and
        the cores.
      - Makefile, README
    * - M2

@@ -16,28 +16,32 @@ caddis-nest is an 8-bit, 100 MS/s current-steering transmit DAC hard macro in SK
 
 ## Results
 
-Every figure below comes from the CI run of commit 472b9af (`bash .ci/run` in a fresh clone, which runs `signoff run` on signoff/caddis_nest.toml and signoff/unit_array.toml), and is the worst over the corners and seeds that its row names. The DAC's rows are judged on the schematic netlists: the unit array is drawn and passes its own configuration, but it is not yet put back into the DAC, because its gate lines load the switch drivers far beyond their design (see below and signoff/pending). Since the drawing, the schematic array carries no estimated wire loads of its own.
+Every figure below comes from the CI run of commit 015759b (`bash .ci/run` in a fresh clone, which runs `signoff run` on signoff/caddis_nest.toml and signoff/unit_array.toml), and is the worst over the corners and seeds that its row names. The DAC's rows are judged on the schematic netlists, with the clock tree and gate routes of the drawn array's floorplan. The unit array is drawn and passes its own configuration, but it is not yet put back into the DAC, because the switch drivers are not yet sized for its gate lanes (see below and signoff/pending). The schematic array carries no gate-line load of its own. The model's rows take the model's parameters from those schematic runs. The datasheet (doc/datasheet.md) gives every figure with its least, typical and greatest value.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
 | DNL, pointer frozen, 5 seeds a corner | at most 0.5 LSB | 0.051 LSB | ss_cold seed 5 | met on the schematic |
 | INL, endpoint line, 5 seeds a corner | at most 0.8 LSB | 0.067 LSB | ss_cold seed 5 | met on the schematic |
-| output noise at 10 MHz, code 128, 5 seeds a corner (.noise estimate of a clocked circuit in RSS with the DEM redraw noise) | at most 50 pA/rtHz | 40.6 pA/rtHz | ss_cold seed 5 | met on the schematic |
-| full-scale step settling to 0.5 LSB | at most 4.0 ns | 1.65 ns | ss_cold | met on the schematic |
-| tester reconstruction, 5 seeds | at most 0.05 LSB | 0.00013 LSB | tt | met on the schematic |
-| power, DEM on, full-scale sine | at most 10 mW | 4.73 mW | tt | met on the schematic |
+| output noise at 10 MHz, code 128, 5 seeds a corner (.noise estimate in RSS with the DEM redraw noise) | at most 50 pA/rtHz | 40.6 pA/rtHz | ss_cold seed 5 | met on the schematic |
+| full-scale step settling to 0.5 LSB | at most 4.0 ns | 1.80 ns | ss_cold | met on the schematic |
+| tester reconstruction, 5 seeds | at most 0.05 LSB | 0.00013 LSB | tt seed 2 | met on the schematic |
+| SFDR, DEM on, 3 seeds a corner | at least 56 dBc | 66.8 dBc | ss_cold seed 2 | met by the model |
+| SFDR stretch | at least 62 dBc | 66.8 dBc | ss_cold seed 2 | met by the model |
+| DEM gain (stretch) | at least 6 dB | -0.04 dB | ss_cold seed 1 | missed by the model, out of reach (signoff/pending) |
+| power, DEM on, full-scale sine | at most 10 mW | 4.81 mW | tt | met on the schematic |
+| model against the transistors, every tested code | at most 0.15 LSB | 0.0015 LSB | ss_cold seed 1 | met |
 | sine error against the best-fit line, whole circuit with the encoder | at most 1 LSB | 0.0026 LSB | ss_cold | met on the schematic |
+| encoder's self-checking bench and reset test | 0 failures, 0 unknowns | 0 of 78 868 checks, 0 | | met |
+| encoder flow: routing violations, slack slow and fast | 0, at least 0 ns | 0, 0.365 ns, 0.217 ns | | met |
 | systematic INL of the drawn array alone, nominal devices | at most 0.8 LSB | 0.013 LSB | ff_hot | met on the extracted array (resistance included) |
-| SFDR, DEM gain, model agreement | see the specification | not built | | listed in signoff/pending |
-| encoder bench, reset test, flow | see the specification | not built | | listed in signoff/pending |
 
-The noise splits into a thermal part of 9.5 to 10.7 pA/rtHz (the worse output, every corner) and a redraw part of 9.0 to 39.4 pA/rtHz over the 15 seeds, from each seed's own subarray currents. The redraw part is a property of the part: with the unit sigma measured in each run (0.079 to 0.125 %), the part that 99 % of parts stay under gives 27.4 to 40.0 pA/rtHz in RSS with the thermal part (goal at most 47.9 pA/rtHz). The redraw noise of the drawn array's IR drop is 0.14 to 0.18 pA/rtHz, and the redraw noise of switch skew waits for the model.
+The noise splits into a thermal part of 9.5 to 10.7 pA/rtHz (the worse output, every corner) and a redraw part of up to 39.4 pA/rtHz over the 15 seeds, from each seed's own subarray currents. With the unit sigma measured in each run (up to 0.125 %), the part that 99 % of parts stay under gives at most 40.0 pA/rtHz in RSS with the thermal part (goal at most 47.9 pA/rtHz). The redraw noise of the drawn array's IR drop is 0.14 to 0.18 pA/rtHz (extracted array alone). The redraw noise of the switching times, from the model with measured delays and equal currents, is 1.6 to 4.1 pA/rtHz at nominal devices and 8.0 to 21.8 pA/rtHz over the nine seeded runs (goal at most 10, unmet and listed in signoff/pending). With every term at its worst, from different seeds, the RSS is 46.0 pA/rtHz, under the limit of 50.
 
-The project's own figures, with goals, worst over the three corners: full scale 1.948 to 1.988 mA at nominal devices (goal 1.892 to 2.092 mA), least Vds - Vdsat 159.6 mV at nominal devices and 143.5 mV over the seeds (goal at least 100 mV), VBP kick 0.005 mV (goal at most 0.05 mV), common-node swing 36.0 mV (goal at most 50 mV), pair current 92.4 % (goal at least 90 %), skew between the subarrays' mean switching times 2.2 ps (goal at most 7 ps) and between a pair's turn-on and turn-off 1.4 ps (goal at most 3 ps). Every ramp, tester and noise run converged without gmin or source stepping (op_aids 0 in all 35 seeded runs). The drawn array alone gives a source supply spread of 0.020 mV (goal at most 0.3 mV) and a spread of the subarray means of 0.0014 mV (goal at most 0.025 mV).
+The project's own figures, with goals, worst over the three corners: full scale 1.945 to 1.992 mA (goal 1.892 to 2.092 mA), least Vds - Vdsat 159.6 mV at nominal devices and 143.5 mV over the seeds (goal at least 100 mV), VBP kick 0.004 mV (goal at most 0.05 mV), common-node swing 29.1 mV (goal at most 50 mV), pair current 90.2 % (goal at least 90 %), skew between the subarrays' mean switching times 0.28 ps (goal at most 7 ps) and between a pair's turn-on and turn-off 1.95 ps (goal at most 3 ps). Every ramp, tester and noise run converged without gmin or source stepping (op_aids 0 in all 41 runs). The drawn array alone gives a source supply spread of 0.019 mV (goal at most 0.3 mV) and a spread of the subarray means of 0.0014 mV (goal at most 0.025 mV).
 
 The sine error at nominal devices does not include mismatch, because the sine bench runs without seeds; DEM then has nothing to average.
 
-With the drawn array extracted in place of the schematic, the step bench at tt gave settling of 10.6 ns, skew_ps of 598 ps and 60 % pair current (`signoff sim` with the array's layout key set), because every GP and GN line carries 100 to 160 fF. The crossings of the specification's ranges are in doc/crossings.md.
+With the drawn array extracted in place of the schematic and a driver sized for its lanes, the step bench at tt gave settling of 3.38 ns, skew_ps of 0.26 ps and edge_skew_ps of 0.91 ps, but 89.1 % pair current and a VBP kick of 0.26 mV (`signoff sim` with the array's layout key set, in a copy of the repository). doc/design_notes.md records the five attempts. The crossings of the specification's ranges are in doc/crossings.md, run on the schematic array before the lanes were drawn.
 
 ## Layout
 
@@ -90,18 +94,21 @@ The kit is sky130A under `$PDK_ROOT` (default /opt/pdk). `make sim` and `make te
 
 ## Run time
 
-Wall time of one run of each bench in the CI run of commit 472b9af, with eight runs sharing the 8-core machine. Every run is one ngspice process on one thread, so this is close to its CPU time. Each whole-core run holds about 2.1 GB, and the Makefile sets signoff's parallel runs from the free memory (2.5 GB a run) and the cores.
+Wall time of each bench's runs in the CI run of commit 015759b, with eight runs sharing the 8-core machine. Every run is one process on one thread, so this is close to its CPU time. Each whole-core ngspice run holds 2 to 3 GB, and the Makefile sets signoff's parallel runs from the cores and the free memory (3 GB a run).
 
 | bench | runs in `signoff run` | time per run |
 |---|---|---|
-| ramp | 18 (3 corners, nominal and 5 seeds) | 2.5 to 4.0 min, 3.4 on average |
-| noise | 18 (3 corners, nominal and 5 seeds) | 2.3 to 4.9 min, 3.7 on average |
-| step | 3 | 2.0 to 3.3 min |
-| tester | 6 (tt, nominal and 5 seeds) | about 5.5 min |
-| sine | 3, and 1 more for the planted fault | about 10 min |
-| unit array alone (signoff/unit_array.toml) | DRC, LVS, extraction with resistance, 3 bench runs, 1 fault | 12 min for the whole configuration |
+| ramp | 18 (3 corners, nominal and 5 seeds) | 1.6 to 2.6 min, 2.1 on average |
+| noise | 18 (3 corners, nominal and 5 seeds) | 0.6 to 1.7 min, 1.0 on average |
+| step | 3 | 1.3 to 1.5 min |
+| tester | 5 (tt, 5 seeds) | about 2.0 min |
+| sine | 3 | 5.8 to 6.3 min |
+| model | 12 (3 corners, nominal and 3 seeds) | 2.4 to 4.2 min, 3.1 on average |
+| logic | 1 | 6 s |
+| flow | 1 (two threads) | 3.3 min |
+| unit array alone (signoff/unit_array.toml) | DRC, LVS, extraction with resistance, 3 bench runs, 1 fault | extraction 203 s, bench runs 210 s, fault 34 s |
 
-The whole of `.ci/run` took 2525 s in a fresh clone of commit 472b9af on this 8-core machine, with a peak of 17.4 GB of memory in use, against an aim of 30 minutes. The DAC's benches took 1588 s of it (the 18 ramp and 18 noise runs, then the sine runs, which start last), its planted fault 479 s (a sine run at tt), the drawn array's configuration 700 s (its resistive extraction alone 256 s) and the 255 tests 111 s. It has not been timed on 2 cores.
+The whole of `.ci/run` took 1708 s in a fresh clone of commit 015759b on this 8-core machine, inside the aim of 30 minutes. The DAC's benches took 1026 s of it, its three planted faults 333 s and the 343 tests 86 s, and the drawn array's configuration most of the rest. With eight runs at once the memory in use peaked at 24.1 GB of the machine's 24.1 GB, against 17.4 GB in the run before the model bench, so the Makefile now allows 3 GB a run instead of 2.5 GB, which gives seven runs at once here. It has not been timed on 2 cores.
 
 ## Layout of the repository
 

@@ -135,6 +135,8 @@ Since a pin now sits under its unit's column, the drivers sit under the columns 
 - A driver sized in a block deck for these lines (tests/cases/driver_line.sp: one driver, one unit cell and a lumped line) was tried in the whole core on the drawn array, and it is not kept yet. Its latch nodes went through two inverters each (0.84/1.68 then 3/6 um), the NAND stages to 4.5/9 um, the output inverters to 13.75 um nfets and 4/0.2 um pfets, the followers to 8 um with 16 um supply pfets and the detectors to 14/7 um. At tt the step bench gave settling of 3.25 ns, 21.4 mV of node swing, 88.7 % pair current (goal 90), skew_ps 0.28, edge_skew_ps 0.50 and a VBP kick of 0.26 mV (goal 0.05). At ss_cold the transient stopped on a time step too small, and at ff_hot the first operating point failed gmin and source stepping even with nodesets on the new latch buffers (`signoff sim ... step`, extracted array, in a copy of the repository).
 - The extraction points to the lanes for the VBP kick, which the unchanged driver showed too (0.23 mV). Every lane crosses the VBP and VBC rails of nine rows on metal3, about 1 fF to VBP a line, and the make-before-break order lets every falling line move before its partner rises, so a full-scale step puts about 0.12 pC on VBP for the first few hundred picoseconds. The GP lanes also couple 10 fF more to VBP in all than the GN lanes, which fits the step of 0.08 mV that the bench's VBP shows after each edge and that the bias generator restores only slowly. Feeding VBP and VBC to each column from above the lanes' ends, so that no rail crosses a lane, should remove both. It is not drawn yet.
 
+- A fifth attempt (after the CI run of commit 015759b) sized the driver in the same block deck for 80 to 150 fF at every corner and is not kept either. X and XB went through two inverters each (0.84/1.68 then 3/6 um), the NAND stages to 4.5/9 um with L = 0.15, the output inverters to 14 um nfets and 5/0.2 um pfets, the followers to 9 um with 20 um supply pfets and the detectors to 11/7.5 um. In the block deck it kept 93.3 to 95.1 % pair current, at most 30.5 mV of swing and at most 0.6 ps between turn-on and turn-off at the three corners, with 0.28 to 0.30 ps/fF of delay slope, and it drew 89 uA at 100 MHz against 29.5 uA for the present driver. In the whole core on the drawn array at tt it gave settling of 3.38 ns, 26.3 mV of swing, 89.1 % pair current, skew_ps 0.26, edge_skew_ps 0.91 and a VBP kick of 0.26 mV, and its operating points at ss_cold and ff_hot needed gmin stepping (`signoff sim ... step`, extracted array, in copies of the repository). The block deck's lumped line has no lane resistance, which may explain the lower pair current in the whole core.
+
 The drawing change solved what the first three attempts could not: the subarrays now switch within 0.3 ps of each other and every pair's edges agree within 0.5 ps at tt. What remains is a driver for 140 fF that converges at every corner and keeps 90 % of the pair current, and the VBP feed. Until both are done, the DAC's rows stay on the schematic array (signoff/pending, array_in_dac), with the new clock branches and the gate routes of the new floorplan.
 
 ## Model bench

@@ -1,0 +1,127 @@
+# caddis-nest datasheet
+
+caddis-nest is an 8-bit, 100 MS/s current-steering transmit DAC hard macro in SKY130 (sky130A) for the baseband of a low-IF transceiver. It sources up to 2 mA from VDDA into 50 ohm per side with 2 pF of pad load, so each output swings 0 to 100 mV. The code is split into 3 MSB, 3 ULSB and 2 binary LSB bits. Nested-segment dynamic element matching (DEM) picks, every clock, one of eight subarrays of eight 31.25 uA units to serve as the ULSB segment while the MSB thermometer bits rotate over the other seven, which turns the units' mismatch into white noise instead of spurs. FREEZE and PTR stop the rotation and set the pointer, so that a production tester can measure every unit, and the tester procedure recovers every unit and LSB current from DC readings at a listed code set. The macro has no trim.
+
+## Block diagram
+
+```
+ CODE[7:0] FREEZE PTR[2:0] RST_N
+      |
+ +----v-----------+ unit_on[63:0]  +----------------+ GP/GN x66 +---------------------+
+ | dem_encoder    | lsb_on[1:0]    | switch_driver  |---------->| unit_array          |--> IOUTP
+ | LFSR, rotator, |--------------->| x66, retiming  |           | 64 unit cells,      |--> IOUTN
+ | subarray select|                | latches        |           | half + quarter cell |
+ +----^-----------+                +-------^--------+           +------^--------------+
+      | LEAF falling                       | CK[65:0]                  | VBP VBC
+ CLK -+---------------------------> clock_tree          IREF --> bias_gen (MIM decoupled)
+```
+
+| block | function |
+|---|---|
+| dem_encoder | LFSR draw of pointer and rotation, MSB rotator over the seven-subarray ring, one-hot ULSB subarray select, delay equaliser; registers on the falling CLK edge of a tree leaf |
+| clock_tree | inverter tree with one branch per column of the array (eight units, two of each of four subarrays) and one for the half and quarter cells, wire loads from the floorplan |
+| switch_driver | retiming latch, transparent while its clock is high, and an output stage whose low crossing keeps both switches conducting through a transition |
+| unit_array | 64 units of 31.25 uA (four pfet_01v8 segments of W = 35 um, L = 12 um), half and quarter cell, pfet_01v8_lvt cascode and switch pair; drawn in a common-centroid placement, every gate line in a shielded lane of the same length |
+| bias_gen | NMOS diode at IREF, NMOS sinks into a wide-swing cascode PMOS replica, cap_mim_m3_1 on VBP and VBC |
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| VDDA | supply | array and bias supply |
+| VDDD | supply | clock tree, switch drivers and encoder |
+| VSS | ground | common ground |
+| CLK | input | sample clock; the outputs update after its rising edge |
+| CODE[7:0] | input | sample, offset binary |
+| RST_N | input | asynchronous reset of the encoder, active low |
+| FREEZE | input | high stops DEM: the pointer is PTR and the rotation 0 |
+| PTR[2:0] | input | subarray that serves as the ULSB segment while FREEZE is high |
+| IREF | input | reference current |
+| IOUTP | output | CODE x 7.8125 uA |
+| IOUTN | output | (259 - CODE) x 7.8125 uA, since unit 7 of the ULSB subarray always steers to IOUTN |
+
+The latency from the CODE pins to the outputs is one falling CLK edge (the encoder's register) and the next rising edge (the retiming latches).
+
+## Operating conditions
+
+| quantity | min | typ | max | unit |
+|---|---|---|---|---|
+| VDDA, VDDD | 1.7 | 1.8 | 1.9 | V |
+| junction temperature | -40 | 27 | 85 | C |
+| CLK frequency | | 100 | | MHz |
+| IREF, sourced into the pin | | 31.25 | | uA |
+| load per output | | 50 ohm to VSS with 2 pF | | |
+
+The corners of the sign-off run are tt (1.8 V, 27 C), ss_cold (ss devices, 1.7 V, -40 C, resistance and capacitance high) and ff_hot (ff devices, 1.9 V, 85 C, resistance and capacitance low).
+
+## Electrical characteristics
+
+Every figure comes from the CI run of commit 015759b (`signoff run` of signoff/caddis_nest.toml and signoff/unit_array.toml in a fresh clone), collected by doc/summary.py. Typical is tt with nominal devices, and min and max run over the three corners and, where a row has seeds, over the seeds. The DAC's figures are simulated on the schematic netlists with the clock tree and gate routes of the drawn array's floorplan, because the drawn array is not yet put back into the DAC (see Limitations). The model's figures come from the real-number model with each run's measured element currents, delays and glitch charges.
+
+| parameter | conditions | min | typ | max | unit | source |
+|---|---|---|---|---|---|---|
+| resolution | | | 8 | | bit | |
+| full-scale current, IOUTP | code 255 less code 0, 15 seeded and 3 nominal runs | 1.945 | 1.973 | 1.992 | mA | schematic |
+| DNL | pointer frozen, every code | | 0.001 | 0.051 | LSB | schematic |
+| INL | endpoint line, pointer frozen | | 0.001 | 0.067 | LSB | schematic |
+| INL of the drawn array alone | nominal extracted unit currents, pointer 0 | 0.012 | 0.013 | 0.013 | LSB | extracted array alone |
+| settling to 0.5 LSB | full-scale step, both edges and outputs | 1.37 | 1.54 | 1.80 | ns | schematic |
+| subarray skew | spread of the eight subarrays' mean switching times | 0.23 | 0.28 | 0.28 | ps | schematic |
+| edge skew | turn-on against turn-off delay of a pair | 0.65 | 1.33 | 1.95 | ps | schematic |
+| common-node swing | full-scale step | 19.3 | 19.3 | 29.1 | mV | schematic |
+| least pair current | full-scale step, against steady | 90.2 | 96.5 | | % | schematic |
+| VBP kick | full-scale step | | 0.001 | 0.004 | mV | schematic |
+| least Vds - Vdsat | source, cascode, switch, bias sinks, code 128 | 143.5 | 199.4 | | mV | schematic |
+| sine error | whole circuit with the encoder, DEM on, best-fit line | 0.0018 | 0.0019 | 0.0026 | LSB | schematic |
+| SFDR, DEM on | 1843/4096 fs, 4096 samples | 66.8 | 67.0 | 67.1 | dBc | model |
+| SFDR, pointer frozen | worst of the eight pointers | 66.9 | 67.0 | 67.1 | dBc | model |
+| DEM gain | SFDR with DEM on less frozen | -0.04 | 0.00 | 0.02 | dB | model |
+| model against transistors | every tested code, pointer 0 | 0.0007 | 0.0007 | 0.0015 | LSB | model and schematic |
+| tester reconstruction | unit and LSB currents, tt, 5 seeds | 0.00013 | | 0.00013 | LSB | schematic |
+| power | analog blocks and clock tree, DEM on, full-scale sine | 4.38 | 4.81 | 5.31 | mW | schematic |
+
+The power at tt, 1.8 V, 27 C is the specification's condition. The drawn array's source supplies spread by 0.019 mV and its subarray means by 0.0014 mV at full scale (extracted with resistance).
+
+The encoder passes its self-checking bench (0 failures in 78 868 checks) and its reset test (no unknown output), and the kit's stock flow routes it with no violation and 0.365 ns and 0.217 ns of worst slack at the slow and fast corners with a 5 % derate.
+
+## Noise
+
+The output noise at 10 MHz, code 128, DEM on, has four parts. The thermal part is the .noise estimate over |Zout| on the worse output. The mismatch redraw part is the noise that DEM makes of the subarrays' unequal currents, from the noise bench's own element sweep and, beside it, from the model with the tester-recovered currents of the same seed. The IR redraw part comes from the drawn array's nominal extracted subarray currents, and the skew redraw part from the model with the measured delays and equal currents. All in pA/rtHz, CI run of commit 015759b.
+
+| corner and seed | thermal | mismatch redraw, noise bench | mismatch redraw, model | IR redraw | skew redraw | RSS |
+|---|---|---|---|---|---|---|
+| tt nominal | 10.19 | 0.00 | 0.00 | 0.15 | 2.17 | 10.42 |
+| tt seed 1 | 10.19 | 10.15 | 10.08 | 0.15 | 15.29 | 20.99 |
+| tt seed 2 | 10.20 | 16.24 | 16.15 | 0.15 | 13.96 | 23.72 |
+| tt seed 3 | 10.19 | 16.76 | 16.79 | 0.15 | 9.64 | 21.85 |
+| ss_cold nominal | 9.48 | 0.01 | 0.00 | 0.18 | 4.06 | 10.32 |
+| ss_cold seed 1 | 9.48 | 12.38 | 12.25 | 0.18 | 21.77 | 26.77 |
+| ss_cold seed 2 | 9.48 | 17.27 | 17.12 | 0.18 | 21.15 | 28.91 |
+| ss_cold seed 3 | 9.47 | 19.23 | 19.28 | 0.18 | 14.28 | 25.76 |
+| ff_hot nominal | 10.71 | 0.00 | 0.00 | 0.14 | 1.64 | 10.84 |
+| ff_hot seed 1 | 10.71 | 8.99 | 8.94 | 0.14 | 12.12 | 18.51 |
+| ff_hot seed 2 | 10.72 | 15.37 | 15.31 | 0.14 | 10.59 | 21.52 |
+| ff_hot seed 3 | 10.71 | 15.32 | 15.33 | 0.14 | 7.99 | 20.32 |
+
+The bench's and the model's mismatch redraw agree within 1 % in every seed. The noise row itself runs five seeds a corner and is worst at ss_cold seed 5, with 40.56 pA/rtHz (9.48 thermal, 39.44 redraw), which the model does not simulate. With every term at its worst, from different seeds (40.56 from the noise bench, 0.18 IR, 21.77 skew), the RSS is 46.0 pA/rtHz, under the limit of 50. The part that 99 % of parts stay under at each run's measured unit sigma gives at most 40.0 pA/rtHz in RSS with the thermal part.
+
+With FREEZE high the redraw parts are gone and the output noise is the thermal part alone, 9.5 to 10.7 pA/rtHz, while the mismatch then stays in place as static error (DNL and INL above) and SFDR is the frozen figure above. DEM on and frozen give the same SFDR within 0.04 dB at this matching, because the 8-bit quantizer's 67.4 dBc on this record bounds both.
+
+## Plots
+
+The plots are drawn by doc/plots.py from the run folders of the CI run of commit 015759b: DNL and INL of the worst seed (ramp bench, schematic), the full-scale step at the three corners (step bench, schematic), and the model's spectrum of a 1843/4096 fs sine in the run with the highest spur, with DEM on and at the worst frozen pointer. The layout picture is drawn by layout/render_png.py from the GDS of layout/unit_array.tcl.
+
+![DNL and INL](linearity.png)
+
+![full-scale step](step.png)
+
+![model spectrum](spectrum.png)
+
+![unit array layout](unit_array.png)
+
+## Limitations
+
+- The DAC's rows are simulated on the schematic array, which carries no gate-line load of its own. The drawn array passes DRC, LVS and its own rows, and its gate lanes carry 117 to 118 fF each. A driver sized for them met settling, swing and both skew goals at tt in the whole core, but gave 89.1 % pair current (goal 90) and a VBP kick of 0.26 mV (goal 0.05), and the ss_cold and ff_hot runs did not converge directly (doc/design_notes.md).
+- The redraw noise of the switching times with mismatch reaches 21.8 pA/rtHz against a goal of 10 (ss_cold seed 1, model), because the switch pair's effective delay moves 0.85 ps for every mV of threshold difference between its switches. The noise limit is still met with it in RSS.
+- The DEM gain is at most 0.02 dB against the stretch goal of 6 dB. The quantizer, not the mismatch, sets the SFDR at this matching, so DEM has no spur to remove.
+- At ff, -40 C, 1.9 V (a crossing of the specification's ranges, outside CI) the noise bench's first operating point stalls with the drivers' nodesets (doc/crossings.md).
