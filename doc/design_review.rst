@@ -247,9 +247,8 @@ reviewer worked the changed plan by hand and in Python.
    * - M1
      - Eight whole-core runs at once filled 17 of 23 GB.
      - minor
-     - The Makefile sets signoff's -j from the free memory (3 GB a run, after a
-       later run with the model bench peaked at 24.1 GB with eight runs) and
-       the cores.
+     - The Makefile sets signoff's -j from the free memory (3 GB a run; the
+       largest run holds 2.3 GB) and the cores.
      - Makefile, README
    * - M2
      - The .noise analysis did not converge directly and spent over 20 minutes

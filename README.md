@@ -108,7 +108,7 @@ Wall time of each bench's runs in the CI run of commit 015759b, with eight runs 
 | flow | 1 (two threads) | 3.3 min |
 | unit array alone (signoff/unit_array.toml) | DRC, LVS, extraction with resistance, 3 bench runs, 1 fault | extraction 203 s, bench runs 210 s, fault 34 s |
 
-The whole of `.ci/run` took 1708 s in a fresh clone of commit 015759b on this 8-core machine, inside the aim of 30 minutes. The DAC's benches took 1026 s of it, its three planted faults 333 s and the 343 tests 86 s, and the drawn array's configuration most of the rest. With eight runs at once the memory in use peaked at 24.1 GB of the machine's 24.1 GB, against 17.4 GB in the run before the model bench, so the Makefile now allows 3 GB a run instead of 2.5 GB, which gives seven runs at once here. It has not been timed on 2 cores.
+The whole of `.ci/run` took 1708 s in a fresh clone of commit 015759b on this 8-core machine, inside the aim of 30 minutes. The DAC's benches took 1026 s of it, its three planted faults 333 s and the 343 tests 86 s, and the drawn array's configuration most of the rest. With eight runs at once the memory in use peaked at 24.1 GB, but other whole-core runs shared the machine at the time. The same `.ci/run` of commit 8af152b on an otherwise idle machine took 1619 s and peaked at 18.1 GB, and its largest single process held 2.3 GB, so the Makefile allows 3 GB a run, which still gives eight runs at once here. It has not been timed on 2 cores.
 
 ## Layout of the repository
 
