@@ -60,9 +60,10 @@ def noise_terms(table, array_table):
 def main(argv):
     root = Path(argv[1]) if len(argv) > 1 else Path("build/signoff/caddis_nest")
     array_root = Path(argv[2]) if len(argv) > 2 else root.parent / "unit_array"
+    table = collect(root)
     print("| figure | least | where | nominal tt | greatest | where | runs |")
     print("|---|---|---|---|---|---|---|")
-    for name, runs in sorted(collect(root).items()):
+    for name, runs in sorted(table.items()):
         least = min(runs, key=runs.get)
         greatest = max(runs, key=runs.get)
         nominal = runs.get("tt")
@@ -71,7 +72,7 @@ def main(argv):
     print()
     print("| run | thermal | redraw, noise bench | redraw, model currents | IR redraw | skew redraw | RSS |")
     print("|---|---|---|---|---|---|---|")
-    for where, *values in noise_terms(collect(root), collect(array_root)):
+    for where, *values in noise_terms(table, collect(array_root)):
         print(f"| {where} | " + " | ".join(f"{value:.2f}" for value in values) + " |")
     return 0
 

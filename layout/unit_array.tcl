@@ -321,7 +321,7 @@ draw_tile dummy_tile [lrepeat 4 $dummy] {}
 # spines left of column 0.
 set left_margin 8.0
 set spine_width 8.0
-set channel_height 1.0
+set channel_height 1.0      ;# strip under row 0, where the lanes end in their pins
 proc column_x {c} {
     global left_margin tile_width spine_width
     return [expr {$left_margin + $tile_width * $c + ($c >= 5 ? $spine_width : 0)}]

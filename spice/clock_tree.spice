@@ -13,7 +13,7 @@
 .param wire_group_riser = 10          $ group driver up to its spine, met3
 .param wire_group_arm = 82            $ spine from a group driver to an outer branch driver, met3
 .param wire_branch_riser = 15         $ branch driver up to its spine, met3
-.param wire_branch_half = 35          $ half a subarray spine, four leaves, met3
+.param wire_branch_half = 35          $ half a column branch's spine, four leaves, met3
 .param wire_branch_half_lsb = 5       $ half the LSB spine, one leaf, met3
 .param wire_leaf = 15                 $ leaf inverter to its driver's CK pin, met2
 .param wire_leaf_out = 100            $ LEAF inverters down to the encoder's clock pin, met2
@@ -150,7 +150,7 @@ XWBRANCH7L BRANCH7C BRANCH7L VSS wire_met3 length={wire_branch_half}
 XWBRANCH7R BRANCH7C BRANCH7R VSS wire_met3 length={wire_branch_half}
 
 * LSB AND LEAF BRANCH
-* Half the units of a subarray branch for half its loads (CK64, CK65 and two LEAF units).
+* Half the units of a column branch for half its loads (CK64, CK65 and two LEAF units).
 XB8_0 VDDD VSS GROUP1C BRANCH8 clock_inverter
 XB8_1 VDDD VSS GROUP1C BRANCH8 clock_inverter
 XWBRANCH8 BRANCH8 BRANCH8C VSS wire_met3 length={wire_branch_riser}

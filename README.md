@@ -47,7 +47,7 @@ With the drawn array extracted in place of the schematic and a driver sized for 
 
 ![unit array](doc/unit_array.png)
 
-The unit array is drawn by layout/unit_array.tcl (838 by 562 um, `make layout`): 64 units in a common-centroid placement with two units of every subarray in each quadrant, the half and quarter cells beside the centre, a ring of dummies, output buses of equal length per subarray, a VDDA mesh on metal4 and metal5 fed at the centre, and every GP and GN line in a shielded metal2 lane that runs the whole height of the array, so all 132 lines carry the same load (116.6 to 118.4 fF in the capacitance-only extraction). The picture is made by layout/render_png.py.
+The unit array is drawn by layout/unit_array.tcl (838 by 562 um, `make layout`): 64 units in a common-centroid placement with two units of every subarray in each quadrant, the half and quarter cells beside the centre, a ring of dummies, output buses of equal length per subarray, a VDDA mesh on metal4 and metal5 fed at the centre, and every GP and GN line in a shielded metal2 lane that runs the whole height of the array, so all 132 lines carry the same load (116.6 to 118.4 fF each in the capacitance-only extraction of commit 015759b's drawing, `signoff extract signoff/caddis_nest.toml unit_array` with the layout key set). The picture is made by layout/render_png.py.
 
 ## Set-up
 

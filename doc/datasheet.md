@@ -121,7 +121,7 @@ The plots are drawn by doc/plots.py from the run folders of the CI run of commit
 
 ## Limitations
 
-- The DAC's rows are simulated on the schematic array, which carries no gate-line load of its own. The drawn array passes DRC, LVS and its own rows, and its gate lanes carry 117 to 118 fF each. A driver sized for them met settling, swing and both skew goals at tt in the whole core, but gave 89.1 % pair current (goal 90) and a VBP kick of 0.26 mV (goal 0.05), and the ss_cold and ff_hot runs did not converge directly (doc/design_notes.md).
-- The redraw noise of the switching times with mismatch reaches 21.8 pA/rtHz against a goal of 10 (ss_cold seed 1, model), because the switch pair's effective delay moves 0.85 ps for every mV of threshold difference between its switches. The noise limit is still met with it in RSS.
-- The DEM gain is at most 0.02 dB against the stretch goal of 6 dB. The quantizer, not the mismatch, sets the SFDR at this matching, so DEM has no spur to remove.
-- At ff, -40 C, 1.9 V (a crossing of the specification's ranges, outside CI) the noise bench's first operating point stalls with the drivers' nodesets (doc/crossings.md).
+- The DAC's rows are simulated on the schematic array, which carries no gate-line load of its own. The drawn array passes DRC, LVS and its own rows, and its gate lanes carry 116.6 to 118.4 fF each (capacitance-only extraction). A driver sized for them met settling, swing and both skew goals at tt in the whole core on the extracted array, but gave 89.1 % pair current (goal 90) and a VBP kick of 0.26 mV (goal 0.05), and its ss_cold and ff_hot runs did not converge directly (`signoff sim ... step` on commit 015759b with that driver and the array's layout key set, in a copy of the repository; doc/design_notes.md).
+- The redraw noise of the switching times with mismatch reaches 21.8 pA/rtHz against a goal of 10 (ss_cold seed 1, model, CI run of commit 015759b), because the switch pair's effective delay moves 0.85 ps for every mV of threshold difference between its switches. The noise limit is still met with it in RSS.
+- The DEM gain is at most 0.02 dB (model, CI run of commit 015759b) against the stretch goal of 6 dB. The quantizer, not the mismatch, sets the SFDR at this matching, so DEM has no spur to remove.
+- At ff, -40 C, 1.9 V (a crossing of the specification's ranges, outside CI) the noise bench's first operating point stalls with the drivers' nodesets (`make crossings` on the schematic array before the lanes were drawn, doc/crossings.md).
