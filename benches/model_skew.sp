@@ -5,6 +5,7 @@
 .include "$ROOT/spice/caddis_nest.spice"
 .include "$ROOT/spice/clock_tree.spice"
 .include "$ROOT/benches/harness.spice"
+.include "$ROOT/benches/sweep_nodeset.spice"
 
 * CLOCK
 * starts high so that the latches are transparent at the operating point

@@ -5,6 +5,7 @@
 .include "$ROOT/spice/caddis_nest.spice"
 .include "$ROOT/spice/clock_tree.spice"
 .include "$ROOT/benches/harness.spice"
+.include "$ROOT/benches/sweep_nodeset.spice"
 .include "$ROOT/benches/sine_stimulus.spice"
 
 * CLOCK

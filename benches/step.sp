@@ -5,6 +5,7 @@
 .include "$ROOT/spice/caddis_nest.spice"
 .include "$ROOT/spice/clock_tree.spice"
 .include "$ROOT/benches/harness.spice"
+.include "$ROOT/benches/step_nodeset.spice"
 
 * CLOCK
 * starts high so that the latches are transparent at the operating point
@@ -191,37 +192,15 @@ set wr_vecnames
 * the analog core; keep the analog default
 set xtrtol=7
 
-* FINAL VALUES
-* DC outputs of codes 0 and 255 from operating points with the latches transparent. Reset
-* holds the encoder at code 0, and code 255 raises every control but unit 7 of subarray 0.
+* START
+* DC outputs of code 0 from an operating point with the latches transparent, where reset
+* holds the encoder
 op
 let rail = v(vddd)
+set supply = "$&rail"
 let p0 = i(vmp)
 let n0 = i(vmn)
 set opplot = $curplot
-let bit = 0
-while bit < 66
-  if bit <> 7
-    alter vfinal$&bit dc = $&rail
-  end
-  let bit = bit + 1
-end
-op
-let p255 = i(vmp)
-let n255 = i(vmn)
-set fullplot = $curplot
-setplot new
-let number = vector(1)
-let final_p0 = {$opplot}.p0
-let final_n0 = {$opplot}.n0
-let final_p255 = {$fullplot}.p255
-let final_n255 = {$fullplot}.n255
-wrdata step_final.txt final_p0 final_n0 final_p255 final_n255
-let bit = 0
-while bit < 66
-  alter vfinal$&bit dc = 0
-  let bit = bit + 1
-end
 
 * STEP
 * the array-side gates of every pair, for the switching times
@@ -239,5 +218,30 @@ let vddd = v(vddd)
 * ARRAY PROBES
 wrdata step.txt v(clk) i(vmp) i(vmn) vbp vddd common_u0 pair_u0 common_u8 pair_u8 common_u63 pair_u63 common_half pair_half common_quarter pair_quarter
 wrdata step_gates.txt $gates
+
+* FINAL VALUES
+* Code 255 raises every control but unit 7 of subarray 0. The driver nodesets move to
+* code 255 with step_final, which needs a reset, and the reset comes after the transient
+* because two transients started after one stopped on a time step too small at 0.1 fs.
+alterparam step_final = 1
+reset
+let bit = 0
+while bit < 66
+  if bit <> 7
+    alter vfinal$&bit dc = $supply
+  end
+  let bit = bit + 1
+end
+op
+let p255 = i(vmp)
+let n255 = i(vmn)
+set fullplot = $curplot
+setplot new
+let number = vector(1)
+let final_p0 = {$opplot}.p0
+let final_n0 = {$opplot}.n0
+let final_p255 = {$fullplot}.p255
+let final_n255 = {$fullplot}.n255
+wrdata step_final.txt final_p0 final_n0 final_p255 final_n255
 .endc
 .end

@@ -108,7 +108,8 @@ set track_pitch 0.6
 set track_width 0.3
 set tile_width [expr {$track_first + 37 * $track_pitch + 0.6}]   ;# 18 gate lanes between 19 shields
 
-# Rails of every row, on metal3, as offsets from the tile's bottom edge
+# Rails of every row, on metal3, as offsets from the tile's bottom edge. VBC has
+# no rail of its own any more, only the cascode stack in this band.
 array set rail {
     IOUTN {0.4 2.4}
     IOUTP {3.0 5.0}
@@ -317,8 +318,8 @@ draw_tile dummy_tile [lrepeat 4 $dummy] {}
 # ARRAY GRID
 # Ten columns of tiles with the output spine column between columns 4 and 5,
 # eleven rows with the LSB row in the middle, and the ring of dummies outside.
-# The gate pins lie along the bottom edge under their lanes, and the VBP and VBC
-# spines left of column 0.
+# The gate pins lie along the bottom edge under their lanes, the VBP and VBC
+# pins on their spines left of column 0.
 set left_margin 8.0
 set spine_width 8.0
 set channel_height 1.0      ;# strip under row 0, where the lanes end in their pins
@@ -382,39 +383,85 @@ for {set r 0} {$r <= 10} {incr r} {
 }
 if {[array size element_tile] != 66} { error "placed [array size element_tile] elements, expected 66" }
 
-# OUTPUT, VBP AND VBC RAILS
-foreach net {IOUTN IOUTP VBC VBP} {
+# OUTPUT RAILS
+foreach net {IOUTN IOUTP} {
     lassign $rail($net) y0 y1
     for {set r 1} {$r <= 9} {incr r} {
         rect metal3 1.0 [expr {[row_y $r] + $y0}] [expr {$array_right - 0.3}] [expr {[row_y $r] + $y1}]
     }
 }
+
+# VBP AND VBC FEEDS
+# No bias metal crosses or runs beside a gate lane, since every falling line
+# moves before its partner rises and would kick VBP through it. Both nets come
+# down from metal3 rails above the array top, which the lanes never reach, on
+# one metal2 feed per column left of its lanes. The VBP feed runs through the
+# gate stack of slot 2 and the VBC feed through the cascode stack, so both join
+# every tile without cuts of their own.
+array set top_rail {
+    VBC {1.0 3.0}
+    VBP {3.6 5.6}
+}
+array set feed [list \
+    VBP [list [expr {[slot_x 2] - 1.1}] [expr {[slot_x 2] + 1.1}]] \
+    VBC [list [expr {$cascode_x - 1.2}] [expr {$cascode_x + 0.3}]]]
 array set spine {
     VBP   {1.0 3.0}
     VBC   {4.5 6.5}
     IOUTP {1.0 3.0}
     IOUTN {5.0 7.0}
 }
-foreach net {VBP VBC IOUTP IOUTN} {
+set layout_top [expr {$array_top + [lindex $top_rail(VBP) 1] + 0.4}]
+proc via2_over {x0 y0 x1 y1} {
+    box [u [expr {$x0 + 0.2}]] [u [expr {$y0 + 0.2}]] [u [expr {$x1 - 0.2}]] [u [expr {$y1 - 0.2}]]
+    paint via2
+}
+foreach net {VBC VBP} {
+    lassign $top_rail($net) y0 y1
+    set y0 [expr {$array_top + $y0}]
+    set y1 [expr {$array_top + $y1}]
     lassign $spine($net) x0 x1
-    set top [expr {[row_y 9] + [lindex $rail($net) 1]}]
-    if {[string match IOUT* $net]} {
-        set x0 [expr {$spine_x + $x0}]
-        set x1 [expr {$spine_x + $x1}]
-        set top $array_top
+    rect metal3 $x0 $y0 [expr {[column_x 8] + [lindex $feed($net) 1]}] $y1
+    set pin_y [expr {[row_y 5] + [lindex $rail($net) 0]}]
+    rect metal2 $x0 $pin_y $x1 $y1
+    via2_over $x0 $y0 $x1 $y1
+    lappend pins [list $net metal2 $x0 $pin_y $x1 [expr {$pin_y + 1.0}]]
+    for {set c 1} {$c <= 8} {incr c} {
+        set x0 [expr {[column_x $c] + [lindex $feed($net) 0]}]
+        set x1 [expr {[column_x $c] + [lindex $feed($net) 1]}]
+        rect metal2 $x0 [expr {[row_y 1] + [lindex $rail($net) 0]}] $x1 $y1
+        via2_over $x0 $y0 $x1 $y1
     }
-    rect metal2 $x0 [expr {[row_y 1] + [lindex $rail($net) 0]}] $x1 $top
+}
+
+# VBP rail of each tile, ending short of the lanes. The GP stub passes 2 um
+# under the VBP gate strip of slot 3, which gave every GP line 0.1 fF more to
+# VBP than its GN partner, so a VDDA strip tied to the tap column lies between.
+lassign $rail(VBP) y0 y1
+set shield_right [expr {[slot_x 3] + $half_length + 1.35}]
+for {set r 1} {$r <= 9} {incr r} {
+    for {set c 1} {$c <= 8} {incr c} {
+        if {[lindex [tile_at $r $c] 0] eq "dummy"} { continue }
+        set x [column_x $c]
+        set y [row_y $r]
+        rect metal3 [expr {$x + [slot_x 0] - 1.1}] [expr {$y + $y0}] [expr {$x + [slot_x 3] + 1.1}] [expr {$y + $y1}]
+        rect metal1 [expr {$x + [slot_x 3] - 2.0}] [expr {$y + 11.0}] [expr {$x + $shield_right}] [expr {$y + 12.2}]
+        rect metal1 [expr {$x + $shield_right - 0.7}] [expr {$y + 11.0}] [expr {$x + $shield_right}] [expr {$y + $source_bottom}]
+    }
+}
+
+# OUTPUT SPINES
+# Both run up past the bias rails, so their pins sit on the top edge.
+foreach net {IOUTP IOUTN} {
+    lassign $spine($net) x0 x1
+    set x0 [expr {$spine_x + $x0}]
+    set x1 [expr {$spine_x + $x1}]
     lassign $rail($net) y0 y1
+    rect metal2 $x0 [expr {[row_y 1] + $y0}] $x1 $layout_top
     for {set r 1} {$r <= 9} {incr r} {
-        box [u [expr {$x0 + 0.2}]] [u [expr {[row_y $r] + $y0 + 0.2}]] [u [expr {$x1 - 0.2}]] [u [expr {[row_y $r] + $y1 - 0.2}]]
-        paint via2
+        via2_over $x0 [expr {[row_y $r] + $y0}] $x1 [expr {[row_y $r] + $y1}]
     }
-    if {[string match IOUT* $net]} {
-        lappend pins [list $net metal2 $x0 [expr {$array_top - 1.0}] $x1 $array_top]
-    } else {
-        set middle [expr {[row_y 5] + [lindex $rail($net) 0]}]
-        lappend pins [list $net metal2 $x0 $middle $x1 [expr {$middle + 1.0}]]
-    }
+    lappend pins [list $net metal2 $x0 [expr {$layout_top - 1.0}] $x1 $layout_top]
 }
 
 # GATE LANES
@@ -513,13 +560,13 @@ for {set s 0} {$s < 8} {incr s} {
             lassign $element_tile([expr {8 * $s + $k}]) r c
             set x [expr {[column_x $c] + $x_stack}]
             set y [expr {[row_y $r] + [tcl::mathop::+ {*}$rail($net)] / 2.0}]
-            set total [expr {$total + abs($x - $spine_centre) + ($array_top - $y)}]
+            set total [expr {$total + abs($x - $spine_centre) + ($layout_top - $y)}]
         }
         lappend totals [format "%s %.1f" $net $total]
     }
     puts "bus length, subarray $s (um, sum over its 8 units): [join $totals {, }]"
 }
-puts [format "array %.2f x %.2f um" $array_right $array_top]
+puts [format "array %.2f x %.2f um" $array_right $layout_top]
 
 # OUTPUT
 select top cell
