@@ -16,38 +16,38 @@ caddis-nest is an 8-bit, 100 MS/s current-steering transmit DAC hard macro in SK
 
 ## Results
 
-Every figure below comes from the CI run of commit 015759b (`bash .ci/run` in a fresh clone, which runs `signoff run` on signoff/caddis_nest.toml and signoff/unit_array.toml), and is the worst over the corners and seeds that its row names. The DAC's rows are judged on the schematic netlists, with the clock tree and gate routes of the drawn array's floorplan. The unit array is drawn and passes its own configuration, but it is not yet put back into the DAC, because the switch drivers are not yet sized for its gate lanes (see below and signoff/pending). The schematic array carries no gate-line load of its own. The model's rows take the model's parameters from those schematic runs. The datasheet (doc/datasheet.md) gives every figure with its least, typical and greatest value.
+Every figure below comes from the `signoff run` of signoff/caddis_nest.toml and signoff/unit_array.toml on commit afeba1b, and is the worst over the corners and seeds that its row names. The DAC's rows are judged with the drawn unit array extracted with capacitance only, and the drivers, clock tree and bias generator as schematic netlists with the wire plan of the floorplan. Power is over its limit on the drawn array and is listed in signoff/pending. The model's rows take the model's parameters from the same runs. The datasheet (doc/datasheet.md) gives every figure with its least, typical and greatest value.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| DNL, pointer frozen, 5 seeds a corner | at most 0.5 LSB | 0.051 LSB | ss_cold seed 5 | met on the schematic |
-| INL, endpoint line, 5 seeds a corner | at most 0.8 LSB | 0.067 LSB | ss_cold seed 5 | met on the schematic |
-| output noise at 10 MHz, code 128, 5 seeds a corner (.noise estimate in RSS with the DEM redraw noise) | at most 50 pA/rtHz | 40.6 pA/rtHz | ss_cold seed 5 | met on the schematic |
-| full-scale step settling to 0.5 LSB | at most 4.0 ns | 1.80 ns | ss_cold | met on the schematic |
-| tester reconstruction, 5 seeds | at most 0.05 LSB | 0.00013 LSB | tt seed 2 | met on the schematic |
-| SFDR, DEM on, 3 seeds a corner | at least 56 dBc | 66.8 dBc | ss_cold seed 2 | met by the model |
-| SFDR stretch | at least 62 dBc | 66.8 dBc | ss_cold seed 2 | met by the model |
-| DEM gain (stretch) | at least 6 dB | -0.04 dB | ss_cold seed 1 | missed by the model, out of reach (signoff/pending) |
-| power, DEM on, full-scale sine | at most 10 mW | 4.81 mW | tt | met on the schematic |
-| model against the transistors, every tested code | at most 0.15 LSB | 0.0015 LSB | ss_cold seed 1 | met |
-| sine error against the best-fit line, whole circuit with the encoder | at most 1 LSB | 0.0026 LSB | ss_cold | met on the schematic |
+| DNL, pointer frozen, 5 seeds a corner | at most 0.5 LSB | 0.049 LSB | ss_cold seed 5 | met on the extracted array |
+| INL, endpoint line, 5 seeds a corner | at most 0.8 LSB | 0.047 LSB | ss_cold seed 3 | met on the extracted array |
+| output noise at 10 MHz, code 128, 5 seeds a corner (.noise estimate in RSS with the DEM redraw noise) | at most 50 pA/rtHz | 26.5 pA/rtHz | ss_cold seed 3 | met on the extracted array |
+| full-scale step settling to 0.5 LSB | at most 4.0 ns | 2.84 ns | ss_cold | met on the extracted array |
+| tester reconstruction, 5 seeds | at most 0.05 LSB | 0.00013 LSB | tt seed 2 | met on the extracted array |
+| SFDR, DEM on, 3 seeds a corner | at least 56 dBc | 66.9 dBc | ss_cold seed 3 | met by the model |
+| SFDR stretch | at least 62 dBc | 66.9 dBc | ss_cold seed 3 | met by the model |
+| DEM gain (stretch) | at least 6 dB | -0.02 dB | ff_hot seed 3 | missed by the model, out of reach (signoff/pending) |
+| power, DEM on, full-scale sine | at most 10 mW | 12.2 mW | tt | missed on the extracted array (signoff/pending) |
+| model against the transistors, every tested code | at most 0.15 LSB | 0.0020 LSB | ss_cold seed 1 | met |
+| sine error against the best-fit line, whole circuit with the encoder | at most 1 LSB | 0.012 LSB | ss_cold | met on the extracted array |
 | encoder's self-checking bench and reset test | 0 failures, 0 unknowns | 0 of 78 868 checks, 0 | | met |
 | encoder flow: routing violations, slack slow and fast | 0, at least 0 ns | 0, 0.365 ns, 0.217 ns | | met |
 | systematic INL of the drawn array alone, nominal devices | at most 0.8 LSB | 0.013 LSB | ff_hot | met on the extracted array (resistance included) |
 
-The noise splits into a thermal part of 9.5 to 10.7 pA/rtHz (the worse output, every corner) and a redraw part of up to 39.4 pA/rtHz over the 15 seeds, from each seed's own subarray currents. With the unit sigma measured in each run (up to 0.125 %), the part that 99 % of parts stay under gives at most 40.0 pA/rtHz in RSS with the thermal part (goal at most 47.9 pA/rtHz). The redraw noise of the drawn array's IR drop is 0.14 to 0.18 pA/rtHz (extracted array alone). The redraw noise of the switching times, from the model with measured delays and equal currents, is 1.6 to 4.1 pA/rtHz at nominal devices and 8.0 to 21.8 pA/rtHz over the nine seeded runs (goal at most 10, unmet and listed in signoff/pending). With every term at its worst, from different seeds, the RSS is 46.0 pA/rtHz, under the limit of 50.
+The noise splits into a thermal part of 9.5 to 10.7 pA/rtHz (the worse output, every corner) and a redraw part of up to 24.7 pA/rtHz over the 15 seeds, from each seed's own subarray currents. With the unit sigma measured in each run (up to 0.125 %), the part that 99 % of parts stay under gives at most 40.2 pA/rtHz in RSS with the thermal part (goal at most 47.9 pA/rtHz). The redraw noise of the drawn array's IR drop is 0.14 to 0.18 pA/rtHz (extracted array alone). The redraw noise of the switching times, from the model with measured delays and equal currents, is 3.2 to 5.7 pA/rtHz at nominal devices and 4.9 to 17.9 pA/rtHz over the nine seeded runs (goal at most 10, unmet and listed in signoff/pending). With every term at its worst, from different runs, the RSS is 32.4 pA/rtHz, under the limit of 50.
 
-The project's own figures, with goals, worst over the three corners: full scale 1.945 to 1.992 mA (goal 1.892 to 2.092 mA), least Vds - Vdsat 159.6 mV at nominal devices and 143.5 mV over the seeds (goal at least 100 mV), VBP kick 0.004 mV (goal at most 0.05 mV), common-node swing 29.1 mV (goal at most 50 mV), pair current 90.2 % (goal at least 90 %), skew between the subarrays' mean switching times 0.28 ps (goal at most 7 ps) and between a pair's turn-on and turn-off 1.95 ps (goal at most 3 ps). Every ramp, tester and noise run converged without gmin or source stepping (op_aids 0 in all 41 runs). The drawn array alone gives a source supply spread of 0.019 mV (goal at most 0.3 mV) and a spread of the subarray means of 0.0014 mV (goal at most 0.025 mV).
+The project's own figures, with goals, worst over the three corners: full scale 1.946 to 1.992 mA (goal 1.892 to 2.092 mA), least Vds - Vdsat 200.4 mV at nominal tt and 146.1 mV over the seeds (goal at least 100 mV), VBP kick 0.024 mV (goal at most 0.05 mV), common-node swing 29.9 mV (goal at most 50 mV), pair current 86.6 % (goal at least 90 %, unmet and listed in signoff/pending), skew between the subarrays' mean switching times 0.30 ps (goal at most 7 ps) and between a pair's turn-on and turn-off 0.74 ps (goal at most 3 ps). Every ramp, tester and noise run converged without gmin or source stepping (op_aids 0 in all 41 runs). The drawn array alone gives a source supply spread of 0.019 mV (goal at most 0.3 mV) and a spread of the subarray means of 0.0014 mV (goal at most 0.025 mV).
 
 The sine error at nominal devices does not include mismatch, because the sine bench runs without seeds; DEM then has nothing to average.
 
-With the drawn array extracted in place of the schematic and a driver sized for its lanes, the step bench at tt gave settling of 3.38 ns, skew_ps of 0.26 ps and edge_skew_ps of 0.91 ps, but 89.1 % pair current and a VBP kick of 0.26 mV (`signoff sim` with the array's layout key set, in a copy of the repository). doc/design_notes.md records the five attempts. The crossings of the specification's ranges are in doc/crossings.md, run on the schematic array before the lanes were drawn.
+The drivers were resized for the drawn array's gate lanes, which carry 115 to 117 fF each, and they draw about three times the current of the drivers sized for the schematic array, so the power of 4.81 mW on the schematic array (CI run of commit 015759b) is 12.2 mW on the drawn one. doc/design_notes.md records the six attempts at the drivers and the one at their power. The crossings of the specification's ranges are in doc/crossings.md, run on the schematic array before the lanes were drawn, and not yet run with the drawn array.
 
 ## Layout
 
 ![unit array](doc/unit_array.png)
 
-The unit array is drawn by layout/unit_array.tcl (838 by 562 um, `make layout`): 64 units in a common-centroid placement with two units of every subarray in each quadrant, the half and quarter cells beside the centre, a ring of dummies, output buses of equal length per subarray, a VDDA mesh on metal4 and metal5 fed at the centre, and every GP and GN line in a shielded metal2 lane that runs the whole height of the array, so all 132 lines carry the same load (116.6 to 118.4 fF each in the capacitance-only extraction of commit 015759b's drawing, `signoff extract signoff/caddis_nest.toml unit_array` with the layout key set). The picture is made by layout/render_png.py.
+The unit array is drawn by layout/unit_array.tcl (838 by 568 um, `make layout`): 64 units in a common-centroid placement with two units of every subarray in each quadrant, the half and quarter cells beside the centre, a ring of dummies, output buses of equal length per subarray, a VDDA mesh on metal4 and metal5 fed at the centre, and every GP and GN line in a shielded metal2 lane that runs the whole height of the array, so all 132 lines carry the same load (115.0 to 116.7 fF each in the capacitance-only extraction of commit afeba1b's drawing, `signoff extract signoff/caddis_nest.toml unit_array`); VBP and VBC come down from rails above the array on one feed per column, so no bias metal crosses a lane. The picture is made by layout/render_png.py.
 
 ## Set-up
 
@@ -94,7 +94,7 @@ The kit is sky130A under `$PDK_ROOT` (default /opt/pdk). `make sim` and `make te
 
 ## Run time
 
-Wall time of each bench's runs in the CI run of commit 015759b, with eight runs sharing the 8-core machine. Every run is one process on one thread, so this is close to its CPU time. Each whole-core ngspice run holds 2 to 3 GB, and the Makefile sets signoff's parallel runs from the cores and the free memory (3 GB a run).
+Wall time of each bench's runs in the CI run of commit 015759b, on the schematic array, with eight runs sharing the 8-core machine. Every run is one process on one thread, so this is close to its CPU time. Each whole-core ngspice run holds 2 to 3 GB, and the Makefile sets signoff's parallel runs from the cores and the free memory (3 GB a run).
 
 | bench | runs in `signoff run` | time per run |
 |---|---|---|
@@ -107,6 +107,8 @@ Wall time of each bench's runs in the CI run of commit 015759b, with eight runs 
 | logic | 1 | 6 s |
 | flow | 1 (two threads) | 3.3 min |
 | unit array alone (signoff/unit_array.toml) | DRC, LVS, extraction with resistance, 3 bench runs, 1 fault | extraction 203 s, bench runs 210 s, fault 34 s |
+
+With the drawn array extracted in the DAC the runs are longer: `signoff run signoff/caddis_nest.toml -j 6` on commit afeba1b took 45 minutes (219 CPU minutes), its three faults included, over the aim of 30 minutes for the whole of CI. The per-bench times of that run were not collected. Each whole-core run held up to 2.7 GB, and five noise and four step runs at once exhausted the 23 GB of this machine once, so the Makefile's budget of 3 GB a run stands.
 
 The whole of `.ci/run` took 1708 s in a fresh clone of commit 015759b on this 8-core machine, inside the aim of 30 minutes. The DAC's benches took 1026 s of it, its three planted faults 333 s and the 343 tests 86 s, and the drawn array's configuration most of the rest. With eight runs at once the memory in use peaked at 24.1 GB, but other whole-core runs shared the machine at the time. The same `.ci/run` of commit 8af152b on an otherwise idle machine took 1619 s and peaked at 18.1 GB, and its largest single process held 2.3 GB, so the Makefile allows 3 GB a run, which still gives eight runs at once here. It has not been timed on 2 cores.
 

@@ -56,29 +56,29 @@ The corners of the sign-off run are tt (1.8 V, 27 C), ss_cold (ss devices, 1.7 V
 
 ## Electrical characteristics
 
-Every figure comes from the CI run of commit 015759b (`signoff run` of signoff/caddis_nest.toml and signoff/unit_array.toml in a fresh clone), collected by doc/summary.py. Typical is tt with nominal devices, and min and max run over the three corners and, where a row has seeds, over the seeds. The DAC's figures are simulated on the schematic netlists with the clock tree and gate routes of the drawn array's floorplan, because the drawn array is not yet put back into the DAC (see Limitations). The model's figures come from the real-number model with each run's measured element currents, delays and glitch charges.
+Every figure comes from the `signoff run` of signoff/caddis_nest.toml and signoff/unit_array.toml on commit afeba1b, collected by doc/summary.py. Typical is tt with nominal devices, and min and max run over the three corners and, where a row has seeds, over the seeds. The DAC's figures are simulated with the drawn array extracted with capacitance only, and the drivers, clock tree, bias generator and wires as schematic netlists with the wire plan of the floorplan. The model's figures come from the real-number model with each run's measured element currents, delays and glitch charges.
 
 | parameter | conditions | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
 | resolution | | | 8 | | bit | |
-| full-scale current, IOUTP | code 255 less code 0, 15 seeded and 3 nominal runs | 1.945 | 1.973 | 1.992 | mA | schematic |
-| DNL | pointer frozen, every code | | 0.001 | 0.051 | LSB | schematic |
-| INL | endpoint line, pointer frozen | | 0.001 | 0.067 | LSB | schematic |
+| full-scale current, IOUTP | code 255 less code 0, 15 seeded and 3 nominal runs | 1.946 | 1.974 | 1.992 | mA | extracted array |
+| DNL | pointer frozen, every code | | 0.012 | 0.049 | LSB | extracted array |
+| INL | endpoint line, pointer frozen | | 0.012 | 0.047 | LSB | extracted array |
 | INL of the drawn array alone | nominal extracted unit currents, pointer 0 | 0.012 | 0.013 | 0.013 | LSB | extracted array alone |
-| settling to 0.5 LSB | full-scale step, both edges and outputs | 1.37 | 1.54 | 1.80 | ns | schematic |
-| subarray skew | spread of the eight subarrays' mean switching times | 0.23 | 0.28 | 0.28 | ps | schematic |
-| edge skew | turn-on against turn-off delay of a pair | 0.65 | 1.33 | 1.95 | ps | schematic |
-| common-node swing | full-scale step | 19.3 | 19.3 | 29.1 | mV | schematic |
-| least pair current | full-scale step, against steady | 90.2 | 96.5 | | % | schematic |
-| VBP kick | full-scale step | | 0.001 | 0.004 | mV | schematic |
-| least Vds - Vdsat | source, cascode, switch, bias sinks, code 128 | 143.5 | 199.4 | | mV | schematic |
-| sine error | whole circuit with the encoder, DEM on, best-fit line | 0.0018 | 0.0019 | 0.0026 | LSB | schematic |
-| SFDR, DEM on | 1843/4096 fs, 4096 samples | 66.8 | 67.0 | 67.1 | dBc | model |
+| settling to 0.5 LSB | full-scale step, both edges and outputs | 2.60 | 2.65 | 2.84 | ns | extracted array |
+| subarray skew | spread of the eight subarrays' mean switching times | 0.23 | 0.29 | 0.30 | ps | extracted array |
+| edge skew | turn-on against turn-off delay of a pair | 0.35 | 0.35 | 0.74 | ps | extracted array |
+| common-node swing | full-scale step | 24.6 | 27.4 | 29.9 | mV | extracted array |
+| least pair current | full-scale step, against steady | 86.6 | 89.4 | | % | extracted array |
+| VBP kick | full-scale step | 0.022 | 0.023 | 0.024 | mV | extracted array |
+| least Vds - Vdsat | source, cascode, switch, bias sinks, code 128 | 146.1 | 200.4 | | mV | extracted array |
+| sine error | whole circuit with the encoder, DEM on, best-fit line | 0.011 | 0.011 | 0.012 | LSB | extracted array |
+| SFDR, DEM on | 1843/4096 fs, 4096 samples | 66.9 | 67.0 | 67.1 | dBc | model |
 | SFDR, pointer frozen | worst of the eight pointers | 66.9 | 67.0 | 67.1 | dBc | model |
-| DEM gain | SFDR with DEM on less frozen | -0.04 | 0.00 | 0.02 | dB | model |
-| model against transistors | every tested code, pointer 0 | 0.0007 | 0.0007 | 0.0015 | LSB | model and schematic |
-| tester reconstruction | unit and LSB currents, tt, 5 seeds | 0.00013 | | 0.00013 | LSB | schematic |
-| power | analog blocks and clock tree, DEM on, full-scale sine | 4.38 | 4.81 | 5.31 | mW | schematic |
+| DEM gain | SFDR with DEM on less frozen | -0.02 | -0.01 | 0.07 | dB | model |
+| model against transistors | every tested code, pointer 0 | 0.0007 | 0.0007 | 0.0020 | LSB | model and extracted array |
+| tester reconstruction | unit and LSB currents, tt, 5 seeds | 0.00013 | | 0.00013 | LSB | extracted array |
+| power | analog blocks and clock tree, DEM on, full-scale sine | 10.9 | 12.2 | 14.0 | mW | extracted array |
 
 The power at tt, 1.8 V, 27 C is the specification's condition. The drawn array's source supplies spread by 0.019 mV and its subarray means by 0.0014 mV at full scale (extracted with resistance).
 
@@ -86,30 +86,30 @@ The encoder passes its self-checking bench (0 failures in 78 868 checks) and its
 
 ## Noise
 
-The output noise at 10 MHz, code 128, DEM on, has four parts. The thermal part is the .noise estimate over |Zout| on the worse output. The mismatch redraw part is the noise that DEM makes of the subarrays' unequal currents, from the noise bench's own element sweep and, beside it, from the model with the tester-recovered currents of the same seed. The IR redraw part comes from the drawn array's nominal extracted subarray currents, and the skew redraw part from the model with the measured delays and equal currents. All in pA/rtHz, CI run of commit 015759b.
+The output noise at 10 MHz, code 128, DEM on, has four parts. The thermal part is the .noise estimate over |Zout| on the worse output. The mismatch redraw part is the noise that DEM makes of the subarrays' unequal currents, from the noise bench's own element sweep and, beside it, from the model with the tester-recovered currents of the same seed. The IR redraw part comes from the drawn array's nominal extracted subarray currents, and the skew redraw part from the model with the measured delays and equal currents. All in pA/rtHz, signoff run of commit afeba1b, extracted array.
 
 | corner and seed | thermal | mismatch redraw, noise bench | mismatch redraw, model | IR redraw | skew redraw | RSS |
 |---|---|---|---|---|---|---|
-| tt nominal | 10.19 | 0.00 | 0.00 | 0.15 | 2.17 | 10.42 |
-| tt seed 1 | 10.19 | 10.15 | 10.08 | 0.15 | 15.29 | 20.99 |
-| tt seed 2 | 10.20 | 16.24 | 16.15 | 0.15 | 13.96 | 23.72 |
-| tt seed 3 | 10.19 | 16.76 | 16.79 | 0.15 | 9.64 | 21.85 |
-| ss_cold nominal | 9.48 | 0.01 | 0.00 | 0.18 | 4.06 | 10.32 |
-| ss_cold seed 1 | 9.48 | 12.38 | 12.25 | 0.18 | 21.77 | 26.77 |
-| ss_cold seed 2 | 9.48 | 17.27 | 17.12 | 0.18 | 21.15 | 28.91 |
-| ss_cold seed 3 | 9.47 | 19.23 | 19.28 | 0.18 | 14.28 | 25.76 |
-| ff_hot nominal | 10.71 | 0.00 | 0.00 | 0.14 | 1.64 | 10.84 |
-| ff_hot seed 1 | 10.71 | 8.99 | 8.94 | 0.14 | 12.12 | 18.51 |
-| ff_hot seed 2 | 10.72 | 15.37 | 15.31 | 0.14 | 10.59 | 21.52 |
-| ff_hot seed 3 | 10.71 | 15.32 | 15.33 | 0.14 | 7.99 | 20.32 |
+| tt nominal | 10.20 | 0.00 | 0.00 | 0.15 | 3.86 | 10.91 |
+| tt seed 1 | 10.20 | 16.61 | 16.51 | 0.15 | 11.25 | 22.50 |
+| tt seed 2 | 10.20 | 9.26 | 9.34 | 0.15 | 5.70 | 14.91 |
+| tt seed 3 | 10.19 | 22.03 | 22.00 | 0.15 | 13.29 | 27.67 |
+| ss_cold nominal | 9.49 | 0.01 | 0.00 | 0.18 | 3.21 | 10.01 |
+| ss_cold seed 1 | 9.49 | 18.82 | 18.63 | 0.18 | 15.04 | 25.89 |
+| ss_cold seed 2 | 9.48 | 10.28 | 10.41 | 0.18 | 8.01 | 16.12 |
+| ss_cold seed 3 | 9.48 | 24.71 | 24.66 | 0.18 | 17.94 | 31.97 |
+| ff_hot nominal | 10.72 | 0.00 | 0.00 | 0.14 | 5.73 | 12.16 |
+| ff_hot seed 1 | 10.72 | 15.28 | 15.22 | 0.14 | 9.95 | 21.15 |
+| ff_hot seed 2 | 10.72 | 8.60 | 8.65 | 0.14 | 4.91 | 14.59 |
+| ff_hot seed 3 | 10.71 | 20.34 | 20.32 | 0.14 | 11.07 | 25.52 |
 
-The bench's and the model's mismatch redraw agree within 1 % in every seed. The noise row itself runs five seeds a corner and is worst at ss_cold seed 5, with 40.56 pA/rtHz (9.48 thermal, 39.44 redraw), which the model does not simulate. With every term at its worst, from different seeds (40.56 from the noise bench, 0.18 IR, 21.77 skew), the RSS is 46.0 pA/rtHz, under the limit of 50. The part that 99 % of parts stay under at each run's measured unit sigma gives at most 40.0 pA/rtHz in RSS with the thermal part.
+The bench's and the model's mismatch redraw agree within 1.3 % in every seed. The noise row itself runs five seeds a corner and is worst at ss_cold seed 3, with 26.46 pA/rtHz (9.48 thermal, 24.71 redraw), the same part as the model's seed 3. With every term at its worst, from different runs (10.72 thermal, 24.71 mismatch redraw, 0.18 IR, 17.94 skew), the RSS is 32.4 pA/rtHz, under the limit of 50. The part that 99 % of parts stay under at each run's measured unit sigma gives at most 40.2 pA/rtHz in RSS with the thermal part. The seeds draw other parts than in the schematic runs, because the extracted netlist lists its devices in another order.
 
 With FREEZE high the redraw parts are gone and the output noise is the thermal part alone, 9.5 to 10.7 pA/rtHz, while the mismatch then stays in place as static error (DNL and INL above) and SFDR is the frozen figure above. DEM on and frozen give the same SFDR within 0.04 dB at this matching, because the 8-bit quantizer's 67.4 dBc on this record bounds both.
 
 ## Plots
 
-The plots are drawn by doc/plots.py from the run folders of the CI run of commit 015759b: DNL and INL of the worst seed (ramp bench, schematic), the full-scale step at the three corners (step bench, schematic), and the model's spectrum of a 1843/4096 fs sine in the run with the highest spur, with DEM on and at the worst frozen pointer. The layout picture is drawn by layout/render_png.py from the GDS of layout/unit_array.tcl.
+The plots are drawn by doc/plots.py from the run folders of the signoff run of commit afeba1b: DNL and INL of the worst seed (ramp bench, extracted array), the full-scale step at the three corners (step bench, extracted array), and the model's spectrum of a 1843/4096 fs sine in the run with the highest spur, with DEM on and at the worst frozen pointer. The layout picture is drawn by layout/render_png.py from the GDS of layout/unit_array.tcl.
 
 ![DNL and INL](linearity.png)
 
@@ -121,7 +121,8 @@ The plots are drawn by doc/plots.py from the run folders of the CI run of commit
 
 ## Limitations
 
-- The DAC's rows are simulated on the schematic array, which carries no gate-line load of its own. The drawn array passes DRC, LVS and its own rows, and its gate lanes carry 116.6 to 118.4 fF each (capacitance-only extraction). A driver sized for them met settling, swing and both skew goals at tt in the whole core on the extracted array, but gave 89.1 % pair current (goal 90) and a VBP kick of 0.26 mV (goal 0.05), and its ss_cold and ff_hot runs did not converge directly (`signoff sim ... step` on commit 015759b with that driver and the array's layout key set, in a copy of the repository; doc/design_notes.md).
-- The redraw noise of the switching times with mismatch reaches 21.8 pA/rtHz against a goal of 10 (ss_cold seed 1, model, CI run of commit 015759b), because the switch pair's effective delay moves 0.85 ps for every mV of threshold difference between its switches. The noise limit is still met with it in RSS.
-- The DEM gain is at most 0.02 dB (model, CI run of commit 015759b) against the stretch goal of 6 dB. The quantizer, not the mismatch, sets the SFDR at this matching, so DEM has no spur to remove.
-- At ff, -40 C, 1.9 V (a crossing of the specification's ranges, outside CI) the noise bench's first operating point stalls with the drivers' nodesets (`make crossings` on the schematic array before the lanes were drawn, doc/crossings.md).
+- The power at tt is 12.2 mW against the limit of 10 mW (extracted array). The drivers sized for the 116 fF gate lanes draw about 90 uA each at one transition a clock, three times the drivers sized for the schematic array, and DEM switches about half the elements every clock. Smaller supply and detector devices in the drivers saved up to 17 % of their current in the block deck but cost 5 to 7 points of pair current (doc/design_notes.md).
+- The least pair current on a full-scale step is 86.6 to 89.5 % against the project's goal of 90 % (extracted array, quarter cell's turn-on edge).
+- The redraw noise of the switching times with mismatch reaches 17.9 pA/rtHz against a goal of 10 (ss_cold seed 3, model, signoff run of commit afeba1b), because the switch pair's effective delay moves 0.85 ps for every mV of threshold difference between its switches. The noise limit is still met with it in RSS.
+- The DEM gain is at most 0.07 dB (model, signoff run of commit afeba1b) against the stretch goal of 6 dB. The quantizer, not the mismatch, sets the SFDR at this matching, so DEM has no spur to remove.
+- At ff, -40 C, 1.9 V (a crossing of the specification's ranges, outside CI) the noise bench's first operating point stalls with the drivers' nodesets (`make crossings` on the schematic array before the lanes were drawn, doc/crossings.md). The crossings have not been run with the drawn array and its drivers.

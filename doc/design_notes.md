@@ -137,7 +137,19 @@ Since a pin now sits under its unit's column, the drivers sit under the columns 
 
 - A fifth attempt (after the CI run of commit 015759b) sized the driver in the same block deck for 80 to 150 fF at every corner and is not kept either. X and XB went through two inverters each (0.84/1.68 then 3/6 um), the NAND stages to 4.5/9 um with L = 0.15, the output inverters to 14 um nfets and 5/0.2 um pfets, the followers to 9 um with 20 um supply pfets and the detectors to 11/7.5 um. In the block deck it kept 93.3 to 95.1 % pair current, at most 30.5 mV of swing and at most 0.6 ps between turn-on and turn-off at the three corners, with 0.28 to 0.30 ps/fF of delay slope, and it drew 89 uA at 100 MHz against 29.5 uA for the present driver. In the whole core on the drawn array at tt it gave settling of 3.38 ns, 26.3 mV of swing, 89.1 % pair current, skew_ps 0.26, edge_skew_ps 0.91 and a VBP kick of 0.26 mV, and its operating points at ss_cold and ff_hot needed gmin stepping (`signoff sim ... step`, extracted array, in copies of the repository). The block deck's lumped line has no lane resistance, which may explain the lower pair current in the whole core.
 
-The drawing change solved what the first three attempts could not: the subarrays now switch within 0.3 ps of each other and every pair's edges agree within 0.5 ps at tt. What remains is a driver for 140 fF that converges at every corner and keeps 90 % of the pair current, and the VBP feed. Until both are done, the DAC's rows stay on the schematic array (signoff/pending, array_in_dac), with the new clock branches and the gate routes of the new floorplan.
+The drawing change solved what the first three attempts could not: the subarrays now switch within 0.3 ps of each other and every pair's edges agree within 0.5 ps at tt. What remained was a driver for about 116 fF that converges at every corner and the VBP feed, both described next.
+
+## Drivers for the lanes and the bias feed above them
+
+The driver of the fifth attempt is kept, with two changes, and the DAC's configuration now simulates the drawn array (capacitance-only extraction) in every bench.
+
+- The VBP kick came from the rails, as the extraction suggested. VBP and VBC now come down from metal3 rails above the array top, which the lanes never reach, on one metal2 feed per column left of its lanes, through the gate stack of slot 2 and the cascode stack. Each tile keeps a VBP rail that ends 7 um before its lanes, and a VDDA metal1 strip separates the switch's GP stub from the VBP gate strip of slot 3, which alone coupled 0.1 fF to every GP line. In the capacitance-only extraction a line now couples at most 0.03 fF to VBP (0.82 to 0.99 before) and 0.02 fF to VBC, the GP lines together 1.65 fF to VBP against 0.32 fF for the GN lines (64.7 and 54.7 before), and every line carries 115.0 to 116.7 fF. The array is 838 by 568 um, and signoff/unit_array.toml passes with the same INL, supply spread, subarray spread and IR redraw noise as before. The step bench's VBP kick fell from 0.26 to 0.022 to 0.024 mV at the three corners, and the settling from 3.38 to 2.65 ns at tt (`signoff sim signoff/caddis_nest.toml step`, extracted array).
+- The follower supplies GPE and GNE float between two off devices in the state where their follower is not used. At -40 C their leakage sets nothing, and at tt and ff they sit near VDDD, so no one nodeset suited every corner: with a guess of VDDD/2 the operating points converged directly, but two step transients then stopped on a time step too small at 0.1 fs, and with the rest of the driver's internal nodes also set, tt needed gmin stepping while ss_cold did not. A keeper pfet of 0.42/2 um on each supply (about 1 uA, against the 20 um supply pfet) now holds the floating supply at VDDD, which is where its charge sat in the transient anyway. The block deck's figures did not change (94.7 % pair current at 110 fF, tt), and with nodesets of VDDD on both supplies every operating point of the step bench converges directly at the three corners.
+- The step's operating point at code 255 started from the nodesets of code 0 and needed gmin or source stepping. The step bench now takes the nodesets of benches/step_nodeset.spice, whose levels follow a parameter step_final, and runs the code-255 operating point after the transient with step_final = 1 and a reset.
+
+Pair current stays short of its goal of 90 % on the drawn array: 89.4 % at tt, 89.5 % at ss_cold and 86.6 % at ff_hot, on the quarter cell's turn-on edge. The least current falls during the falling gate's edge, before the crossing, when the switch that turns on draws its channel charge from the common node and the switch that is still on loses current. The block deck gives 92 to 95 % for the same driver, and the extracted common node carries only 5.3 fF of wiring, so the block deck misses part of the cause and could not be used to tune further. In the block deck a slower output stage (14 to 9 um) lifted tt and ss_cold to 95 to 96 % but dropped ff_hot to 83 to 87 %, and weaker detector pfets raised the node swing to 45 to 66 mV, so neither was taken into the whole core. The goal is listed in signoff/pending with these figures.
+
+The whole sign-off run on the drawn array (`signoff run signoff/caddis_nest.toml` on commit afeba1b, 45 minutes with six runs at once) met every row but power: 12.19 mW at tt against the limit of 10 mW, where the schematic array with its own drivers gave 4.81 mW. The lane drivers draw about 90 uA each at one transition a clock in the block deck, against 29.5 uA before, and DEM switches about half the elements every clock. The lanes themselves take only about 0.4 pJ of the 1.6 pJ a transition, and the rest is the driver's own stages. One attempt in the block deck (unit cell with 5 fF more on the common node) cut the follower supply pfets from 20 to 8 um, then halved the detectors, then narrowed the latch buffers and NAND stages. It saved 12, 15 and 17 % of the driver's current, but the pair current fell from 93.8 to 88.3, 86.9 and 87.9 % at tt and the node swing rose to 35 to 43 mV, so none was taken. Power is listed in signoff/pending. A driver that lowers its internal swing or shares its output stages' charge is the next step, since the output stage alone cannot shrink without losing the low crossing.
 
 ## Model bench
 
