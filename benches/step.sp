@@ -221,8 +221,7 @@ wrdata step_gates.txt $gates
 
 * FINAL VALUES
 * Code 255 raises every control but unit 7 of subarray 0. The driver nodesets move to
-* code 255 with step_final, which needs a reset, and the reset comes after the transient
-* because two transients started after one stopped on a time step too small at 0.1 fs.
+* code 255 with step_final, which needs a reset, so this operating point comes last.
 alterparam step_final = 1
 reset
 let bit = 0
