@@ -701,7 +701,7 @@ C {devices/lab_pin.sym} 400 2300 0 0 {name=l40_0 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 440 2300 2 0 {name=l40_1 sig_type=std_logic lab=VDDD}
 C {devices/lab_pin.sym} 440 2330 2 0 {name=l40_2 sig_type=std_logic lab=GPE}
 C {devices/lab_pin.sym} 440 2270 2 0 {name=l40_3 sig_type=std_logic lab=VDDD}
-T {keeper, about 1 uA: GPE is otherwise left floating while MEPP is off} 480 2290 0 0 0.2 0.2 {}
+T {keeper, 5.8 uA at tt with GPE at 0 V: GPE is otherwise left floating while MEPP is off} 480 2290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 840 2300 0 0 {name=MKNE
 L=2
 W=0.42
