@@ -108,7 +108,7 @@ Wall time of each bench's runs in the CI run of commit 015759b, on the schematic
 | flow | 1 (two threads) | 3.3 min |
 | unit array alone (signoff/unit_array.toml) | DRC, LVS, extraction with resistance, 3 bench runs, 1 fault | extraction 203 s, bench runs 210 s, fault 34 s |
 
-With the drawn array extracted in the DAC the runs are longer: `signoff run signoff/caddis_nest.toml -j 6` on commit afeba1b took 45 minutes (219 CPU minutes), its three faults included, over the aim of 30 minutes for the whole of CI. The per-bench times of that run were not collected. Each whole-core run held up to 2.7 GB, and five noise and four step runs at once exhausted the 23 GB of this machine once, so the Makefile's budget of 3 GB a run stands. The whole of `.ci/run` of commit a930a31 in a fresh clone with an empty HOME took 3303 s with seven runs at once and peaked at 20.1 GB, so CI is over its aim of 30 minutes by the extracted array's longer runs (the DAC's spec check alone took 2245 s and its faults 701 s).
+With the drawn array extracted in the DAC the runs are longer: `signoff run signoff/caddis_nest.toml -j 6` on commit afeba1b took 45 minutes (219 CPU minutes), its three faults included, over the aim of 30 minutes for the whole of CI. The per-bench times of that run were not collected. Each whole-core run held up to 2.7 GB, and three step runs beside a ramp and a seeded noise bench exhausted the 23 GB of this machine once, so the Makefile's budget of 3 GB a run stands. The whole of `.ci/run` of commit a930a31 in a fresh clone with an empty HOME took 3303 s with seven runs at once and peaked at 20.1 GB, so CI is over its aim of 30 minutes by the extracted array's longer runs (the DAC's spec check alone took 2245 s and its faults 701 s).
 
 The whole of `.ci/run` took 1708 s in a fresh clone of commit 015759b on this 8-core machine, inside the aim of 30 minutes. The DAC's benches took 1026 s of it, its three planted faults 333 s and the 343 tests 86 s, and the drawn array's configuration most of the rest. With eight runs at once the memory in use peaked at 24.1 GB, but other whole-core runs shared the machine at the time. The same `.ci/run` of commit 8af152b on an otherwise idle machine took 1619 s and peaked at 18.1 GB, and its largest single process held 2.3 GB, so the Makefile allows 3 GB a run, which still gives eight runs at once here. It has not been timed on 2 cores.
 

@@ -146,7 +146,7 @@ The driver of the fifth attempt is kept, with two changes, and the DAC's configu
 - The VBP kick came from the rails, as the extraction suggested. VBP and VBC now come down from metal3 rails above the array top, which the lanes never reach, on one metal2 feed per column left of its lanes, through the gate stack of slot 2 and the cascode stack. Each tile keeps a VBP rail that ends 7 um before its lanes, and a VDDA metal1 strip separates the switch's GP stub from the VBP gate strip of slot 3, which alone coupled 0.1 fF to every GP line. In the capacitance-only extraction a line now couples at most 0.03 fF to VBP (0.82 to 0.99 before) and 0.02 fF to VBC, the GP lines together 1.65 fF to VBP against 0.32 fF for the GN lines (64.7 and 54.7 before), and every line carries 115.0 to 116.7 fF. The array is 838 by 568 um, and signoff/unit_array.toml passes with the same INL, supply spread, subarray spread and IR redraw noise as before. The step bench's VBP kick fell from 0.26 to 0.022 to 0.024 mV at the three corners, and the settling from 3.38 to 2.65 ns at tt (`signoff sim signoff/caddis_nest.toml step`, extracted array).
 - The follower supplies GPE and GNE float between two off devices in the state where their follower is not used. At -40 C their leakage sets nothing, and at tt and ff they sit near VDDD, so no one nodeset suited every corner: with a guess of VDDD/2 the operating points converged directly, but two step transients then stopped on a time step too small at 0.1 fs, and with the rest of the driver's internal nodes also set, tt needed gmin stepping while ss_cold did not. A keeper pfet of 0.42/2 um on each supply (5.8 uA at tt with the supply at 0 V, against the 20 um supply pfet) now holds the floating supply at VDDD, which is where its charge sat in the transient anyway. The block deck's figures did not change (94.7 % pair current at 110 fF, tt), and with nodesets of VDDD on both supplies every operating point of the step bench converges directly at the three corners.
 - The planted fault swapped_switch_gates swapped GP and GN of unit 17 in spice/unit_array.spice, which the DAC no longer simulates once the drawn array is in place, so the sign-off run of commit afeba1b reported that function_typical did not go from pass to fail. The fault now swaps the gate routes of that unit in spice/caddis_nest.spice, and the CI run of commit a930a31 caught it.
-- A trial with five noise runs, four step runs and a ramp at once on this 23 GB machine had six ngspice runs killed for memory; each whole-core run on the drawn array holds up to 2.7 GB. The Makefile's budget of 3 GB a run already keeps signoff within the free memory.
+- Three step runs started beside a ramp and a noise bench with its seeds on this 23 GB machine had seven ngspice runs killed for memory (the kernel's log); each whole-core run on the drawn array holds up to 2.7 GB. The Makefile's budget of 3 GB a run already keeps signoff within the free memory.
 - The step's operating point at code 255 started from the nodesets of code 0 and needed gmin or source stepping. The step bench now takes the nodesets of benches/step_nodeset.spice, whose levels follow a parameter step_final, and runs the code-255 operating point after the transient with step_final = 1 and a reset.
 
 Pair current stays short of its goal of 90 % on the drawn array: 89.4 % at tt, 89.5 % at ss_cold and 86.6 % at ff_hot, on the quarter cell's turn-on edge. The least current falls during the falling gate's edge, before the crossing, when the switch that turns on draws its channel charge from the common node and the switch that is still on loses current. The block deck gives 92 to 95 % for the same driver, and the extracted common node carries only 5.3 fF of wiring, so the block deck misses part of the cause and could not be used to tune further. In the block deck a slower output stage (14 to 9 um) lifted tt and ss_cold to 95 to 96 % but dropped ff_hot to 83 to 87 %, and weaker detector pfets raised the node swing to 45 to 66 mV, so neither was taken into the whole core. The goal is listed in signoff/pending with these figures.
