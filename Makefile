@@ -1,5 +1,9 @@
+# Magic's kit rc file, xschem and signoff read these from the environment
 PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
+FLOW_HOME ?= /opt/orfs/flow
+TMPDIR ?= /tmp
+export PDK_ROOT PDK FLOW_HOME TMPDIR
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 BUILD := build
 NETDIR := $(BUILD)/netlist
@@ -16,8 +20,12 @@ LAYOUT_GDS := $(BUILD)/layout/unit_array.gds
 
 CONFIG := signoff/caddis_nest.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-# parallel sign-off runs: one a core, and 3 GB of free memory for each whole-core ngspice run
-JOBS ?= $(shell awk -v cores=$$(nproc) '/^MemAvailable/ {jobs = int($$2 / 3000000); if (jobs > cores) jobs = cores; if (jobs < 1) jobs = 1; print jobs}' /proc/meminfo)
+# PARALLEL RUNS
+# One a core, within the free memory less a 2 GiB reserve, at the largest whole-core
+# ngspice run's measured size plus 15 % (RUN_KB, README's run-time table).
+RUN_KB ?= 3300000
+RESERVE_KB := 2097152
+JOBS ?= $(shell awk -v cores=$$(nproc) -v run=$(RUN_KB) -v reserve=$(RESERVE_KB) '/^MemAvailable/ {jobs = int(($$2 - reserve) / run); if (jobs > cores) jobs = cores; if (jobs < 1) jobs = 1; print jobs}' /proc/meminfo)
 BENCH ?= sine
 CORNER ?= tt
 

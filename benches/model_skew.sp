@@ -1,6 +1,9 @@
 * caddis-nest model bench, skew part: every control toggled on both edges at pointers 0 and 4
 * KLU, because Sparse 1.3 spends most of the run factoring a matrix of this size
 .option klu
+* 1 Tohm from every node to ground. The drivers' stacked nodes that float between two off
+* devices (the NAND stages' middle nodes) stopped some transients on their first step.
+.option rshunt=1e12
 
 .include "$ROOT/spice/caddis_nest.spice"
 .include "$ROOT/spice/clock_tree.spice"
@@ -131,7 +134,8 @@ set xtrtol=7
 
 save v(CLK)
 * ARRAY SAVES
-tran 10p 60n 0 50p
+* tstep 1p, as in the step bench, whose first time step failed at ss_cold with 10p
+tran 1p 60n 0 50p
 * ARRAY PROBES
 .endc
 .end

@@ -1,6 +1,9 @@
 * caddis-nest sine: whole circuit with the d_cosim encoder, DEM on, 15/32 fs full-scale sine
 * KLU, because Sparse 1.3 spends most of the run factoring a matrix of this size
 .option klu
+* 1 Tohm from every node to ground. The drivers' stacked nodes that float between two off
+* devices (the NAND stages' middle nodes) stopped some transients on their first step.
+.option rshunt=1e12
 
 .include "$ROOT/spice/caddis_nest.spice"
 .include "$ROOT/spice/clock_tree.spice"

@@ -1,6 +1,9 @@
 * caddis-nest step: full-scale step 0 to 255 to 0 at pointer 0, both edges and both outputs
 * KLU, because Sparse 1.3 spends most of the run factoring a matrix of this size
 .option klu
+* 1 Tohm from every node to ground. The drivers' stacked nodes that float between two off
+* devices (the NAND stages' middle nodes) stopped some transients on their first step.
+.option rshunt=1e12
 
 .include "$ROOT/spice/caddis_nest.spice"
 .include "$ROOT/spice/clock_tree.spice"
@@ -212,7 +215,9 @@ while bit < 66
 end
 save v(CLK) i(vmp) i(vmn) v(xdut.vbp) v(vddd) $gates
 * ARRAY SAVES
-tran 10p 60n 0 50p
+* The first time step follows tstep: at ss_cold a 10p tstep failed on the first step
+* with the switch-row drivers, so tstep is 1p and only the maximum step sets the grid.
+tran 1p 60n 0 50p
 let vbp = v(xdut.vbp)
 let vddd = v(vddd)
 * ARRAY PROBES

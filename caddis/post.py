@@ -74,9 +74,12 @@ def sine(folder):
     error = max(measure.best_fit_error(codes, current_p), measure.best_fit_error(codes, -current_n))
     _print("error_lsb", error)
 
-    supplies = [(data["v(vdda)"], -data["i(vdda)"]), (data["v(vddd)"], -data["i(vddd)"])]
-    power = measure.average_power(time, supplies, edges[0], stimulus.PERIOD_NS * 1e-9, codes.size - 1)
-    _print("power_mw", power * 1e3)
+    parts = {}
+    for supply in ("vdda", "vddd"):
+        pair = [(data[f"v({supply})"], -data[f"i({supply})"])]
+        parts[supply] = measure.average_power(time, pair, edges[0], stimulus.PERIOD_NS * 1e-9, codes.size - 1)
+        _print(f"power_{supply}_mw", parts[supply] * 1e3)
+    _print("power_mw", sum(parts.values()) * 1e3)
 
 
 def noise(folder):

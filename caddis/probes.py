@@ -121,13 +121,24 @@ def cascodes(devices):
     return [found[index] for index in range(66)]
 
 
+def _output_first(device):
+    """The switch with its output as the drain. A drawn pair is symmetric, so the extraction
+    may name either diffusion the drain, and BSIM4 reports the same id either way."""
+    outputs = ("IOUTP", "IOUTN")
+    if base(device.source).upper() in outputs and base(device.drain).upper() not in outputs:
+        return Device(device.path, device.model, device.source, device.gate, device.drain)
+    return device
+
+
 def switches(devices):
-    """The two switches of each cell as {index: (to IOUTP, to IOUTN)}."""
+    """The two switches of each cell as {index: (to IOUTP, to IOUTN)}, each with its output
+    as the drain and the common node as the source."""
     pairs = {}
     for device in devices:
         match = re.fullmatch(r"G([PN])(\d+)", base(device.gate), re.IGNORECASE)
         if not match:
             continue
+        device = _output_first(device)
         index = int(match.group(2))
         side = 0 if match.group(1).upper() == "P" else 1
         pairs.setdefault(index, [None, None])

@@ -100,7 +100,7 @@ the benches, and no limit was eased.
        transitions included, with a test in which a large skew must lower SFDR.
      - model/caddis_nest_model.sv; tests/test_model.py (hand-worked period
        average, 1 ns of skew on one subarray lowers SFDR, equal skews do not);
-       the planted weak clock branch fails the skew_noise_nominal row
+       the planted early clock leaf fails the skew_noise_nominal row
 
 Second round
 ------------
@@ -267,3 +267,67 @@ reviewer worked the changed plan by hand and in Python.
        operating points that needed gmin or source stepping or a transient.
      - ramp.op_aids, tester.op_aids and noise.op_aids with goals of 0 at every
        corner and seed; 0 in all 35 runs of the CI run of commit 472b9af
+
+Third round
+-----------
+
+The drawn array was reviewed from the sign-off run of a clean clone, the
+netlists, the layout script and the design notes, and the floorplan was changed.
+The changed plan was then worked by hand once more.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - L1
+     - Every gate line ran the whole height of the array in its own shielded
+       lane, 116 fF a line, most of it to VDDA. The drivers sized for that drew
+       about 1.6 pJ a transition and the macro 12.2 mW at tt against 10.
+     - serious
+     - The sources stay in a common-centroid matrix and only their DC currents
+       leave it, one line an element, to a row of cascodes and switch pairs
+       directly above their drivers. Gate lines are at most 30 um and 15 fF
+       with the switch gate, and the drivers are sized again for that.
+     - sine bench power row and power_budget goal (7 mW); extracted line loads
+       in the README; tests/cases/driver_line.sp (energy a transition)
+   * - L2
+     - CI did not close: the plan's per-run figures with the faults and the
+       array's configuration came to about 187 CPU minutes before the builds.
+     - serious
+     - Every bench measured again on the new drawing, cuts from the benches'
+       own lengths only, 180 CPU minutes in all as the budget.
+     - README run-time table with CPU minutes and peak memory
+   * - L3
+     - The power budget counted 33 transitions a clock. With a fresh pointer
+       and rotation each clock and a sine near 0.45 fs an element changes
+       sides with probability about 0.75, so about 48 of the 66 do.
+     - minor
+     - 48 transitions a clock, drivers and tree at most 3 mW, so about
+       0.55 pJ a transition.
+     - sine bench power; driver energy a transition in its block deck
+   * - L4
+     - A source line of 150 fF on the cascode's source node gives a time
+       constant near 0.76 ns at ss_cold, and 1 to 2 ns for the half and quarter
+       cells.
+     - minor
+     - At most 100 fF a source line, and the node's tail judged by the step
+       bench at ss_cold on the drawn lines.
+     - extracted source-line loads in the README; step bench settle_ns at
+       ss_cold
+   * - L5
+     - At code 128 about four subarrays change sides a clock, so 7 ps between
+       subarray means gives about 11 pA/rtHz against the 10 allotted, and the
+       random part, set by the switches' threshold difference over the gates'
+       slow separation at the crossing, has no lever in the row order.
+     - minor
+     - 6 ps between subarray means, a row order that puts one unit of every
+       subarray in each eighth of the row, mirrored about the centre, and a
+       separation rate of at least 2.2 mV/ps at ss_cold from the driver.
+     - step bench switch_skew goal (6 ps); model bench skew_noise goal;
+       separation rate in tests/cases/driver_line.sp
+

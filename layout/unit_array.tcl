@@ -53,15 +53,29 @@ proc place {def x y} {
     select clear
 }
 
-# Via stack from metal1 up to metal$top over one rectangle. The metals are
+# Via stack from metal$bottom up to metal$top over one rectangle. The metals are
 # drawn 0.1 um beyond the cuts, which covers every enclosure rule up to via3.
-proc stack {x0 y0 x1 y1 top} {
-    for {set level 1} {$level <= $top} {incr level} {
+proc stack {x0 y0 x1 y1 top {bottom 1}} {
+    for {set level $bottom} {$level <= $top} {incr level} {
         rect metal$level [expr {$x0 - 0.1}] [expr {$y0 - 0.1}] [expr {$x1 + 0.1}] [expr {$y1 + 0.1}]
     }
-    for {set level 1} {$level < $top} {incr level} {
+    for {set level $bottom} {$level < $top} {incr level} {
         rect via$level $x0 $y0 $x1 $y1
     }
+}
+
+# Single via1 cut with its metal1 and metal2 pads, centred on (x, y)
+proc via1_at {x y} {
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    rect metal1 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    rect metal2 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+}
+
+# Contact patch from a tap diffusion up to metal1
+proc tap_patch {kind x0 y0 x1 y1} {
+    rect ${kind}cont $x0 $y0 $x1 $y1
+    rect locali [expr {$x0 - 0.08}] [expr {$y0 - 0.08}] [expr {$x1 + 0.08}] [expr {$y1 + 0.08}]
+    rect mcon $x0 $y0 $x1 $y1
 }
 
 # SIZES
@@ -91,38 +105,147 @@ if {[dict get $sizes(unit_cell) segments] != 4 || [dict get $sizes(half_cell) se
     || [dict get $sizes(quarter_cell) segments] != 1} {
     error "expected 4, 2 and 1 source segments in the unit, half and quarter cell"
 }
+foreach leaf {unit_cell half_cell quarter_cell} {
+    if {[dict get $sizes($leaf) MP] ne [dict get $sizes($leaf) MN]} {
+        error "$leaf: the switches of a pair differ in size"
+    }
+}
 
-# TILE GEOMETRY
+# FLOORPLAN
+# The switch row has one cell of pitch P for each element, and every matrix slot
+# is two cells wide, so each unit column sits over its own eight cells and the
+# centre slot column over the half and quarter cells. The matrix is 35 slots
+# wide: the ring columns 0 and 34, four units of four slots on either side of
+# centre column 17, which holds dummies except in the LSB row.
+set pitch 10.0
+set slot_pitch [expr {2 * $pitch}]
+set slots 35
+set centre_slot 17
+set rows 11                         ;# ring, unit rows 0 to 3, LSB row, unit rows 4 to 7, ring
+set lsb_row 5
+set row_height 30.0                 ;# switch row, below the matrix
+set matrix_bottom $row_height
+
 set half_length [expr {$source_length / 2.0}]
-set slot_pitch [expr {$source_length + 2.6}]
-set slot_first [expr {$half_length + 1.6}]
-set source_bottom 14.0              ;# bottom of every source segment's diffusion
-set tap_bar [list [expr {$source_bottom + $source_width + 0.8}] [expr {$source_bottom + $source_width + 1.6}]]
-set tile_height [expr {$source_bottom + $source_width + 2.0}]
-set last_slot [expr {$slot_first + 3 * $slot_pitch}]
-set cascode_x [expr {$last_slot - 2.9}]
-set switch_p_x [expr {$last_slot + 0.6}]
-set switch_n_x [expr {$last_slot + 3.6}]
-set track_first [expr {$last_slot + $half_length + 2.0}]   ;# first lane of a column, a shield
-set track_pitch 0.6
-set track_width 0.3
-set tile_width [expr {$track_first + 37 * $track_pitch + 0.6}]   ;# 18 gate lanes between 19 shields
+set line_width 0.2                  ;# source lines, metal2
+if {$source_length + 2.6 > $slot_pitch} { error "source segments of L = $source_length do not fit a slot of $slot_pitch um" }
 
-# Rails of every row, on metal3, as offsets from the tile's bottom edge. VBC has
-# no rail of its own any more, only the cascode stack in this band.
-array set rail {
-    IOUTN {0.4 2.4}
-    IOUTP {3.0 5.0}
-    VBC   {10.6 12.0}
-    VBP   {12.4 13.6}
+# Rails of every matrix tile, as offsets from the tile's bottom edge
+array set tile_rail {
+    drain  {0.5 1.0}
+    VBP    {1.8 3.0}
+    vbp_cut {2.15 2.85}
+    gate   {2.7 3.5}
+    source {3.4 38.4}
+    supply_cut {36.25 38.25}
+    via4   {35.3 38.1}
+    tap    {39.2 40.0}
+    VDDA4  {33.0 40.1}
+    VDDA5  {30.0 40.4}
+}
+set tile_height 40.4
+set source_bottom [lindex $tile_rail(source) 0]
+if {abs([lindex $tile_rail(source) 1] - $source_bottom - $source_width) > 1e-6} {
+    error "tile rail 'source' does not match W = $source_width"
 }
 
-# Slot k holds its drain on the right when k is even and on the left when k is
-# odd, so that the drains of slots 0 and 1 (and of 2 and 3) share one column.
-proc slot_x {k} {
-    global slot_first slot_pitch
-    return [expr {$slot_first + $slot_pitch * $k}]
+# Rails of the switch row, as offsets from its bottom edge, where the GP and GN pins sit
+array set row_rail {
+    pin     {0.0 0.5}
+    ptap    {0.8 1.4}
+    gate_via {2.2 2.75}
+    switch  {3.5 7.5}
+    common  {7.9 8.4}
+    IOUTN   {9.2 12.2}
+    IOUTP   {12.8 15.8}
+    cascode {16.4 24.4}
+    line_via {23.1 23.9}
+    VBC     {25.0 26.4}
+    ntap    {27.0 27.6}
+    nwell   {2.2 28.6}
 }
+
+# Cell-local x of the switch row parts. The pair is mirror-symmetric about the
+# cell's centre, where its common node rises to the cascode drain.
+array set cell_x {
+    GP      2.5
+    GN      7.5
+    line    5.0
+    cascode 5.9
+}
+if {abs($cell_x(GP) + $cell_x(GN) - $pitch) > 1e-6} { error "switch pair is not symmetric about the cell centre" }
+
+proc slot_x {j} {
+    global slot_pitch
+    return [expr {$slot_pitch * ($j + 0.5)}]
+}
+proc tile_y {i} {
+    global matrix_bottom tile_height
+    return [expr {$matrix_bottom + $tile_height * $i}]
+}
+proc cell_left {q} {
+    global pitch
+    return [expr {$pitch * ($q + 2)}]
+}
+set matrix_width [expr {$slot_pitch * $slots}]
+set matrix_top [tile_y $rows]
+set centre_x [expr {$matrix_width / 2.0}]
+set centre_y [expr {[tile_y $lsb_row] + $source_bottom + $source_width / 2.0}]
+
+# PLACEMENT
+# Unit (r, c): columns from the left, rows from the bottom. Point symmetry about
+# the centre pairs unit 2m in column 3 - m with unit 2m + 1 in column 4 + m.
+proc subarray_of {r c} {
+    if {$c <= 3} { return [expr {($r + 2 * $c) % 8}] }
+    return [expr {((7 - $r) + 2 * (7 - $c)) % 8}]
+}
+proc unit_of {c} {
+    if {$c <= 3} { return [expr {2 * (3 - $c)}] }
+    return [expr {2 * ($c - 4) + 1}]
+}
+
+# Contents of matrix slot (i, j): role and element
+proc slot_at {i j} {
+    global rows slots centre_slot lsb_row
+    if {$i == 0 || $i == $rows - 1 || $j == 0 || $j == $slots - 1} { return {dummy -1} }
+    if {$i == $lsb_row} {
+        if {$j == $centre_slot} { return {source 64} }
+        if {abs($j - $centre_slot) == 1} { return {source 65} }
+        return {dummy -1}
+    }
+    if {$j == $centre_slot} { return {dummy -1} }
+    set c [expr {$j < $centre_slot ? ($j - 1) / 4 : ($j - 2) / 4}]
+    set r [expr {$i < $lsb_row ? $i - 1 : $i - 2}]
+    return [list source [expr {8 * [subarray_of $r $c] + [unit_of $c]}]]
+}
+
+# Switch row position of every element. The two outer eighths on either side swap
+# neighbouring rows, so that every subarray's units lie at the same total distance
+# from the row's centre.
+array set element_cell {}
+for {set c 0} {$c < 8} {incr c} {
+    for {set r 0} {$r < 8} {incr r} {
+        set k [expr {$c <= 1 || $c >= 6 ? $r ^ 1 : $r}]
+        set q [expr {$c <= 3 ? 8 * $c + $k : 34 + 8 * ($c - 4) + $k}]
+        set element_cell([expr {8 * [subarray_of $r $c] + [unit_of $c]}]) $q
+    }
+}
+set element_cell(65) 32
+set element_cell(64) 33
+array set cell_element {}
+foreach {element q} [array get element_cell] { set cell_element($q) $element }
+if {[array size cell_element] != 66} { error "switch row positions are not one a cell" }
+proc line_x {element} {
+    global element_cell cell_x
+    return [expr {[cell_left $element_cell($element)] + $cell_x(line)}]
+}
+
+load unit_array -silent
+set pins {}
+
+# SOURCE TILE
+# Slot k of a unit holds its drain on the right when k is even and on the left
+# when it is odd, so the drains of slots 0 and 1 (and of 2 and 3) face each other.
 
 # Metal1 x range of the contact strip on one side of a source segment
 proc strip {x side} {
@@ -135,402 +258,380 @@ proc strip {x side} {
     return [list [expr {$x + $inner}] [expr {$x + $outer}]]
 }
 
-# Source-side strip to VDDA: a short via stack to metal4 at the top of the strip
-# and a metal1 run up to the tap bar. Stacks along whole strips and via4 fields
-# over whole tiles added some 200 000 resistors to the "rc" extraction, so every
-# strip has one patch of a few cuts.
-proc supply_strip {x side top} {
-    global source_bottom tap_bar half_length
+# Source-side strip to VDDA: one via patch to metal4 at the top of the strip and
+# a metal1 run up to the tap bar. The cuts stay off the device's own contact
+# column, since Magic refuses contacts of a parent that partly overlap those of
+# a subcell.
+proc supply_strip {x y side} {
+    global tile_rail half_length
     lassign [strip $x $side] x0 x1
-    # cuts stay off the device's own contact column, since Magic refuses contacts
-    # of a parent that partly overlap those of a subcell
-    set y0 [expr {$top - 2.15}]
-    set y1 [expr {$top - 0.15}]
+    lassign $tile_rail(source) bottom top
+    lassign $tile_rail(supply_cut) cut0 cut1
+    set y0 [expr {$y + $cut0}]
+    set y1 [expr {$y + $cut1}]
     if {$side eq "left"} {
         stack [expr {$x0 + 0.1}] $y0 [expr {$x - $half_length - 0.3}] $y1 4
     } else {
         stack [expr {$x + $half_length + 0.3}] $y0 [expr {$x1 - 0.1}] $y1 4
     }
-    rect metal1 $x0 $source_bottom $x1 [lindex $tap_bar 0]
+    rect metal1 $x0 [expr {$y + $bottom}] $x1 [expr {$y + [lindex $tile_rail(tap) 0]}]
 }
 
-proc draw_tile {name slots small} {
-    global source_bottom source_length source_width half_length tile_width tile_height tap_bar rail
-    global cascode_x switch_p_x switch_n_x track_first
-    load $name -silent
-
-    # Every tile has an n-well of its own, tied by its own taps and clear of the
-    # track column. One well under the whole array gave the "rc" extraction ten
-    # times the resistors (324 000 against 31 000) and three times the run time.
-    set well_right [expr {[slot_x 3] + $half_length + 1.5}]
-    rect nwell 0 1.5 $well_right $tile_height
-
-    # SOURCE SEGMENTS
-    set drain_columns {}
-    for {set k 0} {$k < 4} {incr k} {
-        lassign [lindex $slots $k] role width
-        set x [slot_x $k]
-        set top [expr {$source_bottom + $width}]
-        place [device pfet_01v8 $width $source_length 0 1] $x [expr {$source_bottom + $width / 2.0}]
-        if {$role eq "dummy"} {
-            supply_strip $x left $top
-            supply_strip $x right $top
-            # gate tied to both strips below the diffusion
-            rect metal1 [expr {$x - $half_length - 1.0}] 13.3 [expr {$x + $half_length + 1.0}] 14.1
-            continue
-        }
-        if {$k % 2 == 0} {
-            set drain right
-            supply_strip $x left $top
-        } else {
-            set drain left
-            supply_strip $x right $top
-        }
-        lassign [strip $x $drain] x0 x1
-        rect metal1 $x0 $source_bottom $x1 $top
-        if {$drain eq "right"} {
-            lappend drain_columns [list [expr {$x + $half_length + 0.3}] [expr {$x + $half_length + 1.0}] $k]
-        } else {
-            lappend drain_columns [list [expr {$x - $half_length - 1.0}] [expr {$x - $half_length - 0.3}] $k]
-        }
-
-        # gate to the VBP rail
-        rect metal1 [expr {$x - 1.2}] 12.6 [expr {$x + 1.2}] 13.795
-        stack [expr {$x - 1.0}] 12.75 [expr {$x + 1.0}] 13.45 3
-    }
-
-    # N-TAP COLUMNS
-    # Every p-diffusion must lie within 15 um of an n-tap (LU.3), which the tap row
-    # alone misses on segments of 35 um, so taps also run down the three gaps that
-    # lie between VDDA strips: the tile's left edge, slots 1 and 2, its right edge.
-    # Each column is contacted in short patches to keep its extraction small.
-    set column_top [expr {$source_bottom + $source_width}]
-    foreach x [list [expr {[slot_x 0] - $half_length - 1.0}] [expr {[slot_x 1] + $half_length + 1.3}] \
-                   [expr {[slot_x 3] + $half_length + 1.0}]] {
-        rect nsubdiff [expr {$x - 0.3}] $source_bottom [expr {$x + 0.3}] $column_top
-        rect metal1 [expr {$x - 0.35}] $source_bottom [expr {$x + 0.35}] $column_top
-        for {set y [expr {$source_bottom + 1.0}]} {$y < $column_top - 3.0} {set y [expr {$y + 8.0}]} {
-            rect nsubdiffcont [expr {$x - 0.085}] $y [expr {$x + 0.085}] [expr {$y + 0.6}]
-            rect locali [expr {$x - 0.2}] [expr {$y - 0.1}] [expr {$x + 0.2}] [expr {$y + 0.7}]
-            rect mcon [expr {$x - 0.085}] $y [expr {$x + 0.085}] [expr {$y + 0.6}]
-        }
-    }
-
-    # DRAIN COLUMNS
-    # Shared drains of neighbouring slots are filled between the two strips, above
-    # the gate contacts only, because the gate bars end 0.05 um from the strips.
-    set xs {}
-    foreach column $drain_columns {
-        lassign $column x0 x1 k
-        rect metal1 $x0 0.6 $x1 [expr {$source_bottom + 0.2}]
-        lappend xs $x0
-    }
-    foreach a $drain_columns {
-        foreach b $drain_columns {
-            if {[lindex $a 2] % 2 == 0 && [lindex $b 2] == [lindex $a 2] + 1} {
-                set left [slot_x [lindex $a 2]]
-                set right [slot_x [lindex $b 2]]
-                set width [expr {min([lindex [lindex $slots [lindex $a 2]] 1], [lindex [lindex $slots [lindex $b 2]] 1])}]
-                rect metal1 [expr {$left + $half_length + 0.3}] 0.6 [expr {$right - $half_length - 0.3}] $source_bottom
-                rect metal1 [expr {$left + $half_length + 0.03}] $source_bottom [expr {$right - $half_length - 0.03}] [expr {$source_bottom + $width}]
-            }
-        }
-    }
-
-    # TAP ROW
-    lassign $tap_bar bar0 bar1
-    rect nsubdiff 0.5 [expr {$bar0 + 0.05}] [expr {$well_right - 0.5}] [expr {$bar1 + 0.05}]
-    rect nsubdiffcont 0.7 [expr {$bar0 + 0.28}] [expr {$well_right - 0.7}] [expr {$bar0 + 0.62}]
-    rect locali 0.6 [expr {$bar0 + 0.15}] [expr {$well_right - 0.6}] [expr {$bar1 - 0.05}]
-    rect mcon 0.8 [expr {$bar0 + 0.3}] [expr {$well_right - 0.8}] [expr {$bar0 + 0.6}]
-    rect metal1 0.5 $bar0 [expr {$tile_width - 0.5}] $bar1
-    rect metal4 0.3 [expr {$source_bottom + 10.0}] [expr {$tile_width - 0.3}] $bar1
-
-    if {$small eq ""} {
+# One source or dummy segment in slot (i, j). Returns the drain column's x range
+# for a source segment.
+proc source_tile {i j role k} {
+    global tile_rail half_length source_length source_width
+    set x [slot_x $j]
+    set y [tile_y $i]
+    lassign $tile_rail(source) bottom top
+    place [device pfet_01v8 $source_width $source_length 0 1] $x [expr {$y + ($bottom + $top) / 2.0}]
+    lassign $tile_rail(gate) gate0 gate1
+    if {$role eq "dummy"} {
+        supply_strip $x $y left
+        supply_strip $x $y right
+        # gate tied to both strips below the diffusion
+        rect metal1 [expr {$x - $half_length - 1.0}] [expr {$y + $gate0}] [expr {$x + $half_length + 1.0}] [expr {$y + $gate1}]
         return {}
     }
+    set drain [expr {$k % 2 == 0 ? "right" : "left"}]
+    if {$k < 0} { set drain right }
+    supply_strip $x $y [expr {$drain eq "right" ? "left" : "right"}]
+    # drain strip widened at its foot only, to keep the source line light
+    lassign [strip $x $drain] x0 x1
+    rect metal1 $x0 [expr {$y + $bottom}] $x1 [expr {$y + $bottom + 1.0}]
 
-    # CASCODE AND SWITCH PAIR
-    lassign $small cascode_l cascode_w switch_l switch_w
-    set c $cascode_x
-    set p $switch_p_x
-    set n $switch_n_x
-    place [device pfet_01v8_lvt $cascode_w $cascode_l 1 0] $c [expr {2.0 + $cascode_w / 2.0}]
-    place [device pfet_01v8_lvt $switch_w $switch_l 1 0] $p [expr {6.0 + $switch_w / 2.0}]
-    place [device pfet_01v8_lvt $switch_w $switch_l 1 0] $n [expr {4.0 + $switch_w / 2.0}]
+    # gate to the VBP rail
+    lassign $tile_rail(VBP) rail0 rail1
+    lassign $tile_rail(vbp_cut) cut0 cut1
+    rect metal1 [expr {$x - 1.2}] [expr {$y + $rail0 + 0.2}] [expr {$x + 1.2}] [expr {$y + $bottom - 0.205}]
+    stack [expr {$x - 1.0}] [expr {$y + $cut0}] [expr {$x + 1.0}] [expr {$y + $cut1}] 3
 
-    # Contact strips sit from L/2 + 0.03 to L/2 + 0.26 either side of a gate.
-    set ci [expr {$cascode_l / 2.0 + 0.03}]
-    set co [expr {$cascode_l / 2.0 + 0.26}]
-    set si [expr {$switch_l / 2.0 + 0.03}]
-    set so [expr {$switch_l / 2.0 + 0.26}]
-
-    # cascode source to the drain columns
-    rect metal1 [expr {$c - $co}] 0.6 [expr {$c - $ci}] 2.1
-    rect metal1 [tcl::mathfunc::min {*}$xs] 0.6 [expr {$c - $ci}] 1.2
-
-    # common node: cascode drain and both switch sources
-    rect metal1 [expr {$c + $ci}] 2.4 [expr {$n - $si}] 2.9
-    rect metal1 [expr {$p - $so}] 2.4 [expr {$p - $si}] 6.1
-    rect metal1 [expr {$n - $so}] 2.4 [expr {$n - $si}] 4.1
-
-    # switch drains to the output rails
-    rect metal1 [expr {$p + $si}] 3.2 [expr {$p + $so}] 6.1
-    rect metal1 [expr {$p + $si}] 3.2 [expr {$p + 0.95}] 4.8
-    stack [expr {$p + 0.35}] 3.45 [expr {$p + 0.85}] 4.55 3
-    rect metal1 [expr {$n + $si}] 0.6 [expr {$n + $so}] 4.1
-    rect metal1 [expr {$n + $si}] 0.6 [expr {$n + 0.95}] 2.2
-    stack [expr {$n + 0.35}] 0.85 [expr {$n + 0.85}] 1.95 3
-
-    # cascode gate up to the VBC rail
-    set gate_c [expr {2.0 + $cascode_w + 0.32}]
-    rect metal1 [expr {$c - 0.2}] [expr {$gate_c - 0.1}] [expr {$c + 0.2}] 10.8
-    rect metal1 [expr {$c - 0.6}] 10.6 [expr {$c + 0.6}] 12.0
-    stack [expr {$c - 0.4}] 10.85 [expr {$c + 0.4}] 11.75 3
-
-    # switch gates out to the track column, where the top cell drops a via
-    set gate_p [expr {6.0 + $switch_w + 0.32}]
-    set gate_n [expr {4.0 + $switch_w + 0.32}]
-    foreach {x y} [list $p $gate_p $n $gate_n] {
-        rect metal1 [expr {$x - 0.2}] [expr {$y - 0.115}] [expr {$tile_width - 0.4}] [expr {$y + 0.115}]
-        rect metal1 [expr {$track_first - 0.3}] [expr {$y - 0.25}] [expr {$tile_width - 0.4}] [expr {$y + 0.25}]
+    # drain column down to the drain bar, clear of the gate contact; k < 0
+    # leaves it out
+    if {$drain eq "right"} {
+        set column [list [expr {$x + $half_length + 0.3}] [expr {$x + $half_length + 1.0}]]
+    } else {
+        set column [list [expr {$x - $half_length - 1.0}] [expr {$x - $half_length - 0.3}]]
     }
-
-    return [list $gate_p $gate_n]
-}
-
-# TILES
-proc small_devices {leaf} {
-    global sizes
-    return [concat [dict get $sizes($leaf) MC] [dict get $sizes($leaf) MP]]
-}
-set fingers(unit) [draw_tile unit_tile [lrepeat 4 [list source $source_width]] [small_devices unit_cell]]
-# The half cell's two segments and the quarter cell's segment, split in two
-# fingers of half its width, sit in the middle slots, so each cell is symmetric
-# about its own tile.
-set dummy [list dummy $source_width]
-set fingers(half) [draw_tile half_tile [list $dummy [list source $source_width] [list source $source_width] $dummy] \
-    [small_devices half_cell]]
-set split [list source [expr {$source_width / 2.0}]]
-set fingers(quarter) [draw_tile quarter_tile [list $dummy $split $split $dummy] [small_devices quarter_cell]]
-draw_tile dummy_tile [lrepeat 4 $dummy] {}
-
-# ARRAY GRID
-# Ten columns of tiles with the output spine column between columns 4 and 5,
-# eleven rows with the LSB row in the middle, and the ring of dummies outside.
-# The gate pins lie along the bottom edge under their lanes, the VBP and VBC
-# pins on their spines left of column 0.
-set left_margin 8.0
-set spine_width 8.0
-set channel_height 1.0      ;# strip under row 0, where the lanes end in their pins
-proc column_x {c} {
-    global left_margin tile_width spine_width
-    return [expr {$left_margin + $tile_width * $c + ($c >= 5 ? $spine_width : 0)}]
-}
-proc row_y {r} {
-    global channel_height tile_height
-    return [expr {$channel_height + $tile_height * $r}]
-}
-set spine_x [column_x 5]
-set spine_x [expr {$spine_x - $spine_width}]
-set array_right [expr {[column_x 9] + $tile_width}]
-set array_top [row_y 11]
-
-# Subarray of quadrant position (i, j): i counts columns out from the spine, j rows
-# out from the LSB row. Positions i and 3 - i are paired, so every subarray has the
-# same output bus length; j is paired to spread the radial (bowl) term over the
-# subarrays as evenly as this grid allows.
-set quadrant_map {{0 1 2 3} {4 5 6 7} {7 6 5 4} {3 2 1 0}}
-
-# Unit k of a subarray by quadrant (upper/lower, left/right) and by which of the
-# pair it is (a: i < 2, b: i >= 2). Units 2m and 2m+1 sit point-symmetric about
-# the centre, so the ULSB code switches them on in balanced pairs.
-array set unit_order {
-    a,upper,right 0  a,lower,left 1  b,upper,left 2  b,lower,right 3
-    a,upper,left 4   a,lower,right 5 b,upper,right 6 b,lower,left 7
-}
-
-proc tile_at {r c} {
-    global quadrant_map unit_order
-    if {$r == 0 || $r == 10 || $c == 0 || $c == 9} { return {dummy -1} }
-    if {$r == 5} {
-        if {$c == 4} { return {half 65} }
-        if {$c == 5} { return {quarter 64} }
-        return {dummy -1}
+    lassign $column c0 c1
+    if {$k >= 0} {
+        rect metal1 $c0 [expr {$y + [lindex $tile_rail(drain) 0]}] $c1 [expr {$y + $bottom + 0.2}]
     }
-    set i [expr {$c <= 4 ? 4 - $c : $c - 5}]
-    set j [expr {abs($r - 5)}]
-    set s [lindex $quadrant_map $i [expr {$j - 1}]]
-    set which [expr {$i < 2 ? "a" : "b"}]
-    set vertical [expr {$r > 5 ? "upper" : "lower"}]
-    set side [expr {$c <= 4 ? "left" : "right"}]
-    return [list unit [expr {8 * $s + $unit_order($which,$vertical,$side)}]]
+    return $column
 }
 
-load unit_array -silent
-set pins {}
-
-# TILES
-array set element_tile {}
-for {set r 0} {$r <= 10} {incr r} {
-    for {set c 0} {$c <= 9} {incr c} {
-        lassign [tile_at $r $c] kind element
-        box 0 0 0 0
-        getcell ${kind}_tile child 0 0 parent [u [column_x $c]] [u [row_y $r]]
-        select clear
-        if {$element >= 0} { set element_tile($element) [list $r $c $kind] }
-    }
-}
-if {[array size element_tile] != 66} { error "placed [array size element_tile] elements, expected 66" }
-
-# OUTPUT RAILS
-foreach net {IOUTN IOUTP} {
-    lassign $rail($net) y0 y1
-    for {set r 1} {$r <= 9} {incr r} {
-        rect metal3 1.0 [expr {[row_y $r] + $y0}] [expr {$array_right - 0.3}] [expr {[row_y $r] + $y1}]
+# N-tap column on a slot boundary, contacted in short patches, up to the tap bar
+proc tap_column {x y} {
+    global tile_rail
+    lassign $tile_rail(source) bottom top
+    rect nsubdiff [expr {$x - 0.3}] [expr {$y + $bottom}] [expr {$x + 0.3}] [expr {$y + $top}]
+    rect metal1 [expr {$x - 0.35}] [expr {$y + $bottom}] [expr {$x + 0.35}] [expr {$y + [lindex $tile_rail(tap) 1]}]
+    for {set level [expr {$bottom + 2.0}]} {$level < $top - 3.0} {set level [expr {$level + 10.0}]} {
+        tap_patch nsubdiff [expr {$x - 0.085}] [expr {$y + $level}] [expr {$x + 0.085}] [expr {$y + $level + 0.6}]
     }
 }
 
-# VBP AND VBC FEEDS
-# No bias metal crosses or runs beside a gate lane, since every falling line
-# moves before its partner rises and would kick VBP through it. Both nets come
-# down from metal3 rails above the array top, which the lanes never reach, on
-# one metal2 feed per column left of its lanes. The VBP feed runs through the
-# gate stack of slot 2 and the VBC feed through the cascode stack, so both join
-# every tile without cuts of their own.
-array set top_rail {
-    VBC {1.0 3.0}
-    VBP {3.6 5.6}
-}
-array set feed [list \
-    VBP [list [expr {[slot_x 2] - 1.1}] [expr {[slot_x 2] + 1.1}]] \
-    VBC [list [expr {$cascode_x - 1.2}] [expr {$cascode_x + 0.3}]]]
-array set spine {
-    VBP   {1.0 3.0}
-    VBC   {4.5 6.5}
-    IOUTP {1.0 3.0}
-    IOUTN {5.0 7.0}
-}
-set layout_top [expr {$array_top + [lindex $top_rail(VBP) 1] + 0.4}]
-proc via2_over {x0 y0 x1 y1} {
-    box [u [expr {$x0 + 0.2}]] [u [expr {$y0 + 0.2}]] [u [expr {$x1 - 0.2}]] [u [expr {$y1 - 0.2}]]
-    paint via2
-}
-foreach net {VBC VBP} {
-    lassign $top_rail($net) y0 y1
-    set y0 [expr {$array_top + $y0}]
-    set y1 [expr {$array_top + $y1}]
-    lassign $spine($net) x0 x1
-    rect metal3 $x0 $y0 [expr {[column_x 8] + [lindex $feed($net) 1]}] $y1
-    set pin_y [expr {[row_y 5] + [lindex $rail($net) 0]}]
-    rect metal2 $x0 $pin_y $x1 $y1
-    via2_over $x0 $y0 $x1 $y1
-    lappend pins [list $net metal2 $x0 $pin_y $x1 [expr {$pin_y + 1.0}]]
-    for {set c 1} {$c <= 8} {incr c} {
-        set x0 [expr {[column_x $c] + [lindex $feed($net) 0]}]
-        set x1 [expr {[column_x $c] + [lindex $feed($net) 1]}]
-        rect metal2 $x0 [expr {[row_y 1] + [lindex $rail($net) 0]}] $x1 $y1
-        via2_over $x0 $y0 $x1 $y1
-    }
-}
-
-# VBP rail of each tile, ending short of the lanes. The GP stub passes 2 um
-# under the VBP gate strip of slot 3, which gave every GP line 0.1 fF more to
-# VBP than its GN partner, so a VDDA strip tied to the tap column lies between.
-lassign $rail(VBP) y0 y1
-set shield_right [expr {[slot_x 3] + $half_length + 1.35}]
-for {set r 1} {$r <= 9} {incr r} {
-    for {set c 1} {$c <= 8} {incr c} {
-        if {[lindex [tile_at $r $c] 0] eq "dummy"} { continue }
-        set x [column_x $c]
-        set y [row_y $r]
-        rect metal3 [expr {$x + [slot_x 0] - 1.1}] [expr {$y + $y0}] [expr {$x + [slot_x 3] + 1.1}] [expr {$y + $y1}]
-        rect metal1 [expr {$x + [slot_x 3] - 2.0}] [expr {$y + 11.0}] [expr {$x + $shield_right}] [expr {$y + 12.2}]
-        rect metal1 [expr {$x + $shield_right - 0.7}] [expr {$y + 11.0}] [expr {$x + $shield_right}] [expr {$y + $source_bottom}]
-    }
-}
-
-# OUTPUT SPINES
-# Both run up past the bias rails, so their pins sit on the top edge.
-foreach net {IOUTP IOUTN} {
-    lassign $spine($net) x0 x1
-    set x0 [expr {$spine_x + $x0}]
-    set x1 [expr {$spine_x + $x1}]
-    lassign $rail($net) y0 y1
-    rect metal2 $x0 [expr {[row_y 1] + $y0}] $x1 $layout_top
-    for {set r 1} {$r <= 9} {incr r} {
-        via2_over $x0 [expr {[row_y $r] + $y0}] $x1 [expr {[row_y $r] + $y1}]
-    }
-    lappend pins [list $net metal2 $x0 [expr {$layout_top - 1.0}] $x1 $layout_top]
-}
-
-# GATE LANES
-# Each row owns two lanes in its column (GP, then GN), and a VDDA shield runs on
-# either side of every lane, so no line couples to its partner or to another
-# control. Every lane runs the whole height of the array from its pin at the
-# bottom edge, past its own finger, so all 132 lines carry the same load. The
-# shields drop to the n-tap bar of every tile they cross.
-proc via1_at {x y} {
-    box [u [expr {$x + 0.02}]] [u [expr {$y + 0.02}]] [u [expr {$x + 0.28}]] [u [expr {$y + 0.28}]]
-    paint via1
-}
-proc lane_x {c k} {
-    global track_first track_pitch
-    return [expr {[column_x $c] + $track_first + $track_pitch * $k}]
-}
-set lane_top [expr {$array_top - 0.5}]
-for {set c 1} {$c <= 8} {incr c} {
-    for {set m 0} {$m <= 18} {incr m} {
-        set x [lane_x $c [expr {2 * $m}]]
-        rect metal2 $x 0 [expr {$x + $track_width}] $lane_top
-        for {set r 0} {$r <= 10} {incr r} {
-            via1_at $x [expr {[row_y $r] + [lindex $tap_bar 0] + 0.25}]
+# SOURCE MATRIX
+array set segments {}
+array set drain_columns {}
+for {set i 0} {$i < $rows} {incr i} {
+    for {set j 0} {$j < $slots} {incr j} {
+        lassign [slot_at $i $j] role element
+        set k [expr {$j < $centre_slot ? ($j - 1) % 4 : ($j - 2) % 4}]
+        if {$element == 65} { set k [expr {$j < $centre_slot ? 0 : 1}] }
+        if {$element == 64} { set k -1 }
+        set column [source_tile $i $j $role $k]
+        if {$element >= 0} {
+            lappend segments($element) [list [slot_x $j] [expr {[tile_y $i] + $source_bottom + $source_width / 2.0}]]
+            lappend drain_columns($element) [list $i $column]
         }
     }
 }
-for {set element 0} {$element < 66} {incr element} {
-    lassign $element_tile($element) r c kind
-    foreach polarity {GP GN} gate $fingers($kind) offset {0 1} {
-        set x [lane_x $c [expr {2 * (2 * ($r - 1) + $offset) + 1}]]
-        rect metal2 $x 0 [expr {$x + $track_width}] $lane_top
-        via1_at $x [expr {[row_y $r] + $gate - 0.15}]
-        lappend pins [list $polarity$element metal2 $x 0 [expr {$x + $track_width}] 0.5]
+
+# CENTROIDS
+# A unit fills one tile, so the centroids are checked where the code mapping
+# needs them: every subarray, every ULSB pair (units 2m and 2m + 1 of one
+# subarray, point-symmetric about the centre), the half cell and the quarter
+# cell.
+proc centroid_error {name elements} {
+    global segments centre_x centre_y
+    set sum_x 0.0
+    set sum_y 0.0
+    set n 0
+    foreach element $elements {
+        foreach point $segments($element) {
+            lassign $point x y
+            set sum_x [expr {$sum_x + $x}]
+            set sum_y [expr {$sum_y + $y}]
+            incr n
+        }
+    }
+    set x [expr {$sum_x / $n}]
+    set y [expr {$sum_y / $n}]
+    if {abs($x - $centre_x) > 0.01 || abs($y - $centre_y) > 0.01} {
+        error [format "%s has its centroid at (%.3f, %.3f), the matrix centre is (%.3f, %.3f)" \
+            $name $x $y $centre_x $centre_y]
     }
 }
+if {[array size segments] != 66} { error "placed [array size segments] elements, expected 66" }
+foreach element [array names segments] {
+    set expected [expr {$element == 64 ? 1 : ($element == 65 ? 2 : 4)}]
+    if {[llength $segments($element)] != $expected} {
+        error "element $element has [llength $segments($element)] segments, expected $expected"
+    }
+}
+for {set s 0} {$s < 8} {incr s} {
+    set members {}
+    for {set unit 0} {$unit < 8} {incr unit} { lappend members [expr {8 * $s + $unit}] }
+    centroid_error "subarray $s" $members
+    for {set m 0} {$m < 4} {incr m} {
+        centroid_error "units [expr {2 * $m}] and [expr {2 * $m + 1}] of subarray $s" [lrange $members [expr {2 * $m}] [expr {2 * $m + 1}]]
+    }
+}
+centroid_error "the half cell" 65
+centroid_error "the quarter cell" 64
+
+# TAPS AND WELL
+for {set i 0} {$i < $rows} {incr i} {
+    set y [tile_y $i]
+    for {set j 0} {$j <= $slots} {incr j} {
+        tap_column [expr {$slot_pitch * $j}] $y
+    }
+    lassign $tile_rail(tap) bar0 bar1
+    rect nsubdiff -0.3 [expr {$y + $bar0 + 0.05}] [expr {$matrix_width + 0.3}] [expr {$y + $bar1 + 0.05}]
+    rect metal1 -0.35 [expr {$y + $bar0}] [expr {$matrix_width + 0.35}] [expr {$y + $bar1}]
+    for {set j 0} {$j < $slots} {incr j} {
+        set x [slot_x $j]
+        tap_patch nsubdiff [expr {$x - 0.6}] [expr {$y + $bar0 + 0.28}] [expr {$x + 0.6}] [expr {$y + $bar0 + 0.62}]
+    }
+}
+rect nwell -1.5 [expr {$matrix_bottom + 2.0}] [expr {$matrix_width + 1.5}] [expr {$matrix_top + 0.6}]
+
+# SOURCE LINES
+# Each element's drains join on a metal1 bar under its tile, and one metal2 line
+# runs from there straight down to its cascode, directly above its switch cell.
+# The quarter cell's line crosses the half cell's bar, so the quarter
+# segment's drain meets its line over the channel instead.
+lassign $tile_rail(drain) bar0 bar1
+array set row_elements {}
+foreach element [array names drain_columns] { lappend row_elements([lindex $drain_columns($element) 0 0]) $element }
+for {set i 1} {$i < $rows - 1} {incr i} {
+    set y [tile_y $i]
+    foreach element [lsort -integer $row_elements($i)] {
+        set x [line_x $element]
+        if {$element == 64} {
+            lassign [lindex $drain_columns($element) 0 1] c0 c1
+            set via_y [expr {$y + $source_bottom + $source_width / 2.0}]
+            rect metal1 [expr {$x - 0.25}] [expr {$via_y - 0.4}] $c1 [expr {$via_y + 0.4}]
+        } else {
+            set xs [list [expr {$x - 0.3}] [expr {$x + 0.3}]]
+            foreach entry $drain_columns($element) { lappend xs {*}[lindex $entry 1] }
+            rect metal1 [tcl::mathfunc::min {*}$xs] [expr {$y + $bar0}] [tcl::mathfunc::max {*}$xs] [expr {$y + $bar1}]
+            set via_y [expr {$y + ($bar0 + $bar1) / 2.0}]
+        }
+        via1_at $x $via_y
+        rect metal2 [expr {$x - $line_width / 2.0}] [lindex $row_rail(line_via) 0] [expr {$x + $line_width / 2.0}] [expr {$via_y + 0.25}]
+    }
+}
+
+# VBP
+# One metal3 rail a tile row, joined by spines outside both ring columns
+lassign $tile_rail(VBP) rail0 rail1
+set spine_left {-4.0 -2.0}
+set spine_right [list [expr {$matrix_width + 2.0}] [expr {$matrix_width + 4.0}]]
+for {set i 0} {$i < $rows} {incr i} {
+    set y [tile_y $i]
+    rect metal3 [lindex $spine_left 0] [expr {$y + $rail0}] [lindex $spine_right 1] [expr {$y + $rail1}]
+}
+foreach spine [list $spine_left $spine_right] {
+    rect metal3 [lindex $spine 0] [expr {[tile_y 0] + $rail0}] [lindex $spine 1] [expr {[tile_y [expr {$rows - 1}]] + $rail1}]
+}
+lappend pins [list VBP metal3 [lindex $spine_left 0] [expr {[tile_y 0] + $rail0}] \
+    [lindex $spine_left 1] [expr {[tile_y 0] + $rail1}]]
 
 # VDDA MESH
-# Metal4 runs along every row over the tiles' source stacks, metal5 covers the
-# array as a grid of column and row stripes with via4 fields in every tile. The
-# only VDDA pin is on metal5 at the centre of the array.
-# Four cuts a patch, four patches a tile
-proc via4_patch {x y} {
-    rect via4 [expr {$x - 1.4}] [expr {$y - 1.4}] [expr {$x + 1.4}] [expr {$y + 1.4}]
+# Metal4 runs along every tile row over the strips' via patches, metal5 covers
+# the matrix as row and slot stripes with one via4 patch a slot and row. The
+# only VDDA pin is on metal5 at the matrix centre.
+lassign $tile_rail(VDDA4) m4_0 m4_1
+lassign $tile_rail(VDDA5) m5_0 m5_1
+lassign $tile_rail(via4) via0 via1
+for {set i 0} {$i < $rows} {incr i} {
+    set y [tile_y $i]
+    rect metal4 0.3 [expr {$y + $m4_0}] [expr {$matrix_width - 0.3}] [expr {$y + $m4_1}]
+    rect metal5 0.5 [expr {$y + $m5_0}] [expr {$matrix_width - 0.5}] [expr {$y + $m5_1}]
+    for {set j 0} {$j < $slots} {incr j} {
+        set x [slot_x $j]
+        rect via4 [expr {$x - 1.4}] [expr {$y + $via0}] [expr {$x + 1.4}] [expr {$y + $via1}]
+    }
 }
-set bottom [row_y 0]
-for {set r 0} {$r <= 10} {incr r} {
-    set y [row_y $r]
-    rect metal4 [expr {$left_margin + 0.3}] [expr {$y + 0.3}] [expr {$array_right - 0.3}] [expr {$y + $tile_height - 0.3}]
-    rect metal5 [expr {$left_margin + 0.5}] [expr {$y + 6.0}] [expr {$array_right - 0.5}] [expr {$y + $tile_height - 6.0}]
+for {set j 0} {$j < $slots} {incr j} {
+    set x [slot_x $j]
+    rect metal5 [expr {$x - 7.0}] [expr {$matrix_bottom + 0.5}] [expr {$x + 7.0}] [expr {$matrix_top - 0.5}]
 }
-for {set c 0} {$c <= 9} {incr c} {
-    set x [column_x $c]
-    rect metal5 [expr {$x + 6.0}] [expr {$bottom + 0.5}] [expr {$x + $tile_width - 6.0}] [expr {$array_top - 0.5}]
+lappend pins [list VDDA metal5 [expr {$centre_x - 2.0}] [expr {$centre_y - 2.0}] [expr {$centre_x + 2.0}] [expr {$centre_y + 2.0}]]
+
+# SWITCH CELL
+# Cascode on top, fed by its source line from above, switch pair below with the
+# gates contacted at the bottom, so each gate stub drops straight to its pin.
+proc switch_cell {q leaf} {
+    global sizes row_rail cell_x
+    set left [cell_left $q]
+    lassign [dict get $sizes($leaf) MC] cascode_l cascode_w
+    lassign [dict get $sizes($leaf) MP] switch_l switch_w
+    set line [expr {$left + $cell_x(line)}]
+    set c [expr {$left + $cell_x(cascode)}]
+    set p [expr {$left + $cell_x(GP)}]
+    set n [expr {$left + $cell_x(GN)}]
+    lassign $row_rail(switch) switch0 switch1
+    lassign $row_rail(cascode) cascode0 cascode1
+
+    # devices, switches aligned at their gates and the cascode at its gate
+    set switch [device pfet_01v8_lvt $switch_w $switch_l 0 1]
+    place $switch $p [expr {$switch0 + $switch_w / 2.0}]
+    place $switch $n [expr {$switch0 + $switch_w / 2.0}]
+    place [device pfet_01v8_lvt $cascode_w $cascode_l 1 0] $c [expr {$cascode1 - $cascode_w / 2.0}]
+    set cascode_bottom [expr {$cascode1 - $cascode_w}]
+
+    # Contact strips sit from L/2 + 0.03 to L/2 + 0.26 either side of a gate.
+    set si [expr {$switch_l / 2.0 + 0.03}]
+    set so [expr {$switch_l / 2.0 + 0.26}]
+    set ci [expr {$cascode_l / 2.0 + 0.03}]
+    set co [expr {$cascode_l / 2.0 + 0.26}]
+
+    # gate stubs to the pins
+    lassign $row_rail(gate_via) via0 via1
+    set gates {}
+    foreach x [list $p $n] {
+        rect metal1 [expr {$x - 0.25}] $via0 [expr {$x + 0.25}] [expr {$switch0 - 0.2}]
+        rect via1 [expr {$x - 0.13}] [expr {$via0 + 0.08}] [expr {$x + 0.13}] [expr {$via0 + 0.34}]
+        rect metal2 [expr {$x - 0.25}] [lindex $row_rail(pin) 0] [expr {$x + 0.25}] [expr {$via0 + 0.42}]
+        lappend gates $x
+    }
+
+    # common node: both inner strips and the cascode drain
+    lassign $row_rail(common) common0 common1
+    rect metal1 [expr {$p + $si}] [expr {$switch0 + 0.1}] [expr {$p + $so}] $common1
+    rect metal1 [expr {$n - $so}] [expr {$switch0 + 0.1}] [expr {$n - $si}] $common1
+    rect metal1 [expr {$p + $si}] $common0 [expr {$n - $si}] $common1
+    rect metal1 [expr {$c + $ci}] $common0 [expr {$c + $co + 0.3}] [expr {$cascode_bottom + 0.3}]
+
+    # drains to their buses
+    set drains {}
+    foreach x [list $p $n] net {IOUTP IOUTN} sign {-1 1} {
+        lassign $row_rail($net) bus0 bus1
+        set inner [expr {$x + $sign * $si}]
+        set outer [expr {$x + $sign * ($so + 0.5)}]
+        set x0 [tcl::mathfunc::min $inner $outer]
+        set x1 [tcl::mathfunc::max $inner $outer]
+        rect metal1 $x0 [expr {$switch0 + 0.1}] $x1 [expr {$bus1 - 0.2}]
+        set mid [expr {($x0 + $x1) / 2.0 + $sign * 0.1}]
+        stack [expr {$mid - 0.25}] [expr {$bus0 + 0.3}] [expr {$mid + 0.25}] [expr {$bus1 - 0.3}] 3
+        lappend drains $mid
+    }
+
+    # source line onto the cascode's source strip
+    lassign $row_rail(line_via) line0 line1
+    rect metal1 [expr {$line - 0.25}] $line0 [expr {$c - $ci}] $line1
+    via1_at $line [expr {($line0 + $line1) / 2.0}]
+
+    # cascode gate up to the VBC rail
+    lassign $row_rail(VBC) vbc0 vbc1
+    rect metal1 [expr {$c - 0.2}] [expr {$cascode1 + 0.2}] [expr {$c + 0.2}] $vbc1
+    stack [expr {$c - 0.25}] [expr {$vbc0 + 0.3}] [expr {$c + 0.25}] [expr {$vbc1 - 0.3}] 3
+
+    row_tap_column $left
+    return [list gates $gates drains $drains]
 }
-rect metal5 [expr {$spine_x + 0.5}] [expr {$bottom + 0.5}] [expr {$spine_x + 7.5}] [expr {$array_top - 0.5}]
-for {set r 0} {$r <= 10} {incr r} {
-    set y [row_y $r]
-    for {set c 0} {$c <= 9} {incr c} {
-        set x [column_x $c]
-        foreach fx {0.25 0.75} {
-            foreach fy {0.25 0.75} {
-                via4_patch [expr {$x + $fx * $tile_width}] [expr {$y + $fy * $tile_height}]
-            }
+
+# N-tap column on a cell edge, joined to the row's tap bar by diffusion and
+# contacted once beside the switches
+proc row_tap_column {x} {
+    global row_rail
+    lassign $row_rail(switch) switch0 switch1
+    lassign $row_rail(ntap) tap0 tap1
+    rect nsubdiff [expr {$x - 0.25}] [expr {$switch0 - 0.3}] [expr {$x + 0.25}] $tap1
+    rect nsubdiffcont [expr {$x - 0.085}] [expr {$switch0 + 1.0}] [expr {$x + 0.085}] [expr {$switch0 + 1.6}]
+    rect locali [expr {$x - 0.17}] [expr {$switch0 + 0.92}] [expr {$x + 0.17}] [expr {$switch0 + 1.68}]
+}
+
+# SWITCH ROW
+set row_left [cell_left 0]
+set row_right [cell_left 66]
+array set cell_parts {}
+for {set q 0} {$q < 66} {incr q} {
+    set element $cell_element($q)
+    set leaf [expr {$element == 64 ? "quarter_cell" : ($element == 65 ? "half_cell" : "unit_cell")}]
+    set cell_parts($element) [switch_cell $q $leaf]
+    lassign [dict get $cell_parts($element) gates] gp gn
+    lassign $row_rail(pin) pin0 pin1
+    lappend pins [list GP$element metal2 [expr {$gp - 0.25}] $pin0 [expr {$gp + 0.25}] $pin1]
+    lappend pins [list GN$element metal2 [expr {$gn - 0.25}] $pin0 [expr {$gn + 0.25}] $pin1]
+}
+
+# last n-tap column and the row's tap bar
+row_tap_column $row_right
+lassign $row_rail(ntap) tap0 tap1
+rect nsubdiff -0.3 $tap0 [expr {$matrix_width + 0.3}] $tap1
+rect metal1 -0.35 [expr {$tap0 - 0.1}] [expr {$matrix_width + 0.35}] [expr {$tap1 + 0.1}]
+for {set q 0} {$q < 66} {incr q} {
+    set x [expr {[cell_left $q] + $pitch / 2.0}]
+    tap_patch nsubdiff [expr {$x - 0.6}] [expr {$tap0 + 0.13}] [expr {$x + 0.6}] [expr {$tap0 + 0.47}]
+}
+lassign $row_rail(nwell) well0 well1
+rect nwell -1.0 $well0 [expr {$matrix_width + 1.0}] $well1
+
+# The row's n-tap bar reaches VDDA through both ring tap columns.
+foreach x [list 0.0 $matrix_width] {
+    rect metal1 [expr {$x - 0.35}] $tap1 [expr {$x + 0.35}] [expr {[tile_y 0] + $source_bottom + 0.1}]
+}
+
+# p-tap row between the switches and the drivers below
+lassign $row_rail(ptap) ptap0 ptap1
+rect psubdiff [expr {$row_left - 0.5}] $ptap0 [expr {$row_right + 0.5}] $ptap1
+rect metal1 [expr {$row_left - 0.5}] [expr {$ptap0 - 0.05}] [expr {$row_right + 0.5}] [expr {$ptap1 + 0.05}]
+for {set q 0} {$q < 66} {incr q} {
+    set x [expr {[cell_left $q] + $pitch / 2.0}]
+    tap_patch psubdiff [expr {$x - 0.6}] [expr {$ptap0 + 0.13}] [expr {$x + 0.6}] [expr {$ptap1 - 0.13}]
+}
+
+# BUSES AND VBC
+foreach net {IOUTP IOUTN VBC} {
+    lassign $row_rail($net) y0 y1
+    rect metal3 [expr {$row_left - 1.0}] $y0 [expr {$row_right + 1.0}] $y1
+}
+foreach net {IOUTP IOUTN} {
+    lassign $row_rail($net) y0 y1
+    lappend pins [list $net metal3 [expr {$centre_x - 1.0}] $y0 [expr {$centre_x + 1.0}] $y1]
+}
+lassign $row_rail(VBC) y0 y1
+lappend pins [list VBC metal3 [expr {$row_left - 1.0}] $y0 [expr {$row_left + 1.0}] $y1]
+
+# BUS BALANCE
+# Every subarray must have the same length of each bus between its drains and the
+# centre tap, and the same sum of signed offsets from it.
+foreach net {IOUTP IOUTN} index {0 1} {
+    set lengths {}
+    set moments {}
+    for {set s 0} {$s < 8} {incr s} {
+        set length 0.0
+        set moment 0.0
+        for {set unit 0} {$unit < 8} {incr unit} {
+            set x [lindex [dict get $cell_parts([expr {8 * $s + $unit}]) drains] $index]
+            set length [expr {$length + abs($x - $centre_x)}]
+            set moment [expr {$moment + $x - $centre_x}]
+        }
+        lappend lengths $length
+        lappend moments $moment
+    }
+    foreach what {lengths moments} name {"bus lengths" "sums of offsets from the centre"} {
+        set values [set $what]
+        set spread [expr {[tcl::mathfunc::max {*}$values] - [tcl::mathfunc::min {*}$values]}]
+        if {$spread > 1e-6} {
+            error [format "%s: the subarrays' %s differ by %.3f um" $net $name $spread]
         }
     }
-    via4_patch [expr {$spine_x + $spine_width / 2.0}] [expr {$y + $tile_height / 2.0}]
 }
-set centre_y [expr {[row_y 5] + $tile_height / 2.0}]
-lappend pins [list VDDA metal5 [expr {$spine_x + 1.5}] [expr {$centre_y - 2.0}] [expr {$spine_x + 6.5}] [expr {$centre_y + 2.0}]]
 
 # PORTS
 # Labels are made ports in the schematic's order.
@@ -548,25 +649,8 @@ foreach name $order {
     port make $index
     incr index
 }
-
-# OUTPUT BUS LENGTHS
-# Rail from the unit's switch-drain stack to the spine, then the spine to the pin.
-for {set s 0} {$s < 8} {incr s} {
-    set totals {}
-    foreach net {IOUTP IOUTN} x_stack [list [expr {$switch_p_x + 0.6}] [expr {$switch_n_x + 0.6}]] {
-        set total 0.0
-        set spine_centre [expr {$spine_x + [tcl::mathop::+ {*}$spine($net)] / 2.0}]
-        for {set k 0} {$k < 8} {incr k} {
-            lassign $element_tile([expr {8 * $s + $k}]) r c
-            set x [expr {[column_x $c] + $x_stack}]
-            set y [expr {[row_y $r] + [tcl::mathop::+ {*}$rail($net)] / 2.0}]
-            set total [expr {$total + abs($x - $spine_centre) + ($layout_top - $y)}]
-        }
-        lappend totals [format "%s %.1f" $net $total]
-    }
-    puts "bus length, subarray $s (um, sum over its 8 units): [join $totals {, }]"
-}
-puts [format "array %.2f x %.2f um" $array_right $layout_top]
+puts [format "matrix %.1f x %.1f um, switch row %.1f x %.1f um, pitch %.1f um" \
+    $matrix_width [expr {$matrix_top - $matrix_bottom}] [expr {$row_right - $row_left}] $row_height $pitch]
 
 # OUTPUT
 select top cell

@@ -7,16 +7,18 @@
 xbias VDDA VSS IREF VBP VBC bias_gen
 
 * CLOCK TREE
-* Each branch serves one column of the drawn array, so the tree's outputs go to the units
-* of column 1 to 8 from bottom to top, then to the quarter and half cells.
-xtree VDDD VSS CLK CK7 CK15 CK23 CK31 CK26 CK18 CK10 CK2 CK39 CK47 CK55 CK63 CK58 CK50 CK42 CK34
-+ CK57 CK49 CK41 CK33 CK36 CK44 CK52 CK60 CK25 CK17 CK9 CK1 CK4 CK12 CK20 CK28 CK29 CK21 CK13 CK5
-+ CK0 CK8 CK16 CK24 CK61 CK53 CK45 CK37 CK32 CK40 CK48 CK56 CK35 CK43 CK51 CK59 CK62 CK54 CK46 CK38
-+ CK3 CK11 CK19 CK27 CK30 CK22 CK14 CK6 CK64 CK65 LEAF clock_tree
+* Tree output 8b + k is leaf k of branch b, which serves eighth b of the switch row, and
+* outputs 64 and 65 serve the half and quarter cells in the row's middle. The row position of
+* each element follows the source matrix (layout/unit_array.tcl), so each eighth holds one
+* unit of every subarray.
+xtree VDDD VSS CLK CK14 CK6 CK30 CK22 CK46 CK38 CK62 CK54 CK28 CK20 CK44 CK36 CK60 CK52 CK12 CK4
++ CK34 CK42 CK50 CK58 CK2 CK10 CK18 CK26 CK48 CK56 CK0 CK8 CK16 CK24 CK32 CK40 CK41 CK33 CK25 CK17
++ CK9 CK1 CK57 CK49 CK27 CK19 CK11 CK3 CK59 CK51 CK43 CK35 CK5 CK13 CK53 CK61 CK37 CK45 CK21 CK29
++ CK55 CK63 CK39 CK47 CK23 CK31 CK7 CK15 CK65 CK64 LEAF clock_tree
 
 * SWITCH DRIVERS
-* Their routes are estimates from the wire plan in clock_tree.spice, until the rows below
-* the array are drawn.
+* Each driver sits directly below its switch cell; its routes are estimates from the wire
+* plan in clock_tree.spice.
 xwd0 D0 DDRV0 VSS wire_met2 length={wire_d}
 xdrv0 VDDD VSS DDRV0 CK0 GPDRV0 GNDRV0 switch_driver
 xwgp0 GPDRV0 GP0 VSS wire_met2 length={wire_gate}

@@ -1,9 +1,12 @@
 * WIRE PLAN
-* Routes below the array, estimated from the floorplan until they are drawn (lengths in um).
-* The drawn array is 838 um wide, ten columns of 82 um with an 8 um spine at the centre, and
-* every GP and GN pin sits at the bottom of its own lane in its unit's column. The drivers of
-* a column's eight units sit under that column at a 10 um pitch, so each clock branch serves
-* one column, and the LSB branch with the half and quarter cells sits under the spine.
+* Routes below the array, estimated from the floorplan (lengths in um). The 66 switch cells
+* sit in one row along the source matrix's lower edge at a 10 um pitch, and every driver sits
+* directly below its own cell, so the row of drivers is 660 um long. Each eighth of the row
+* (80 um, one unit of every subarray) has its own clock branch, and the half and quarter
+* cells in the middle of the row have the LSB branch. The tree is two rows below the
+* drivers: each leaf under its driver, each branch driver under the middle of its eighth,
+* the group drivers under eighths 1, 3/4 (the row's centre) and 6, the root under the centre,
+* and the encoder below the tree.
 * met2 runs are 0.14 um wide and met3 runs 0.3 um. Their resistance comes from the kit's
 * rm2 and rm3, so it follows the corner.
 .param wire_cap = 0.13f               $ per um, fringe included
@@ -11,14 +14,14 @@
 .param wire_trunk = 210               $ root to group 0, and root to group 2, met3
 .param wire_trunk_tap = 10            $ root to group 1, met3
 .param wire_group_riser = 10          $ group driver up to its spine, met3
-.param wire_group_arm = 82            $ spine from a group driver to an outer branch driver, met3
+.param wire_group_arm = 80            $ spine from a group driver to an outer branch driver, met3
 .param wire_branch_riser = 15         $ branch driver up to its spine, met3
-.param wire_branch_half = 35          $ half a column branch's spine, four leaves, met3
+.param wire_branch_half = 35          $ half a branch's spine over its eighth, four leaves, met3
 .param wire_branch_half_lsb = 5       $ half the LSB spine, one leaf, met3
 .param wire_leaf = 15                 $ leaf inverter to its driver's CK pin, met2
 .param wire_leaf_out = 100            $ LEAF inverters down to the encoder's clock pin, met2
 .param wire_d = 100                   $ encoder output up past the tree to a driver's D pin, met2
-.param wire_gate = 60                 $ driver output up 20 um and across to its lane's pin, met2
+.param wire_gate = 10                 $ driver output straight up to its switch cell's pin, met2
 
 .subckt wire_met2 A B VSS length=1
 R1 A B {rm2 * length / 0.14}
@@ -47,7 +50,7 @@ XR6 VDDD VSS ROOT TRUNK clock_inverter
 XR7 VDDD VSS ROOT TRUNK clock_inverter
 
 * TRUNK
-* The root sits under the spine, halfway between the outer group drivers.
+* The root sits under the row's centre, halfway between the outer group drivers.
 XWTRUNKL0 TRUNK TRUNKL1 VSS wire_met3 length={wire_trunk/2}
 XWTRUNKL1 TRUNKL1 TRUNK0 VSS wire_met3 length={wire_trunk/2}
 XWTRUNKC TRUNK TRUNK1 VSS wire_met3 length={wire_trunk_tap}
@@ -55,9 +58,9 @@ XWTRUNKR0 TRUNK TRUNKR1 VSS wire_met3 length={wire_trunk/2}
 XWTRUNKR1 TRUNKR1 TRUNK2 VSS wire_met3 length={wire_trunk/2}
 
 * GROUPS
-* Group 1 carries the branches of columns 4 and 5 and the LSB branch, two units short of
-* the others, so two load-matching dummy units sit on it. Its arms to the columns beside
-* the spine are 45 um direct and detoured to the length of the other arms, because a
+* Group 1 carries the branches of eighths 3 and 4 and the LSB branch, two units short of
+* the others, so two load-matching dummy units sit on it. Its arms to the eighths beside
+* the centre are 50 um direct and detoured to the length of the other arms, because a
 * shorter arm on one group made its branches switch early.
 XG0_0 VDDD VSS TRUNK0 GROUP0 clock_inverter
 XG0_1 VDDD VSS TRUNK0 GROUP0 clock_inverter
@@ -89,9 +92,9 @@ XWGROUP2R GROUP2C GROUP2R VSS wire_met3 length={wire_group_arm}
 XGDUMMY0 VDDD VSS GROUP1 GDUMMY0 clock_inverter
 XGDUMMY1 VDDD VSS GROUP1 GDUMMY1 clock_inverter
 
-* COLUMN BRANCHES
-* Branch b serves the eight unit drivers under array column b + 1, its driver under the
-* middle of them, and the leaves tap the ends of its spine. The spine's own RC is under 0.1 ps.
+* BRANCHES
+* Branch b serves the eight drivers of eighth b of the row, its driver under the middle of
+* them, and the leaves tap the ends of its spine. The spine's own RC is under 0.1 ps.
 XB0_0 VDDD VSS GROUP0L BRANCH0 clock_inverter
 XB0_1 VDDD VSS GROUP0L BRANCH0 clock_inverter
 XB0_2 VDDD VSS GROUP0L BRANCH0 clock_inverter
@@ -150,7 +153,7 @@ XWBRANCH7L BRANCH7C BRANCH7L VSS wire_met3 length={wire_branch_half}
 XWBRANCH7R BRANCH7C BRANCH7R VSS wire_met3 length={wire_branch_half}
 
 * LSB AND LEAF BRANCH
-* Half the units of a column branch for half its loads (CK64, CK65 and two LEAF units).
+* Half the units of a branch for half its loads (CK64, CK65 and two LEAF units).
 XB8_0 VDDD VSS GROUP1C BRANCH8 clock_inverter
 XB8_1 VDDD VSS GROUP1C BRANCH8 clock_inverter
 XWBRANCH8 BRANCH8 BRANCH8C VSS wire_met3 length={wire_branch_riser}

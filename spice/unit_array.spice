@@ -86,8 +86,8 @@ xu63 VDDA VBP VBC GP63 GN63 IOUTP IOUTN unit_cell
 xquarter VDDA VBP VBC GP64 GN64 IOUTP IOUTN quarter_cell
 xhalf VDDA VBP VBC GP65 GN65 IOUTP IOUTN half_cell
 
-* DUMMY UNITS
-* The ring of 44 dummy units comes with the drawn array. Left out here, because with every
-* terminal on VDDA they carry nothing and double the parse time of every bench.
+* DUMMY SEGMENTS
+* The dummy ring and the spare slots of the drawn matrix are left out here, because with
+* every terminal on VDDA they carry nothing and double the parse time of every bench.
 
 .ends unit_array

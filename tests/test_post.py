@@ -122,6 +122,8 @@ def test_sine_of_an_ideal_converter(tmp_path, capsys):
     out = capsys.readouterr().out
     assert float(out.split("error_lsb = ")[1].split()[0]) < 1e-6
     assert "power_mw = 5.4" in out
+    assert "power_vdda_mw = 3.6" in out
+    assert "power_vddd_mw = 1.8" in out
 
 
 def test_sine_with_a_wrong_latency_is_refused(tmp_path):

@@ -16,7 +16,7 @@ def _unit(name, number):
     ]
 
 
-def _extracted(swap_drains=None, drop_cascode=None):
+def _extracted(swap_drains=None, drop_cascode=None, reverse_gn=False):
     ports = " ".join(["VDDA", "VBP", "VBC"] + [f"GP{i}" for i in range(66)] + [f"GN{i}" for i in range(66)]
                      + ["IOUTP", "IOUTN"])
     lines = [f".subckt unit_array {ports}"]
@@ -29,7 +29,10 @@ def _extracted(swap_drains=None, drop_cascode=None):
         lines += cell
         drains = ("IOUTN", "IOUTP") if index == swap_drains else ("IOUTP", "IOUTN")
         lines.append(f"X{number + 2} {drains[0]}__label1xt3 GP{index} {name}_common VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35")
-        lines.append(f"X{number + 3} {drains[1]} GN{index}__label9xt0 {name}_common VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35")
+        if reverse_gn:
+            lines.append(f"X{number + 3} {name}_common GN{index}__label9xt0 {drains[1]} VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35")
+        else:
+            lines.append(f"X{number + 3} {drains[1]} GN{index}__label9xt0 {name}_common VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35")
         number += 4
     lines.append("X900 VDDA VDDA VDDA VDDA sky130_fd_pr__pfet_01v8 w=35 l=12")
     lines.append("C1 GP3 VDDA 1.5f")
@@ -68,7 +71,19 @@ def test_extracted_array_is_found_by_its_nets():
     assert lines[-1] == "let const.element_current[65] = abs(@m.xdut.xarray.x261.msky130_fd_pr__pfet_01v8_lvt[id])"
 
 
-@pytest.mark.parametrize("damage", [{"swap_drains": 12}, {"drop_cascode": 40}])
+def test_switch_drawn_with_its_output_as_source():
+    # a mirrored pair: the extraction names the IOUTN switch's common node its drain
+    devices = probes.array_devices(_extracted(reverse_gn=True))
+    to_p, to_n = probes.switches(devices)[8]
+    assert (to_p.path, to_n.path) == ("x34", "x35")
+    assert (to_n.drain, to_n.source) == ("IOUTN", "xu8_common")
+    saves, lets = probes.step_lines(devices)
+    assert "v(xdut.xarray.xu8_common)" in saves[0]
+    assert "v(xdut.xarray.ioutn)" not in saves[0]
+
+
+@pytest.mark.parametrize("damage", [{"swap_drains": 12}, {"drop_cascode": 40},
+                                    {"swap_drains": 12, "reverse_gn": True}])
 def test_a_damaged_array_is_refused(damage):
     devices = probes.array_devices(_extracted(**damage))
     with pytest.raises(MeasureError):

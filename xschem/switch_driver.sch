@@ -13,10 +13,10 @@ C {devices/opin.sym} -200 -240 0 0 {name=p6 lab=GN}
 T {LATCH, TRANSPARENT WHILE CK IS HIGH} -40 -80 0 0 0.3 0.3 {}
 T {GP STAGE} 380 -80 0 0 0.3 0.3 {}
 T {GN STAGE} 800 -80 0 0 0.3 0.3 {}
-T {Each output rises only after the other has fallen near 0 V (detector MS*) and the
+T {Each output rises once the other has fallen through its detector's trip point (MS*), and the
 follower MF* makes the first part of the rise, so the switch pair crosses low.} -40 1960 0 0 0.3 0.3 {}
-T {The output stages drive 80 to 150 fF of shielded lane per line, the switch gate and about
-8 fF of route (tests/cases/driver_line.sp).} -40 2060 0 0 0.3 0.3 {}
+T {Each output drives one line of the switch row, 11 to 19 fF with the switch gate and about
+30 ohm of metal2 (tests/cases/driver_line.sp).} -40 2060 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MDN
 L=0.15
 W=1.26
@@ -180,14 +180,14 @@ C {devices/lab_pin.sym} 20 1430 2 0 {name=l8_2 sig_type=std_logic lab=XB}
 C {devices/lab_pin.sym} 20 1370 2 0 {name=l8_3 sig_type=std_logic lab=VDDD}
 T {min size keeper, lifts XB} 60 1390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 420 0 0 0 {name=MAPN1
-L=0.5
-W=4.5
+L=0.15
+W=0.84
 nf=1
 mult=1
-ad=1.305
-as=1.305
-pd=9.58
-ps=9.58
+ad=0.2436
+as=0.2436
+pd=2.26
+ps=2.26
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -196,16 +196,16 @@ C {devices/lab_pin.sym} 400 0 0 0 {name=l9_0 sig_type=std_logic lab=XBBUF}
 C {devices/lab_pin.sym} 440 0 2 0 {name=l9_1 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 440 -30 2 0 {name=l9_2 sig_type=std_logic lab=APM}
 C {devices/lab_pin.sym} 440 30 2 0 {name=l9_3 sig_type=std_logic lab=VSS}
-T {4.5 for the 19 um of output gates on AP, L=0.5 paces the GP rise behind the follower} 480 -10 0 0 0.2 0.2 {}
+T {0.84 at L=0.15, AP falls in time for the GP rise} 480 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 420 140 0 0 {name=MAPN2
-L=0.5
-W=4.5
+L=0.15
+W=0.84
 nf=1
 mult=1
-ad=1.305
-as=1.305
-pd=9.58
-ps=9.58
+ad=0.2436
+as=0.2436
+pd=2.26
+ps=2.26
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -217,13 +217,13 @@ C {devices/lab_pin.sym} 440 170 2 0 {name=l10_3 sig_type=std_logic lab=APM}
 T {as MAPN1} 480 130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 420 280 0 0 {name=MAPP1
 L=0.15
-W=9
+W=1.68
 nf=1
 mult=1
-ad=2.61
-as=2.61
-pd=18.58
-ps=18.58
+ad=0.4872
+as=0.4872
+pd=3.94
+ps=3.94
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
@@ -232,7 +232,7 @@ C {devices/lab_pin.sym} 400 280 0 0 {name=l11_0 sig_type=std_logic lab=XBBUF}
 C {devices/lab_pin.sym} 440 280 2 0 {name=l11_1 sig_type=std_logic lab=VDDD}
 C {devices/lab_pin.sym} 440 310 2 0 {name=l11_2 sig_type=std_logic lab=AP}
 C {devices/lab_pin.sym} 440 250 2 0 {name=l11_3 sig_type=std_logic lab=VDDD}
-T {9, fast AP rise into the 14 um output nfet starts the GP fall} 480 270 0 0 0.2 0.2 {}
+T {1.68, AP rises fast into the 3 um of output gates} 480 270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 420 420 0 0 {name=MAPP2
 L=0.15
 W=0.42
@@ -253,13 +253,13 @@ C {devices/lab_pin.sym} 440 390 2 0 {name=l12_3 sig_type=std_logic lab=VDDD}
 T {min size} 480 410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 420 700 0 0 {name=MOPN
 L=0.15
-W=14
+W=2
 nf=1
 mult=1
-ad=4.06
-as=4.06
-pd=28.58
-ps=28.58
+ad=0.58
+as=0.58
+pd=4.58
+ps=4.58
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -268,16 +268,16 @@ C {devices/lab_pin.sym} 400 700 0 0 {name=l13_0 sig_type=std_logic lab=AP}
 C {devices/lab_pin.sym} 440 700 2 0 {name=l13_1 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 440 670 2 0 {name=l13_2 sig_type=std_logic lab=GP}
 C {devices/lab_pin.sym} 440 730 2 0 {name=l13_3 sig_type=std_logic lab=VSS}
-T {14 brings the loaded GP line to the low crossing, 0.3 ps/fF of switching delay} 480 690 0 0 0.2 0.2 {}
+T {2 for the 11 to 19 fF line: a faster fall drags the common node at ss_cold, a slower one crosses high at ff_hot} 480 690 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 420 840 0 0 {name=MOPP
 L=0.2
-W=5
+W=1
 nf=1
 mult=1
-ad=1.45
-as=1.45
-pd=10.58
-ps=10.58
+ad=0.29
+as=0.29
+pd=2.58
+ps=2.58
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
@@ -286,16 +286,16 @@ C {devices/lab_pin.sym} 400 840 0 0 {name=l14_0 sig_type=std_logic lab=AP}
 C {devices/lab_pin.sym} 440 840 2 0 {name=l14_1 sig_type=std_logic lab=VDDD}
 C {devices/lab_pin.sym} 440 870 2 0 {name=l14_2 sig_type=std_logic lab=GP}
 C {devices/lab_pin.sym} 440 810 2 0 {name=l14_3 sig_type=std_logic lab=VDDD}
-T {5/0.2 finishes the GP rise after the follower, a larger one raises the node swing} 480 830 0 0 0.2 0.2 {}
+T {1/0.2 finishes the GP rise after the follower} 480 830 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 420 1120 0 0 {name=MEPP
 L=0.15
-W=20
+W=1.68
 nf=1
 mult=1
-ad=5.8
-as=5.8
-pd=40.58
-ps=40.58
+ad=0.4872
+as=0.4872
+pd=3.94
+ps=3.94
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
@@ -304,16 +304,16 @@ C {devices/lab_pin.sym} 400 1120 0 0 {name=l15_0 sig_type=std_logic lab=XBUF}
 C {devices/lab_pin.sym} 440 1120 2 0 {name=l15_1 sig_type=std_logic lab=VDDD}
 C {devices/lab_pin.sym} 440 1150 2 0 {name=l15_2 sig_type=std_logic lab=GPE}
 C {devices/lab_pin.sym} 440 1090 2 0 {name=l15_3 sig_type=std_logic lab=VDDD}
-T {20 keeps GPE from collapsing into the GP line when the follower opens} 480 1110 0 0 0.2 0.2 {}
+T {1.68 holds GPE while the follower lifts GP} 480 1110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 420 1260 0 0 {name=MFPN
 L=0.15
-W=9
+W=1.3
 nf=1
 mult=1
-ad=2.61
-as=2.61
-pd=18.58
-ps=18.58
+ad=0.377
+as=0.377
+pd=3.18
+ps=3.18
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -322,16 +322,16 @@ C {devices/lab_pin.sym} 400 1260 0 0 {name=l16_0 sig_type=std_logic lab=GNLOW}
 C {devices/lab_pin.sym} 440 1260 2 0 {name=l16_1 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 440 1230 2 0 {name=l16_2 sig_type=std_logic lab=GP}
 C {devices/lab_pin.sym} 440 1290 2 0 {name=l16_3 sig_type=std_logic lab=GPE}
-T {9 lifts GP through the switch threshold soon after GN lands} 480 1250 0 0 0.2 0.2 {}
+T {1.3 lifts GP through the switch threshold while GN lands} 480 1250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 420 1540 0 0 {name=MSPN
 L=0.15
-W=11
+W=1.68
 nf=1
 mult=1
-ad=3.19
-as=3.19
-pd=22.58
-ps=22.58
+ad=0.4872
+as=0.4872
+pd=3.94
+ps=3.94
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -340,34 +340,34 @@ C {devices/lab_pin.sym} 400 1540 0 0 {name=l17_0 sig_type=std_logic lab=GP}
 C {devices/lab_pin.sym} 440 1540 2 0 {name=l17_1 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 440 1510 2 0 {name=l17_2 sig_type=std_logic lab=GPLOW}
 C {devices/lab_pin.sym} 440 1570 2 0 {name=l17_3 sig_type=std_logic lab=VSS}
-T {11 vs MSPP 7.5, GPLOW rises once GP is below about 0.75 V} 480 1530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 1680 0 0 {name=MSPP
-L=0.15
-W=7.5
+T {1.68 vs MSPP, trip point follows the nfet threshold, so GPLOW rises later at ff_hot} 480 1530 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 1680 0 0 {name=MSPP
+L=0.35
+W=2
 nf=1
 mult=1
-ad=2.175
-as=2.175
-pd=15.58
-ps=15.58
+ad=0.58
+as=0.58
+pd=4.58
+ps=4.58
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 400 1680 0 0 {name=l18_0 sig_type=std_logic lab=GP}
 C {devices/lab_pin.sym} 440 1680 2 0 {name=l18_1 sig_type=std_logic lab=VDDD}
 C {devices/lab_pin.sym} 440 1710 2 0 {name=l18_2 sig_type=std_logic lab=GPLOW}
 C {devices/lab_pin.sym} 440 1650 2 0 {name=l18_3 sig_type=std_logic lab=VDDD}
-T {7.5 drives GPLOW into 14 um of follower and NAND gates} 480 1670 0 0 0.2 0.2 {}
+T {lvt so that GPLOW rises before GP lands at ss_cold, L=0.35 is the lvt minimum} 480 1670 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 840 0 0 0 {name=MANN1
-L=0.5
-W=4.5
+L=0.15
+W=0.84
 nf=1
 mult=1
-ad=1.305
-as=1.305
-pd=9.58
-ps=9.58
+ad=0.2436
+as=0.2436
+pd=2.26
+ps=2.26
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -376,16 +376,16 @@ C {devices/lab_pin.sym} 820 0 0 0 {name=l19_0 sig_type=std_logic lab=XBUF}
 C {devices/lab_pin.sym} 860 0 2 0 {name=l19_1 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 860 -30 2 0 {name=l19_2 sig_type=std_logic lab=ANM}
 C {devices/lab_pin.sym} 860 30 2 0 {name=l19_3 sig_type=std_logic lab=VSS}
-T {4.5 for the 19 um of output gates on AN, L=0.5 paces the GN rise behind the follower} 900 -10 0 0 0.2 0.2 {}
+T {as MAPN1} 900 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 840 140 0 0 {name=MANN2
-L=0.5
-W=4.5
+L=0.15
+W=0.84
 nf=1
 mult=1
-ad=1.305
-as=1.305
-pd=9.58
-ps=9.58
+ad=0.2436
+as=0.2436
+pd=2.26
+ps=2.26
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -394,16 +394,16 @@ C {devices/lab_pin.sym} 820 140 0 0 {name=l20_0 sig_type=std_logic lab=GPLOW}
 C {devices/lab_pin.sym} 860 140 2 0 {name=l20_1 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 860 110 2 0 {name=l20_2 sig_type=std_logic lab=AN}
 C {devices/lab_pin.sym} 860 170 2 0 {name=l20_3 sig_type=std_logic lab=ANM}
-T {as MANN1} 900 130 0 0 0.2 0.2 {}
+T {as MAPN1} 900 130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 840 280 0 0 {name=MANP1
 L=0.15
-W=9
+W=1.68
 nf=1
 mult=1
-ad=2.61
-as=2.61
-pd=18.58
-ps=18.58
+ad=0.4872
+as=0.4872
+pd=3.94
+ps=3.94
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
@@ -412,7 +412,7 @@ C {devices/lab_pin.sym} 820 280 0 0 {name=l21_0 sig_type=std_logic lab=XBUF}
 C {devices/lab_pin.sym} 860 280 2 0 {name=l21_1 sig_type=std_logic lab=VDDD}
 C {devices/lab_pin.sym} 860 310 2 0 {name=l21_2 sig_type=std_logic lab=AN}
 C {devices/lab_pin.sym} 860 250 2 0 {name=l21_3 sig_type=std_logic lab=VDDD}
-T {9, fast AN rise into the 14 um output nfet starts the GN fall} 900 270 0 0 0.2 0.2 {}
+T {as MAPP1} 900 270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 840 420 0 0 {name=MANP2
 L=0.15
 W=0.42
@@ -433,13 +433,13 @@ C {devices/lab_pin.sym} 860 390 2 0 {name=l22_3 sig_type=std_logic lab=VDDD}
 T {min size} 900 410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 840 700 0 0 {name=MONN
 L=0.15
-W=14
+W=2
 nf=1
 mult=1
-ad=4.06
-as=4.06
-pd=28.58
-ps=28.58
+ad=0.58
+as=0.58
+pd=4.58
+ps=4.58
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -448,16 +448,16 @@ C {devices/lab_pin.sym} 820 700 0 0 {name=l23_0 sig_type=std_logic lab=AN}
 C {devices/lab_pin.sym} 860 700 2 0 {name=l23_1 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 860 670 2 0 {name=l23_2 sig_type=std_logic lab=GN}
 C {devices/lab_pin.sym} 860 730 2 0 {name=l23_3 sig_type=std_logic lab=VSS}
-T {14 brings the loaded GN line to the low crossing, 0.3 ps/fF of switching delay} 900 690 0 0 0.2 0.2 {}
+T {as MOPN} 900 690 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 840 840 0 0 {name=MONP
 L=0.2
-W=5
+W=1
 nf=1
 mult=1
-ad=1.45
-as=1.45
-pd=10.58
-ps=10.58
+ad=0.29
+as=0.29
+pd=2.58
+ps=2.58
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
@@ -466,99 +466,8 @@ C {devices/lab_pin.sym} 820 840 0 0 {name=l24_0 sig_type=std_logic lab=AN}
 C {devices/lab_pin.sym} 860 840 2 0 {name=l24_1 sig_type=std_logic lab=VDDD}
 C {devices/lab_pin.sym} 860 870 2 0 {name=l24_2 sig_type=std_logic lab=GN}
 C {devices/lab_pin.sym} 860 810 2 0 {name=l24_3 sig_type=std_logic lab=VDDD}
-T {5/0.2 finishes the GN rise after the follower, a larger one raises the node swing} 900 830 0 0 0.2 0.2 {}
+T {as MOPP} 900 830 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 840 1120 0 0 {name=MENP
-L=0.15
-W=20
-nf=1
-mult=1
-ad=5.8
-as=5.8
-pd=40.58
-ps=40.58
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 820 1120 0 0 {name=l25_0 sig_type=std_logic lab=XBBUF}
-C {devices/lab_pin.sym} 860 1120 2 0 {name=l25_1 sig_type=std_logic lab=VDDD}
-C {devices/lab_pin.sym} 860 1150 2 0 {name=l25_2 sig_type=std_logic lab=GNE}
-C {devices/lab_pin.sym} 860 1090 2 0 {name=l25_3 sig_type=std_logic lab=VDDD}
-T {20 keeps GNE from collapsing into the GN line when the follower opens} 900 1110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 1260 0 0 {name=MFNN
-L=0.15
-W=9
-nf=1
-mult=1
-ad=2.61
-as=2.61
-pd=18.58
-ps=18.58
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 820 1260 0 0 {name=l26_0 sig_type=std_logic lab=GPLOW}
-C {devices/lab_pin.sym} 860 1260 2 0 {name=l26_1 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 860 1230 2 0 {name=l26_2 sig_type=std_logic lab=GN}
-C {devices/lab_pin.sym} 860 1290 2 0 {name=l26_3 sig_type=std_logic lab=GNE}
-T {9 lifts GN through the switch threshold soon after GP lands} 900 1250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 1540 0 0 {name=MSNN
-L=0.15
-W=11
-nf=1
-mult=1
-ad=3.19
-as=3.19
-pd=22.58
-ps=22.58
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 820 1540 0 0 {name=l27_0 sig_type=std_logic lab=GN}
-C {devices/lab_pin.sym} 860 1540 2 0 {name=l27_1 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 860 1510 2 0 {name=l27_2 sig_type=std_logic lab=GNLOW}
-C {devices/lab_pin.sym} 860 1570 2 0 {name=l27_3 sig_type=std_logic lab=VSS}
-T {11 vs MSNP 7.5, GNLOW rises once GN is below about 0.75 V} 900 1530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 1680 0 0 {name=MSNP
-L=0.15
-W=7.5
-nf=1
-mult=1
-ad=2.175
-as=2.175
-pd=15.58
-ps=15.58
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 820 1680 0 0 {name=l28_0 sig_type=std_logic lab=GN}
-C {devices/lab_pin.sym} 860 1680 2 0 {name=l28_1 sig_type=std_logic lab=VDDD}
-C {devices/lab_pin.sym} 860 1710 2 0 {name=l28_2 sig_type=std_logic lab=GNLOW}
-C {devices/lab_pin.sym} 860 1650 2 0 {name=l28_3 sig_type=std_logic lab=VDDD}
-T {7.5 drives GNLOW into 14 um of follower and NAND gates} 900 1670 0 0 0.2 0.2 {}
-T {LATCH BUFFERS} 1220 -80 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 0 0 0 {name=MIXN
-L=0.15
-W=0.84
-nf=1
-mult=1
-ad=0.2436
-as=0.2436
-pd=2.26
-ps=2.26
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1240 0 0 0 {name=l29_0 sig_type=std_logic lab=X}
-C {devices/lab_pin.sym} 1280 0 2 0 {name=l29_1 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1280 -30 2 0 {name=l29_2 sig_type=std_logic lab=XINV}
-C {devices/lab_pin.sym} 1280 30 2 0 {name=l29_3 sig_type=std_logic lab=VSS}
-T {0.84/1.68 loads X about as the NAND and supply gates did before} 1320 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 140 0 0 {name=MIXP
 L=0.15
 W=1.68
 nf=1
@@ -567,6 +476,97 @@ ad=0.4872
 as=0.4872
 pd=3.94
 ps=3.94
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 820 1120 0 0 {name=l25_0 sig_type=std_logic lab=XBBUF}
+C {devices/lab_pin.sym} 860 1120 2 0 {name=l25_1 sig_type=std_logic lab=VDDD}
+C {devices/lab_pin.sym} 860 1150 2 0 {name=l25_2 sig_type=std_logic lab=GNE}
+C {devices/lab_pin.sym} 860 1090 2 0 {name=l25_3 sig_type=std_logic lab=VDDD}
+T {as MEPP} 900 1110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 840 1260 0 0 {name=MFNN
+L=0.15
+W=1.3
+nf=1
+mult=1
+ad=0.377
+as=0.377
+pd=3.18
+ps=3.18
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 820 1260 0 0 {name=l26_0 sig_type=std_logic lab=GPLOW}
+C {devices/lab_pin.sym} 860 1260 2 0 {name=l26_1 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 860 1230 2 0 {name=l26_2 sig_type=std_logic lab=GN}
+C {devices/lab_pin.sym} 860 1290 2 0 {name=l26_3 sig_type=std_logic lab=GNE}
+T {as MFPN} 900 1250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 840 1540 0 0 {name=MSNN
+L=0.15
+W=1.68
+nf=1
+mult=1
+ad=0.4872
+as=0.4872
+pd=3.94
+ps=3.94
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 820 1540 0 0 {name=l27_0 sig_type=std_logic lab=GN}
+C {devices/lab_pin.sym} 860 1540 2 0 {name=l27_1 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 860 1510 2 0 {name=l27_2 sig_type=std_logic lab=GNLOW}
+C {devices/lab_pin.sym} 860 1570 2 0 {name=l27_3 sig_type=std_logic lab=VSS}
+T {as MSPN} 900 1530 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 1680 0 0 {name=MSNP
+L=0.35
+W=2
+nf=1
+mult=1
+ad=0.58
+as=0.58
+pd=4.58
+ps=4.58
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 820 1680 0 0 {name=l28_0 sig_type=std_logic lab=GN}
+C {devices/lab_pin.sym} 860 1680 2 0 {name=l28_1 sig_type=std_logic lab=VDDD}
+C {devices/lab_pin.sym} 860 1710 2 0 {name=l28_2 sig_type=std_logic lab=GNLOW}
+C {devices/lab_pin.sym} 860 1650 2 0 {name=l28_3 sig_type=std_logic lab=VDDD}
+T {as MSPP} 900 1670 0 0 0.2 0.2 {}
+T {LATCH BUFFERS} 1220 -80 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 0 0 0 {name=MIXN
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad=0.1218
+as=0.1218
+pd=1.42
+ps=1.42
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1240 0 0 0 {name=l29_0 sig_type=std_logic lab=X}
+C {devices/lab_pin.sym} 1280 0 2 0 {name=l29_1 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1280 -30 2 0 {name=l29_2 sig_type=std_logic lab=XINV}
+C {devices/lab_pin.sym} 1280 30 2 0 {name=l29_3 sig_type=std_logic lab=VSS}
+T {min size, the latch sees little load} 1320 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 140 0 0 {name=MIXP
+L=0.15
+W=0.84
+nf=1
+mult=1
+ad=0.2436
+as=0.2436
+pd=2.26
+ps=2.26
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
@@ -578,42 +578,6 @@ C {devices/lab_pin.sym} 1280 110 2 0 {name=l30_3 sig_type=std_logic lab=VDDD}
 T {twice the nfet width} 1320 130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1260 280 0 0 {name=MBXN
 L=0.15
-W=3
-nf=1
-mult=1
-ad=0.87
-as=0.87
-pd=6.58
-ps=6.58
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1240 280 0 0 {name=l31_0 sig_type=std_logic lab=XINV}
-C {devices/lab_pin.sym} 1280 280 2 0 {name=l31_1 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1280 250 2 0 {name=l31_2 sig_type=std_logic lab=XBUF}
-C {devices/lab_pin.sym} 1280 310 2 0 {name=l31_3 sig_type=std_logic lab=VSS}
-T {3/6 drives 34 um of NAND and supply gates on XBUF} 1320 270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 420 0 0 {name=MBXP
-L=0.15
-W=6
-nf=1
-mult=1
-ad=1.74
-as=1.74
-pd=12.58
-ps=12.58
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1240 420 0 0 {name=l32_0 sig_type=std_logic lab=XINV}
-C {devices/lab_pin.sym} 1280 420 2 0 {name=l32_1 sig_type=std_logic lab=VDDD}
-C {devices/lab_pin.sym} 1280 450 2 0 {name=l32_2 sig_type=std_logic lab=XBUF}
-C {devices/lab_pin.sym} 1280 390 2 0 {name=l32_3 sig_type=std_logic lab=VDDD}
-T {twice the nfet width} 1320 410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 700 0 0 {name=MIBN
-L=0.15
 W=0.84
 nf=1
 mult=1
@@ -625,12 +589,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1240 700 0 0 {name=l33_0 sig_type=std_logic lab=XB}
-C {devices/lab_pin.sym} 1280 700 2 0 {name=l33_1 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1280 670 2 0 {name=l33_2 sig_type=std_logic lab=XBINV}
-C {devices/lab_pin.sym} 1280 730 2 0 {name=l33_3 sig_type=std_logic lab=VSS}
-T {as MIXN, for XB} 1320 690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 840 0 0 {name=MIBP
+C {devices/lab_pin.sym} 1240 280 0 0 {name=l31_0 sig_type=std_logic lab=XINV}
+C {devices/lab_pin.sym} 1280 280 2 0 {name=l31_1 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1280 250 2 0 {name=l31_2 sig_type=std_logic lab=XBUF}
+C {devices/lab_pin.sym} 1280 310 2 0 {name=l31_3 sig_type=std_logic lab=VSS}
+T {0.84/1.68 drives the 4.2 um of NAND and supply gates on XBUF} 1320 270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 420 0 0 {name=MBXP
 L=0.15
 W=1.68
 nf=1
@@ -643,6 +607,42 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
+C {devices/lab_pin.sym} 1240 420 0 0 {name=l32_0 sig_type=std_logic lab=XINV}
+C {devices/lab_pin.sym} 1280 420 2 0 {name=l32_1 sig_type=std_logic lab=VDDD}
+C {devices/lab_pin.sym} 1280 450 2 0 {name=l32_2 sig_type=std_logic lab=XBUF}
+C {devices/lab_pin.sym} 1280 390 2 0 {name=l32_3 sig_type=std_logic lab=VDDD}
+T {twice the nfet width} 1320 410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 700 0 0 {name=MIBN
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad=0.1218
+as=0.1218
+pd=1.42
+ps=1.42
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1240 700 0 0 {name=l33_0 sig_type=std_logic lab=XB}
+C {devices/lab_pin.sym} 1280 700 2 0 {name=l33_1 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1280 670 2 0 {name=l33_2 sig_type=std_logic lab=XBINV}
+C {devices/lab_pin.sym} 1280 730 2 0 {name=l33_3 sig_type=std_logic lab=VSS}
+T {as MIXN, for XB} 1320 690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 840 0 0 {name=MIBP
+L=0.15
+W=0.84
+nf=1
+mult=1
+ad=0.2436
+as=0.2436
+pd=2.26
+ps=2.26
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
 C {devices/lab_pin.sym} 1240 840 0 0 {name=l34_0 sig_type=std_logic lab=XB}
 C {devices/lab_pin.sym} 1280 840 2 0 {name=l34_1 sig_type=std_logic lab=VDDD}
 C {devices/lab_pin.sym} 1280 870 2 0 {name=l34_2 sig_type=std_logic lab=XBINV}
@@ -650,13 +650,13 @@ C {devices/lab_pin.sym} 1280 810 2 0 {name=l34_3 sig_type=std_logic lab=VDDD}
 T {as MIXP} 1320 830 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1260 980 0 0 {name=MBBN
 L=0.15
-W=3
+W=0.84
 nf=1
 mult=1
-ad=0.87
-as=0.87
-pd=6.58
-ps=6.58
+ad=0.2436
+as=0.2436
+pd=2.26
+ps=2.26
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -668,13 +668,13 @@ C {devices/lab_pin.sym} 1280 1010 2 0 {name=l35_3 sig_type=std_logic lab=VSS}
 T {as MBXN, for XBBUF} 1320 970 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1260 1120 0 0 {name=MBBP
 L=0.15
-W=6
+W=1.68
 nf=1
 mult=1
-ad=1.74
-as=1.74
-pd=12.58
-ps=12.58
+ad=0.4872
+as=0.4872
+pd=3.94
+ps=3.94
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X

@@ -1,7 +1,8 @@
-* switch driver into one drawn gate line per output, clocked transient
+* switch driver into the short gate lines of the switch row, clocked transient
 
 * CORNER
-* ss_cold is ss at -40 C and 1.7 V, ff_hot is ff at 85 C and 1.9 V.
+* ss_cold is ss at -40 C and 1.7 V, ff_hot is ff at 85 C and 1.9 V. Change the three lines
+* below, for example with sed into a copy that is run from this folder.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
 .param vddd=1.8
@@ -12,8 +13,8 @@
 .include ../../build/netlist/bias_gen.spice
 .options reltol=1e-4
 
-.param cline=110 $ fF, shielded metal2 lane to ground, stepped in the control section
-.param croute=8f $ estimated route from the driver to the lane
+.param cwire=8 $ fF of metal2 on each line besides the switch gate, stepped in the control section
+.param rwire=30 $ ohm, drawn line and route below the array
 .param tr=100p
 
 * SUPPLIES
@@ -38,18 +39,21 @@ CWCK ck 0 2f $ leaf route
 
 * DATA
 * D changes 1.5 ns after CK falls and toggles every cycle, so the pair turns on at the
-* CK rising edges near 10 and 30 ns and off at those near 20 and 40 ns. The figures are
-* taken at 30 and 40 ns, where the follower supplies no longer hold their levels from the
-* operating point.
+* CK rising edges near 10, 30 and 50 ns and off at those near 20, 40 and 60 ns. The edge
+* figures are taken at 50 and 60 ns, where the follower supplies no longer hold their
+* levels from the operating point.
 VD dsrc 0 pulse(0 {vddd} {6.5n-tr/2} {tr} {tr} {10n-tr} 20n)
 RD dsrc d 1k
 
 * DRIVER, LINES AND UNIT
-XDRV vdrv 0 d ck gp gn switch_driver
-CWP gp 0 {croute}
-CWN gn 0 {croute}
-CLP gp 0 {1e-15*cline}
-CLN gn 0 {1e-15*cline}
+* Each line is a pi section, half its wire at the driver and half at the switch gate.
+XDRV vdrv 0 d ck gpout gnout switch_driver
+CWPD gpout 0 {0.5e-15*cwire}
+RWP gpout gp {rwire}
+CWPS gp 0 {0.5e-15*cwire}
+CWND gnout 0 {0.5e-15*cwire}
+RWN gnout gn {rwire}
+CWNS gn 0 {0.5e-15*cwire}
 XU vdda vbp vbc gp gn ioutp ioutn unit_cell
 
 * LOADS
@@ -61,27 +65,22 @@ RLN xn 0 50
 .control
 set num_threads=1
 set numdgt=4
-set loads = ( 80 110 150 )
-let load_ff = vector(3)
-let fall_on = vector(3)
-let fall_off = vector(3)
-let switch_on = vector(3)
-let switch_off = vector(3)
-let k = 0
+set wires = ( 4 8 12 )
 
-foreach load $loads
-  alterparam cline = $load
+foreach wire $wires
+  alterparam cwire = $wire
   reset
-  save v(ck) v(gp) v(gn) v(xu.common) i(vdrv) i(vmp) i(vmn)
+  save v(ck) v(gp) v(gn) v(xu.common) i(vdrv) i(vtree) i(vmp) i(vmn)
   save @m.xu.xmp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xu.xmn.msky130_fd_pr__pfet_01v8_lvt[id]
-  tran 1p 50n 0 2p
-  let half = 0.5*v(ck)[0]
+  tran 1p 62n 0 1p
+  let supply = v(ck)[0]
+  let half = 0.5*supply
 
   * EDGES
-  meas tran ton when v(ck)=$&half rise=3
-  meas tran toff when v(ck)=$&half rise=4
-  let ton_end = ton + 5n
-  let toff_end = toff + 5n
+  meas tran ton when v(ck)=$&half rise=5
+  meas tran toff when v(ck)=$&half rise=6
+  let ton_end = ton + 2n
+  let toff_end = toff + 2n
   meas tran gp_on when v(gp)=$&half fall=1 td=$&ton
   meas tran gn_on when v(gn)=$&half rise=1 td=$&ton
   meas tran gn_off when v(gn)=$&half fall=1 td=$&toff
@@ -90,6 +89,17 @@ foreach load $loads
   let gates = v(gp) - v(gn)
   meas tran cross_on when gates=0 fall=1 td=$&ton
   meas tran cross_off when gates=0 rise=1 td=$&toff
+
+  * SEPARATION AT THE CURRENT TRANSFER
+  * the gates' rate of separation at the instant the two channel currents are equal
+  let share = abs(@m.xu.xmp.msky130_fd_pr__pfet_01v8_lvt[id]) - abs(@m.xu.xmn.msky130_fd_pr__pfet_01v8_lvt[id])
+  let separation = deriv(gates)
+  meas tran equal_on when share=0 rise=1 td=$&ton
+  meas tran equal_off when share=0 fall=1 td=$&toff
+  meas tran rate_on find separation at=$&equal_on
+  meas tran rate_off find separation at=$&equal_off
+  meas tran gate_on find v(gp) at=$&equal_on
+  meas tran gate_off find v(gp) at=$&equal_off
 
   * PAIR CURRENT AND COMMON NODE
   * channel currents as in the step bench, drain currents including the gate charge
@@ -112,10 +122,16 @@ foreach load $loads
   meas tran common_off_max max common from=$&toff to=$&toff_end
 
   * SUPPLY
-  * four whole cycles with two turn-on and two turn-off edges
-  meas tran idrv avg i(vdrv) from=10n to=50n
+  * four whole cycles from 20 to 60 ns with two turn-on and two turn-off edges
+  meas tran qdrv integ i(vdrv) from=20n to=60n
+  meas tran qtree integ i(vtree) from=20n to=60n
 
   * RESULTS
+  * energy per transition over the four cycles, one transition each
+  let energy_pj = -1e12*qdrv*supply/4
+  let leaf_pj = -1e12*qtree*supply/4
+  let supply_ua = -1e6*qdrv/40n
+  let separation_mv_per_ps = 1e-9*min(abs(rate_on), abs(rate_off))
   let pair_current_pct = 100*min(pair_on_min/pair_on, pair_off_min/pair_off)
   let drain_current_pct = 100*min(drain_on_min/drain_on, drain_off_min/drain_off)
   let node_swing_mv = 1e3*max(max(common_on_max - common_on, common_on - common_on_min), max(common_off_max - common_off, common_off - common_off_min))
@@ -125,41 +141,32 @@ foreach load $loads
   let gn_off_ps = (gn_off - toff)*1e12
   let switch_on_ps = (cross_on - ton)*1e12
   let switch_off_ps = (cross_off - toff)*1e12
-  let falling_skew_ps = gn_off_ps - gp_on_ps
-  let rising_skew_ps = gp_off_ps - gn_on_ps
   let edge_skew_ps = switch_off_ps - switch_on_ps
-  let supply_ua = -1e6*idrv
+  let rate_on_mv_per_ps = 1e-9*abs(rate_on)
+  let rate_off_mv_per_ps = 1e-9*abs(rate_off)
+  let gate_on_mv = 1e3*gate_on
+  let gate_off_mv = 1e3*gate_off
   echo
-  echo "line_ff $load"
+  echo "wire_ff $wire"
+  echo "energy_pj $&energy_pj"
+  echo "leaf_pj $&leaf_pj"
+  echo "supply_ua $&supply_ua"
+  echo "separation_mv_per_ps $&separation_mv_per_ps"
   echo "pair_current_pct $&pair_current_pct"
   echo "drain_current_pct $&drain_current_pct"
   echo "node_swing_mv $&node_swing_mv"
+  echo "edge_skew_ps $&edge_skew_ps"
+  echo "switch_on_ps $&switch_on_ps"
+  echo "switch_off_ps $&switch_off_ps"
   echo "gp_on_ps $&gp_on_ps"
   echo "gn_on_ps $&gn_on_ps"
   echo "gp_off_ps $&gp_off_ps"
   echo "gn_off_ps $&gn_off_ps"
-  echo "falling_skew_ps $&falling_skew_ps"
-  echo "rising_skew_ps $&rising_skew_ps"
-  echo "switch_on_ps $&switch_on_ps"
-  echo "switch_off_ps $&switch_off_ps"
-  echo "edge_skew_ps $&edge_skew_ps"
-  echo "supply_ua $&supply_ua"
-  let load_ff[k] = $load
-  let fall_on[k] = gp_on_ps
-  let fall_off[k] = gn_off_ps
-  let switch_on[k] = switch_on_ps
-  let switch_off[k] = switch_off_ps
-  let k = k + 1
+  echo "rate_on_mv_per_ps $&rate_on_mv_per_ps"
+  echo "rate_off_mv_per_ps $&rate_off_mv_per_ps"
+  echo "gate_on_mv $&gate_on_mv"
+  echo "gate_off_mv $&gate_off_mv"
 end
-
-* DELAY SLOPE
-* between the lightest and the heaviest line, for the falling gate and the switching time
-let span = load_ff[2] - load_ff[0]
-let fall_slope = max(fall_on[2] - fall_on[0], fall_off[2] - fall_off[0])/span
-let switch_slope = max(switch_on[2] - switch_on[0], switch_off[2] - switch_off[0])/span
-echo
-echo "falling_slope_ps_per_ff $&fall_slope"
-echo "switch_slope_ps_per_ff $&switch_slope"
 .endc
 
 .end

@@ -68,19 +68,19 @@ With nrd = 0 and nrs = 0 on every transistor (set in the first schematics), the 
 
 ## Wire plan from the floorplan
 
-The estimated wire loads outside the drawn array come from a floorplan with their resistance, in one `WIRE PLAN` block of `.param` lines at the top of spice/clock_tree.spice. The drawn array is 838 um wide, ten columns of 82 um with an 8 um output spine at the centre, and every GP and GN pin sits at the bottom of its own lane in its unit's column. The eight drivers of a column's units sit in a row under that column at a 10 um pitch, and the drivers of the half and quarter cells under the spine. The clock tree is two rows below the drivers: each leaf under its driver, each branch driver under the middle of its column, the LSB branch under the spine, the group drivers under columns 2, 4/5 and 7, the root under the spine, and the encoder below the tree.
+The estimated wire loads outside the drawn array come from a floorplan with their resistance, in one `WIRE PLAN` block of `.param` lines at the top of spice/clock_tree.spice. The switch row runs along the source matrix's lower edge with its 66 cells at a 10 um pitch, and each driver sits directly below its own cell, so the row of drivers is 660 um long and every GP and GN route below the array is a 10 um riser to its cell's pin. Each eighth of the row holds one unit of every subarray and has its own clock branch, and the half and quarter cells in the middle of the row have the LSB branch. The clock tree is two rows below the drivers: each leaf under its driver, each branch driver under the middle of its eighth, the group drivers under eighths 1, 3/4 and 6, the root under the row's centre, and the encoder below the tree.
 
 | run | length | R at tt | C |
 |---|---|---|---|
 | CLK pin to root | 200 um of met3 | 31 ohm | 26 fF |
 | trunk, root to groups 0 and 2 | 210 um each | 33 ohm | 27 fF |
-| group arms | 10 um riser and two 82 um arms | 12.8 ohm an arm | 10.7 fF an arm |
+| group arms | 10 um riser and two 80 um arms | 12.5 ohm an arm | 10.4 fF an arm |
 | branch spine | 15 um riser and two 35 um halves | | 11 fF a branch |
 | CK leaf | 15 um of met2 | 13 ohm | 2.0 fF |
 | LEAF to the encoder, D runs | 100 um of met2 | 89 ohm | 13 fF |
-| GP and GN, driver to its lane's pin | 60 um of met2 | 54 ohm | 7.8 fF |
+| GP and GN, driver to its cell's pin | 10 um of met2 | 9 ohm | 1.3 fF |
 
-Resistance uses the kit's own sheet resistance parameters, so it follows the res corner. Capacitance is taken as 0.13 fF/um and is not scaled with the cap corner. Group 1 carries the two columns beside the spine and the LSB branch, and its arms, 45 um direct, are detoured to 82 um like the others (see the next section for why). The plan was first written for a 500 um array with one branch a subarray, stretched to the first drawing of 724 um, and redrawn for the column branches when the gate lanes were drawn (see "Gate lanes of one length").
+Resistance uses the kit's own sheet resistance parameters, so it follows the res corner. Capacitance is taken as 0.13 fF/um and is not scaled with the cap corner. Group 1 carries the two eighths beside the row's centre and the LSB branch, and its arms, 50 um direct, are detoured to 80 um like the others (see the next section for why). The plan was first written for a 500 um array with one branch a subarray, stretched to the first drawing of 724 um, redrawn for column branches when the gate lanes were drawn (see "Gate lanes of one length"), and redrawn again for the switch row.
 
 ## Group 2 switched early
 
@@ -179,3 +179,85 @@ Switches of four times the area (W = 8, L = 0.7) gave 12.7 ps, because the large
 ## DEM gain
 
 The stretch row asks DEM to raise the model's SFDR by 6 dB over the frozen pointer. Over the nine seeded model runs the gain is -0.05 to +0.04 dB. With the pointer frozen the record already gives 66.9 to 67.1 dBc, and the codes of the record alone, quantised to 8 bits, give 67.4 dBc (`caddis.model.sfdr_dbc` on `caddis.model.sine_codes(1843)`), so the largest spur is the quantiser's and no mismatch spur is left for DEM to spread. A unit sigma near 0.1 % puts the mismatch spurs some 20 dB below that. DEM does spread a systematic error: with the weak clock branch of the planted model fault (subarray 3 switching 91 ps late), the frozen pointer falls to 60.2 dBc and DEM restores 67.8 dBc, a gain of 7.6 dB. A gain on the clean design would need larger mismatch, which the noise row forbids, so the row stays unmet and is listed in signoff/pending.
+
+## Source matrix and switch row
+
+The unit array is drawn as a source matrix above a row of 66 cascodes and switch pairs (layout/unit_array.tcl). The matrix holds every source segment and a ring of dummy segments in one n-well, on a grid of 35 slots of 20 um by 11 tile rows of 40.4 um: the ring, unit rows 0 to 3, the LSB row, unit rows 4 to 7 and the ring. A unit fills four neighbouring slots of one tile row, with the drains of slots 0 and 1 (and of 2 and 3) facing each other. The row's cells have a pitch of 10 um, half a slot, so every unit column stands over its own eight cells. Because the half and quarter cells take the two middle cells, the matrix has a centre column of dummy slots between unit columns 3 and 4. In the LSB row that column holds the quarter cell's segment at the matrix centre, and the half cell's two segments sit in the slots on either side, so the LSB row keeps the same slot grid. The script stops unless every subarray, every ULSB pair (units 2m and 2m + 1 of one subarray), the half cell and the quarter cell have their centroid at the matrix centre within 0.01 um. A single unit fills one tile and cannot have its centroid there.
+
+Each element's drains join on a metal1 bar under its tile, and one metal2 line of 0.2 um drops from that bar straight to its cascode. The line of cell q runs at x = 10 q + 25 um, over the channels of the segments below it, 5 um from their centres. No gate line or clock enters the matrix. VDDA reaches the strips through one via patch a strip to a metal4 band along each tile row and through one via4 patch a slot to the metal5 mesh, fed at the centre. VBP runs on a metal3 rail under every tile row, joined by spines outside both ring columns. The switch cell stacks, from the row's bottom edge up, the GP and GN pins, a p-tap row, the switch pair with its gates contacted at the bottom, the IOUTN and IOUTP buses on metal3, the cascode, the VBC rail and the row's n-tap bar. The pair is mirror-symmetric about the cell centre, where the common node rises to the cascode drain. An n-tap column on every cell edge keeps the switches within the latch-up distance of a tap.
+
+| part | size or position |
+|---|---|
+| source matrix | 700 by 444.4 um, lower left corner at (0, 30) |
+| switch row | 660 by 30 um, cell q from x = 10 (q + 2) to 10 (q + 3) um, y = 0 to 30 um |
+| GP and GN pins of the element in cell q | metal2, x = 10 q + 22.5 and 10 q + 27.5 um (0.5 um wide), y = 0 to 0.5 um |
+| IOUTP and IOUTN pins | metal3 on their buses at the row's centre, x = 349 to 351 um, y = 12.8 to 15.8 and 9.2 to 12.2 um |
+| VBC pin | metal3, left end of its rail, x = 19 to 21 um, y = 25.0 to 26.4 um |
+| VBP pin | metal3, foot of the left spine, x = -4 to -2 um, y = 31.8 to 33.0 um |
+| VDDA pin | metal5 at the matrix centre, x = 348 to 352 um, y = 250.9 to 254.9 um |
+
+The capacitance-only extraction (`signoff extract signoff/caddis_nest.toml unit_array`, every capacitor on the net summed) gives the loads below. The gate lines carry wiring only, the switch gate comes on top, and the GP and GN lines of one pair agree within 0.013 fF.
+
+| net | least | largest |
+|---|---|---|
+| 66 source lines | 36.5 fF (quarter cell) | 87.0 fF (unit 12, top unit row) |
+| 132 GP and GN lines | 0.74 fF | 0.91 fF |
+| IOUTP | 270 fF | |
+| IOUTN | 245 fF | |
+
+`signoff run signoff/unit_array.toml -j 2` passes in 3 min 5 s on an idle machine and 3 min 25 s beside other runs. Magic's extraction with resistance takes 73 to 83 s and writes 175 270 resistors, and the pex check takes 137 to 156 s. The bench gives an INL of 0.0024 to 0.0030 LSB, a source supply spread of 0.020 to 0.021 mV, a spread of the subarray means of 0.0021 mV and 0.47 to 0.57 pA/rtHz of IR redraw noise over the three corners. The failures met on the way:
+
+- The first source line via sat below the quarter cell's cascode, whose W of 2 um ends above it, so the line missed the source strip: LVS found the quarter cell's cascode source open and DRC a metal1 spacing error. The via now sits at the top of the cascode, where the source strips of all three widths reach.
+- The longest source line carried 104 fF (64 fF to VDDA and 32 fF to VBP). A metal4 band only over the strips' via patches instead of over most of the tile brought it to 97 fF, lines of 0.2 um instead of 0.4 um to 92 fF, and drain strips of the device's own width above their foot with a drain bar of 0.5 um to 87 fF. A line from the lowest unit row carries 49.7 fF, and each further tile row that a line crosses adds about 4.7 fF.
+- The bus check first asked every subarray to tap each bus at the centre on average, which failed (3.17 um to the left on IOUTP), because the cells are repeated, not mirrored, so every IOUTP drain sits left of its cell centre. The subarrays agree with each other exactly, so the check stops the script when their sums of tap offsets differ. The sums of unsigned distances to the tap, the bus length that each subarray's current runs along, did not agree on the first row order: in the left half the even subarrays' units sat on even cells and the odd ones one cell nearer the centre, so the sums were 1400 um for the even subarrays and 1320 um for the odd ones on both buses. The two outer eighths on either side now swap neighbouring rows (the unit of matrix row r goes to position r xor 1 of its eighth), which moves every even subarray one cell nearer the centre there and every odd one a cell out, so every subarray's bus length is the same, and the script stops when the lengths differ as well. The source lines are unchanged in length, since each still drops inside its own unit column.
+- One n-well under the whole matrix did not repeat the resistor count of the first drawing, because the tap bars and columns are contacted in short patches (one a slot on each bar, three a column), each strip has one via patch and each slot one via4 patch a tile row. The first passing run, with the metal4 band over most of the tile and the wider lines, gave a supply spread of 0.014 mV and a subarray spread of 0.0008 mV, so the narrower band costs little.
+- The p-tap row under the switches belongs to no port, since the array has no VSS. It ties only the substrate, which the extraction names untied_substrate, and DRC and LVS accept it. The drivers' own p-taps below tie it to VSS in the macro.
+
+## Drivers for the switch row
+
+With the switch row, every GP and GN line is at most 30 um of metal2 above its driver, about 30 ohm and 4 to 12 fF of wire beside the switch gate (about 7 fF), so the lane driver is sized down again. The block deck tests/cases/driver_line.sp now loads each output with a pi section of 30 ohm and 4, 8 or 12 fF of wire ahead of the unit cell's switch gate. Per load it prints the driver's energy per transition (its own supply over four whole cycles, one transition each), the leaf inverter's energy over the same cycles, the gates' separation rate d(v(gp) - v(gn))/dt at the instant the two switch channel currents are equal (the worse of turn-on and turn-off), pair current, common-node swing, edge skew and the delays from CK.
+
+The driver keeps its latch, latch buffers, NAND stages, followers and detectors. Its sizes (W/L in um, GN side the same):
+
+| devices | role | before | now |
+|---|---|---|---|
+| MIXN/MIXP, MIBN/MIBP | latch buffer, first inverter | 0.84/1.68 | 0.42/0.84 |
+| MBXN/MBXP, MBBN/MBBP | latch buffer, second inverter | 3/6 | 0.84/1.68 |
+| MAPN1, MAPN2 | NAND stack | 4.5, L = 0.5 | 0.84, L = 0.15 |
+| MAPP1 | NAND pull-up | 9 | 1.68 |
+| MOPN | output nfet | 14 | 2 |
+| MOPP | output pfet | 5, L = 0.2 | 1, L = 0.2 |
+| MEPP | follower supply | 20 | 1.68 |
+| MFPN | follower | 9 | 1.3 |
+| MSPN | detector nfet | 11 | 1.68 |
+| MSPP | detector pfet | pfet_01v8 7.5/0.15 | pfet_01v8_lvt 2/0.35 |
+
+The latch, its keepers, the supply keepers MKPE and MKNE and MAPP2 are unchanged. No net was renamed, so the nodesets of benches/nodesets.py still cover every driver node.
+
+The detector sets where the rising gate starts, and with it the crossing. A pfet_01v8 detector trips only once GP is below VDDD - |Vtp|, which is near 0.55 V at ss_cold and near 1.15 V at ff_hot, so the rise starts too late at ss_cold and too early at ff_hot. A late rise leaves the common node pulled down by the falling gate and the pair current dips while it recovers. An early rise crosses at 100 to 150 mV at ff_hot, where the common node sits at only 0.62 V and a 10 mV rise of the node costs about 10 % of the pair current. The lvt detector pfet trips well above the falling gate's landing at every corner, and the wider detector nfet then holds the trip point near the nfet threshold, which is lower at ff_hot, so the crossing moves the right way at both corners.
+
+Figures of the final deck (`ngspice -b driver_line.sp` in tests/cases for tt, and the same deck with its three corner lines changed by sed, run from tests/cases, for ss_cold and ff_hot). Each cell gives the range over 4, 8 and 12 fF of wire. The supply current is at 100 MHz with one transition a clock.
+
+| figure | goal | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| driver energy per transition (pJ) | | 0.215 to 0.238 | 0.192 to 0.207 | 0.267 to 0.298 |
+| leaf inverter energy per transition (pJ) | | 0.018 | 0.016 | 0.023 |
+| driver and leaf (pJ) | at most 0.55 at tt | 0.233 to 0.256 | 0.208 to 0.223 | 0.290 to 0.321 |
+| driver supply current (uA) | | 11.9 to 13.2 | 11.3 to 12.2 | 14.1 to 15.7 |
+| separation rate (mV/ps) | at least 2.2 at ss_cold | 6.63 to 6.93 | 5.57 to 6.59 | 8.32 to 8.94 |
+| pair current (%) | at least 90 | 92.8 to 93.7 | 90.3 to 92.4 | 92.0 to 92.9 |
+| common-node swing (mV) | at most 50 | 12.6 to 15.9 | 15.3 to 19.5 | 14.9 to 20.5 |
+| edge skew (ps) | within 3 | 0.33 to 0.34 | 0.54 to 0.55 | 0.18 to 0.19 |
+| CK to turn-on (ps) | | 252.0 to 269.4 | 315.5 to 331.6 | 213.4 to 229.7 |
+| CK to turn-off (ps) | | 252.3 to 269.8 | 316.0 to 332.2 | 213.6 to 229.9 |
+| GP at the current transfer (mV) | | 72.8 to 78.7 | 59.5 to 63.1 | 91.6 to 101.5 |
+
+The driver draws 12 to 13 uA at tt against about 82 uA for the lane driver on the same lines. The least pair current is at ss_cold on the 4 fF line. The drain currents of the pair, which carry the gate charge, dip further (77 to 82 % at ff_hot), as they did before. The block deck judges a single driver with its own D timing, so the step bench of the whole core remains the judge of pair current and swing.
+
+To check the separation rate as a skew, the ss_cold deck was run again with 5 mV in series with the IOUTP switch's gate, which stands for a threshold difference. The instant of equal channel currents moved 0.14 to 0.18 ps/mV on both edges, which matches the printed rate. The driver of commit 015759b gives 0.43 to 0.45 ps/mV in the same deck (2.20 to 2.25 mV/ps). Its 0.85 ps/mV in the notes above was the shift of the effective delay from the model bench's measure, so only the ratio carries over, and the model bench with the seeds judges the new crossing.
+
+The sizing took three recorded attempts, all in copies of the block deck with the driver netlist replaced, under /tmp. Each gives the worst case over the loads that were run:
+
+- The sizes of commit 015759b (10 fF lines), all three corners and loads: energy 0.139 to 0.206 pJ, separation at ss_cold 2.20 mV/ps, pair current 87.0 % at ff_hot (94.2 % at tt, 94.4 % at ss_cold), swing at most 35.0 mV. The crossing is slow because the falling gate's small output nfet lands on a long tail before the follower starts the other gate.
+- Output nfet 2 um at L = 0.15, NAND stages 0.84/1.68 at L = 0.15, follower 1 um, and a pfet_01v8 detector of 1/1 um, all three corners and loads: energy 0.167 to 0.245 pJ, separation 2.66 mV/ps at ss_cold, pair current 86.2 % at ss_cold (89.4 % at tt, 91.9 % at ff_hot), swing at most 39.1 mV. A 0.42/2 um pfet detector at 12 fF lifted ss_cold to 91.3 % but dropped ff_hot to 85.8 %, and an output nfet of 1.5 or 3 um moved the failure from one corner to the other.
+- The lvt detector pfet (2/0.35 um) with a 0.84 um detector nfet, ss_cold and ff_hot at 4 and 12 fF only: pair current 89.6 % at ss_cold and 90.4 % at ff_hot, separation 5.35 mV/ps at ss_cold, swing at most 22.6 mV. The final driver widens the detector nfet to 1.68 um and the follower to 1.3 um and meets every goal at every corner and load (table above).
