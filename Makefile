@@ -23,7 +23,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # PARALLEL RUNS
 # One a core, within the free memory less a 2 GiB reserve, at the largest whole-core
 # ngspice run's measured size plus 15 % (RUN_KB, README's run-time table).
-RUN_KB ?= 3300000
+RUN_KB ?= 3940000
 RESERVE_KB := 2097152
 JOBS ?= $(shell awk -v cores=$$(nproc) -v run=$(RUN_KB) -v reserve=$(RESERVE_KB) '/^MemAvailable/ {jobs = int(($$2 - reserve) / run); if (jobs > cores) jobs = cores; if (jobs < 1) jobs = 1; print jobs}' /proc/meminfo)
 BENCH ?= sine

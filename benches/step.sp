@@ -1,6 +1,6 @@
 * caddis-nest step: full-scale step 0 to 255 to 0 at pointer 0, both edges and both outputs
-* KLU, because Sparse 1.3 spends most of the run factoring a matrix of this size
-.option klu
+* Sparse 1.3, not KLU: with the switch-row drivers KLU failed the first time point at tt
+* and ss_cold from an operating point that Sparse continues from
 * 1 Tohm from every node to ground. The drivers' stacked nodes that float between two off
 * devices (the NAND stages' middle nodes) stopped some transients on their first step.
 .option rshunt=1e12

@@ -29,6 +29,21 @@ def _runs(root, bench, name):
     return runs
 
 
+def array_netlist(folder):
+    """Which unit array a run folder simulated, from the cell list that signoff wrote there."""
+    path = folder / "cells.spice"
+    if not path.is_file():
+        raise SystemExit(f"{path} is missing")
+    for line in path.read_text(errors="replace").splitlines():
+        if line.startswith("* unit_array"):
+            if "extracted" in line:
+                return "extracted array, capacitance only"
+            if line.strip() == "* unit_array":
+                return "schematic array"
+            break
+    raise SystemExit(f"{path} does not say which unit array it holds")
+
+
 def _finish(figure, path, title):
     figure.suptitle(title, fontsize=10)
     figure.text(0.99, 0.01, STAMP, ha="right", va="bottom", fontsize=6, color="gray")
@@ -46,8 +61,8 @@ def linearity(root):
         data = read_wrdata(path, ["i(vmp)", "i(vmn)"])
         dnl, inl = measure.endpoint_linearity(data["i(vmp)"])
         if worst is None or np.max(np.abs(inl)) > worst[0]:
-            worst = (float(np.max(np.abs(inl))), path.parent.name, dnl, inl)
-    _, where, dnl, inl = worst
+            worst = (float(np.max(np.abs(inl))), path.parent.name, dnl, inl, path.parent)
+    _, where, dnl, inl, folder = worst
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4), sharex=True)
     top.plot(np.arange(1, 256), dnl, lw=0.8)
     top.set_ylabel("DNL (LSB)")
@@ -56,13 +71,17 @@ def linearity(root):
     bottom.set_xlabel("code")
     for axis in (top, bottom):
         axis.grid(alpha=0.3)
-    _finish(figure, DOC / "linearity.png", f"IOUTP linearity, pointer frozen, worst run ({where}), schematic")
+    _finish(figure, DOC / "linearity.png",
+            f"IOUTP linearity, pointer frozen, worst run ({where}), {array_netlist(folder)}")
 
 
 # STEP
 
 def step(root):
     figure, axis = plt.subplots(figsize=(6, 3.2))
+    netlists = {array_netlist(root / "spec" / "step" / corner) for corner in CORNERS}
+    if len(netlists) != 1:
+        raise SystemExit(f"the step runs simulated different arrays: {sorted(netlists)}")
     for corner in CORNERS:
         path = root / "spec" / "step" / corner / "step.txt"
         if not path.is_file():
@@ -75,7 +94,7 @@ def step(root):
     axis.set_ylabel("IOUTP (mA)")
     axis.grid(alpha=0.3)
     axis.legend(fontsize=8)
-    _finish(figure, DOC / "step.png", "full-scale step up and down at pointer 0, schematic")
+    _finish(figure, DOC / "step.png", f"full-scale step up and down at pointer 0, {netlists.pop()}")
 
 
 # SPECTRUM
@@ -93,8 +112,8 @@ def spectrum(root):
         level = _spectrum_dbfs(data[:, 1])
         spur = np.max(np.delete(level, [0, int(np.argmax(level))]))
         if worst is None or spur > worst[0]:
-            worst = (spur, path.parent.name, data)
-    _, where, data = worst
+            worst = (spur, path.parent.name, data, path.parent)
+    _, where, data, folder = worst
     bins = np.arange(data.shape[0] // 2 + 1) / data.shape[0]
     figure, axes = plt.subplots(2, 1, figsize=(6, 4.2), sharex=True)
     for axis, column, label in ((axes[0], 1, "DEM on"), (axes[1], 2, "pointer frozen, worst pointer")):
@@ -104,7 +123,8 @@ def spectrum(root):
         axis.grid(alpha=0.3)
         axis.text(0.02, 0.9, label, transform=axis.transAxes, fontsize=8)
     axes[1].set_xlabel("frequency / fs")
-    _finish(figure, DOC / "spectrum.png", f"model output, 1843/4096 fs, 4096 samples, worst run ({where})")
+    _finish(figure, DOC / "spectrum.png",
+            f"model output, 1843/4096 fs, 4096 samples, worst run ({where}), parameters from the {array_netlist(folder)}")
 
 
 def main(argv):

@@ -47,7 +47,22 @@ The drivers were resized for the drawn array's gate lanes, which carry 115 to 11
 
 ![unit array](doc/unit_array.png)
 
-The unit array is drawn by layout/unit_array.tcl (838 by 568 um, `make layout`): 64 units in a common-centroid placement with two units of every subarray in each quadrant, the half and quarter cells beside the centre, a ring of dummies, output buses of equal length per subarray, a VDDA mesh on metal4 and metal5 fed at the centre, and every GP and GN line in a shielded metal2 lane that runs the whole height of the array, so all 132 lines carry the same load (115.0 to 116.7 fF each in the capacitance-only extraction of commit afeba1b's drawing, `signoff extract signoff/caddis_nest.toml unit_array`); VBP and VBC come down from rails above the array on one feed per column, so no bias metal crosses a lane. The picture is made by layout/render_png.py.
+The unit array is drawn by layout/unit_array.tcl (`make layout`) as one cell in two parts, a source matrix and a switch row below it, and nothing that switches enters the matrix.
+
+- The source matrix (700 by 444 um) holds every source segment in one n-well with a ring of dummy segments. Each unit is four segments side by side in one tile row, and every unit column holds one unit of every subarray, with two units of every subarray in each quadrant, placed point-symmetric about the centre. The quarter cell is one segment at the matrix's centre and the half cell two segments beside it, and the script stops unless every subarray, every ULSB pair and both LSB cells have their centroid on the centre. VDDA is a metal4 and metal5 mesh fed at the centre, and VBP runs under every tile row.
+- Each element's drains leave the matrix on one metal2 line of its own, straight down to its cascode.
+- The switch row (660 by 30 um) holds the 66 cascodes and switch pairs at a 10 um pitch, each directly above its own driver. Each eighth of the row holds one unit of every subarray, the sequence is mirrored about the centre with the half and quarter cells in the middle, and every subarray has the same bus length to the centre tap of IOUTP and IOUTN. Each pair is drawn mirror-symmetric about its common node.
+
+Extracted loads of the drawing, capacitance only (`signoff extract signoff/caddis_nest.toml unit_array` of commit f789efa's drawing, every capacitor on the net summed):
+
+| line | least | largest | budget |
+|---|---|---|---|
+| source line, wiring | 36.5 fF (quarter cell) | 87.0 fF (a unit of the top row) | 100 fF |
+| GP or GN, drawn part without the switch gate | 0.74 fF | 0.91 fF | 15 fF with the gate and the 10 um route below |
+| IOUTP | 270 fF | | 500 fF |
+| IOUTN | 245 fF | | 500 fF |
+
+IOUTP carries 25 fF more than IOUTN, because its bus runs beside the cascodes. The picture is made by layout/render_png.py.
 
 ## Set-up
 
