@@ -16,32 +16,42 @@ caddis-nest is an 8-bit, 100 MS/s current-steering transmit DAC hard macro in SK
 
 ## Results
 
-Every figure below comes from the `signoff run` of signoff/caddis_nest.toml and signoff/unit_array.toml on commit afeba1b, and is the worst over the corners and seeds that its row names. The DAC's rows are judged with the drawn unit array extracted with capacitance only, and the drivers, clock tree and bias generator as schematic netlists with the wire plan of the floorplan. Power is over its limit on the drawn array and is listed in signoff/pending. The model's rows take the model's parameters from the same runs. The datasheet (doc/datasheet.md) gives every figure with its least, typical and greatest value.
+Every figure below comes from the `.ci/run` of commit 7a55eef in a fresh clone (its `signoff run` of signoff/caddis_nest.toml and signoff/unit_array.toml), and is the worst over the corners and seeds that its row names. The DAC's rows are judged with the drawn unit array, source matrix and switch row, extracted with capacitance only, and the drivers, clock tree and bias generator as schematic netlists with the wire plan of the floorplan. The model's rows take the model's parameters from the same runs. The datasheet (doc/datasheet.md) gives every figure with its least, typical and greatest value.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| DNL, pointer frozen, 5 seeds a corner | at most 0.5 LSB | 0.049 LSB | ss_cold seed 5 | met on the extracted array |
-| INL, endpoint line, 5 seeds a corner | at most 0.8 LSB | 0.047 LSB | ss_cold seed 3 | met on the extracted array |
-| output noise at 10 MHz, code 128, 5 seeds a corner (.noise estimate in RSS with the DEM redraw noise) | at most 50 pA/rtHz | 26.5 pA/rtHz | ss_cold seed 3 | met on the extracted array |
-| full-scale step settling to 0.5 LSB | at most 4.0 ns | 2.84 ns | ss_cold | met on the extracted array |
+| DNL, pointer frozen, 5 seeds a corner | at most 0.5 LSB | 0.054 LSB | ss_cold seed 1 | met on the extracted array |
+| INL, endpoint line, 5 seeds a corner | at most 0.8 LSB | 0.052 LSB | ss_cold seed 1 | met on the extracted array |
+| output noise at 10 MHz, code 128, 5 seeds a corner (.noise estimate in RSS with the DEM redraw noise) | at most 50 pA/rtHz | 28.3 pA/rtHz | ss_cold seed 3 | met on the extracted array |
+| full-scale step settling to 0.5 LSB | at most 4.0 ns | 1.44 ns | ss_cold | met on the extracted array |
 | tester reconstruction, 5 seeds | at most 0.05 LSB | 0.00013 LSB | tt seed 2 | met on the extracted array |
 | SFDR, DEM on, 3 seeds a corner | at least 56 dBc | 66.9 dBc | ss_cold seed 3 | met by the model |
 | SFDR stretch | at least 62 dBc | 66.9 dBc | ss_cold seed 3 | met by the model |
-| DEM gain (stretch) | at least 6 dB | -0.02 dB | ff_hot seed 3 | missed by the model, out of reach (signoff/pending) |
-| power, DEM on, full-scale sine | at most 10 mW | 12.2 mW | tt | missed on the extracted array (signoff/pending) |
-| model against the transistors, every tested code | at most 0.15 LSB | 0.0020 LSB | ss_cold seed 1 | met |
-| sine error against the best-fit line, whole circuit with the encoder | at most 1 LSB | 0.012 LSB | ss_cold | met on the extracted array |
+| DEM gain (stretch) | at least 6 dB | -0.05 dB | ss_cold seed 3 | missed by the model, out of reach (signoff/pending) |
+| power, DEM on, full-scale sine | at most 10 mW | 5.11 mW | tt | met on the extracted array |
+| model against the transistors, every tested code | at most 0.15 LSB | 0.0016 LSB | ss_cold seed 1 | met |
+| sine error against the best-fit line, whole circuit with the encoder | at most 1 LSB | 0.0027 LSB | ss_cold | met on the extracted array |
 | encoder's self-checking bench and reset test | 0 failures, 0 unknowns | 0 of 78 868 checks, 0 | | met |
 | encoder flow: routing violations, slack slow and fast | 0, at least 0 ns | 0, 0.365 ns, 0.217 ns | | met |
-| systematic INL of the drawn array alone, nominal devices | at most 0.8 LSB | 0.013 LSB | ff_hot | met on the extracted array (resistance included) |
+| systematic INL of the drawn array alone, nominal devices | at most 0.8 LSB | 0.0030 LSB | ss_cold | met on the extracted array (resistance included) |
 
-The noise splits into a thermal part of 9.5 to 10.7 pA/rtHz (the worse output, every corner) and a redraw part of up to 24.7 pA/rtHz over the 15 seeds, from each seed's own subarray currents. With the unit sigma measured in each run (up to 0.125 %), the part that 99 % of parts stay under gives at most 40.2 pA/rtHz in RSS with the thermal part (goal at most 47.9 pA/rtHz). The redraw noise of the drawn array's IR drop is 0.14 to 0.18 pA/rtHz (extracted array alone). The redraw noise of the switching times, from the model with measured delays and equal currents, is 3.2 to 5.7 pA/rtHz at nominal devices and 4.9 to 17.9 pA/rtHz over the nine seeded runs (goal at most 10, unmet and listed in signoff/pending). With every term at its worst, from different runs, the RSS is 32.4 pA/rtHz, under the limit of 50.
+Power at the three corners, sine bench with DEM on (same run, extracted array):
 
-The project's own figures, with goals, worst over the three corners: full scale 1.946 to 1.992 mA (goal 1.892 to 2.092 mA), least Vds - Vdsat 200.4 mV at nominal tt and 146.1 mV over the seeds (goal at least 100 mV), VBP kick 0.024 mV (goal at most 0.05 mV), common-node swing 29.9 mV (goal at most 50 mV), pair current 86.6 % (goal at least 90 %, unmet and listed in signoff/pending), skew between the subarrays' mean switching times 0.30 ps (goal at most 7 ps) and between a pair's turn-on and turn-off 0.74 ps (goal at most 3 ps). Every ramp, tester and noise run converged without gmin or source stepping (op_aids 0 in all 41 runs). The drawn array alone gives a source supply spread of 0.019 mV (goal at most 0.3 mV) and a spread of the subarray means of 0.0014 mV (goal at most 0.025 mV).
+| corner | VDDA | VDDD | total |
+|---|---|---|---|
+| tt, 1.8 V, 27 C | 3.68 mW | 1.43 mW | 5.11 mW |
+| ss_cold, 1.7 V, -40 C | 3.43 mW | 1.26 mW | 4.69 mW |
+| ff_hot, 1.9 V, 85 C | 3.91 mW | 1.78 mW | 5.70 mW |
+
+The power at tt is inside the plan's budget of 7 mW (a goal), against 12.2 mW on the first drawing, whose gate lines ran the whole height of the array.
+
+The noise splits into a thermal part of 9.4 to 10.8 pA/rtHz (the worse output, every corner) and a redraw part of up to 26.6 pA/rtHz over the 15 seeds, from each seed's own subarray currents. With the unit sigma measured in each run (up to 0.138 %), the part that 99 % of parts stay under gives at most 43.7 pA/rtHz in RSS with the thermal part (goal at most 47.9 pA/rtHz). The redraw noise of the drawn array's IR drop is 0.48 to 0.59 pA/rtHz (extracted array alone, with resistance). The redraw noise of the switching times, from the model with measured delays and equal currents, is 0.6 to 4.0 pA/rtHz at nominal devices and 5.4 to 15.9 pA/rtHz over the nine seeded runs (goal at most 10, unmet at ss_cold and listed in signoff/pending). With every term at its worst, from different runs (10.8 thermal, 26.6 mismatch redraw, 0.59 IR, 15.9 skew), the RSS is 32.8 pA/rtHz, under the limit of 50.
+
+The project's own figures, with goals, worst over the three corners: full scale 1.946 to 1.992 mA (goal 1.892 to 2.092 mA), least Vds - Vdsat 200.4 mV at nominal tt and 141.0 mV over the seeds (goal at least 100 mV), VBP kick 0.0034 mV (goal at most 0.05 mV), common-node swing 26.6 mV (goal at most 50 mV), pair current 87.8 % (goal at least 90 %, unmet and listed in signoff/pending), skew between the subarrays' mean switching times 0.038 ps (goal at most 6 ps) and between a pair's turn-on and turn-off 1.13 ps (goal at most 3 ps). Every ramp, tester and noise run converged without gmin or source stepping (op_aids 0 in all 41 runs). The drawn array alone gives a source supply spread of 0.021 mV (goal at most 0.3 mV) and a spread of the subarray means of 0.0021 mV (goal at most 0.025 mV).
 
 The sine error at nominal devices does not include mismatch, because the sine bench runs without seeds; DEM then has nothing to average.
 
-The drivers were resized for the drawn array's gate lanes, which carry 115 to 117 fF each, and they draw about three times the current of the drivers sized for the schematic array, so the power of 4.81 mW on the schematic array (CI run of commit 015759b) is 12.2 mW on the drawn one. doc/design_notes.md records the six attempts at the drivers and the one at their power. The crossings of the specification's ranges are in doc/crossings.md, run on the schematic array before the lanes were drawn, and not yet run with the drawn array.
+The drivers were sized again for the switch row's gate lines (tests/cases/driver_line.sp): in the block deck they draw 0.23 to 0.26 pJ a transition at tt with their leaf, against the plan's 0.55 pJ, and separate the two gates at 5.6 to 6.6 mV/ps at ss_cold. doc/design_notes.md records the attempts. The crossings of the specification's ranges are in doc/crossings.md, run on the schematic array before the lanes were drawn, and not yet run on the source matrix and switch row.
 
 ## Layout
 
@@ -109,23 +119,24 @@ The kit is sky130A under `$PDK_ROOT` (default /opt/pdk). `make sim` and `make te
 
 ## Run time
 
-Wall time of each bench's runs in the CI run of commit 015759b, on the schematic array, with eight runs sharing the 8-core machine. Every run is one process on one thread, so this is close to its CPU time. Each whole-core ngspice run holds 2 to 3 GB, and the Makefile sets signoff's parallel runs from the cores and the free memory (3 GB a run).
+The whole of `.ci/run` of commit 7a55eef in a fresh clone with an empty HOME took 3001 s (50 minutes) on this 8-core machine, with five sign-off runs at once, and exited 0: caddis_nest SIGNOFF OPEN (spec 16 of 16, goals 12 of 14 with the two open goals in signoff/pending, faults 3 of 3), unit_array SIGNOFF PASS, 348 tests passed. That is over the aim of 30 minutes. The memory sampler of that run stopped at its first sample (a pipe without ngspice running ended it under `set -e`), so its peak memory and CPU total are not known; the sampler and the CPU count were mended after it.
 
-| bench | runs in `signoff run` | time per run |
-|---|---|---|
-| ramp | 18 (3 corners, nominal and 5 seeds) | 1.6 to 2.6 min, 2.1 on average |
-| noise | 18 (3 corners, nominal and 5 seeds) | 0.6 to 1.7 min, 1.0 on average |
-| step | 3 | 1.3 to 1.5 min |
-| tester | 5 (tt, 5 seeds) | about 2.0 min |
-| sine | 3 | 5.8 to 6.3 min |
-| model | 12 (3 corners, nominal and 3 seeds) | 2.4 to 4.2 min, 3.1 on average |
-| logic | 1 | 6 s |
-| flow | 1 (two threads) | 3.3 min |
-| unit array alone (signoff/unit_array.toml) | DRC, LVS, extraction with resistance, 3 bench runs, 1 fault | extraction 203 s, bench runs 210 s, fault 34 s |
+Time of each bench's runs in that CI run, from the run folders' file times, with five runs sharing the machine. Every run is one process on one thread, so this is close to its CPU time.
 
-With the drawn array extracted in the DAC the runs are longer: `signoff run signoff/caddis_nest.toml -j 6` on commit afeba1b took 45 minutes (219 CPU minutes), its three faults included, over the aim of 30 minutes for the whole of CI. The per-bench times of that run were not collected. Each whole-core run held up to 2.7 GB, and three step runs beside a ramp and a seeded noise bench exhausted the 23 GB of this machine once, so the Makefile's budget of 3 GB a run stands. The whole of `.ci/run` of commit a930a31 in a fresh clone with an empty HOME took 3303 s with seven runs at once and peaked at 20.1 GB, so CI is over its aim of 30 minutes by the extracted array's longer runs (the DAC's spec check alone took 2245 s and its faults 701 s).
+| bench | runs in `signoff run` | minutes per run | minutes in all |
+|---|---|---|---|
+| ramp | 18 (3 corners, 5 seeds, and nominal) | 1.9 to 2.8 | 41 |
+| noise | 18 | 1.1 to 1.9 | 27 |
+| step | 3 | 3.1 to 3.7 | 10 |
+| tester | 5 (tt, 5 seeds) | 2.5 to 2.8 | 13 |
+| sine | 3 | 7.4 to 8.1 | 23 |
+| model | 12 (3 corners, 3 seeds, and nominal) | 3.0 to 4.1 | 43 |
+| logic | 1 | 0.1 | 0.1 |
+| flow | 1 (two threads) | 2.9 | 3 |
+| faults | sine at tt, model at 3 corners, logic | | 714 s wall |
+| unit array alone (signoff/unit_array.toml) | DRC, LVS, extraction with resistance, 3 bench runs, 1 fault | | about 4 |
 
-The whole of `.ci/run` took 1708 s in a fresh clone of commit 015759b on this 8-core machine, inside the aim of 30 minutes. The DAC's benches took 1026 s of it, its three planted faults 333 s and the 343 tests 86 s, and the drawn array's configuration most of the rest. With eight runs at once the memory in use peaked at 24.1 GB, but other whole-core runs shared the machine at the time. The same `.ci/run` of commit 8af152b on an otherwise idle machine took 1619 s and peaked at 18.1 GB, and its largest single process held 2.3 GB, so the Makefile allows 3 GB a run, which still gives eight runs at once here. It has not been timed on 2 cores.
+The DAC's benches add up to about 160 CPU minutes and the faults to about 20. The largest whole-core run measured here is the step bench at ss_cold, 3.42 GB (`/usr/bin/time -v` on a copy of its deck), so the Makefile budgets 3.94 GB a run (that plus 15 %) and keeps 2 GiB of the machine free, which gives five runs at once on 23 GiB.
 
 ## Layout of the repository
 

@@ -19,9 +19,9 @@ caddis-nest is an 8-bit, 100 MS/s current-steering transmit DAC hard macro in SK
 | block | function |
 |---|---|
 | dem_encoder | LFSR draw of pointer and rotation, MSB rotator over the seven-subarray ring, one-hot ULSB subarray select, delay equaliser; registers on the falling CLK edge of a tree leaf |
-| clock_tree | inverter tree with one branch per column of the array (eight units, two of each of four subarrays) and one for the half and quarter cells, wire loads from the floorplan |
+| clock_tree | inverter tree with one branch per eighth of the switch row (eight units, one of each subarray) and one for the half and quarter cells, wire loads from the floorplan |
 | switch_driver | retiming latch, transparent while its clock is high, and an output stage whose low crossing keeps both switches conducting through a transition |
-| unit_array | 64 units of 31.25 uA (four pfet_01v8 segments of W = 35 um, L = 12 um), half and quarter cell, pfet_01v8_lvt cascode and switch pair; drawn in a common-centroid placement, every gate line in a shielded lane of the same length |
+| unit_array | 64 units of 31.25 uA (four pfet_01v8 segments of W = 35 um, L = 12 um), half and quarter cell, pfet_01v8_lvt cascode and switch pair; drawn as a common-centroid source matrix whose DC source lines run to a row of cascodes and switch pairs, each directly above its driver |
 | bias_gen | NMOS diode at IREF, NMOS sinks into a wide-swing cascode PMOS replica, cap_mim_m3_1 on VBP and VBC |
 
 ## Pins
@@ -56,31 +56,33 @@ The corners of the sign-off run are tt (1.8 V, 27 C), ss_cold (ss devices, 1.7 V
 
 ## Electrical characteristics
 
-Every figure comes from the `signoff run` of signoff/caddis_nest.toml and signoff/unit_array.toml on commit afeba1b, collected by doc/summary.py. Typical is tt with nominal devices, and min and max run over the three corners and, where a row has seeds, over the seeds. The DAC's figures are simulated with the drawn array extracted with capacitance only, and the drivers, clock tree, bias generator and wires as schematic netlists with the wire plan of the floorplan. The model's figures come from the real-number model with each run's measured element currents, delays and glitch charges.
+Every figure comes from the `signoff run` of signoff/caddis_nest.toml and signoff/unit_array.toml in the `.ci/run` of commit 7a55eef in a fresh clone, collected by doc/summary.py. Typical is tt with nominal devices, and min and max run over the three corners and, where a row has seeds, over the seeds. The DAC's figures are simulated with the drawn array (source matrix and switch row) extracted with capacitance only, and the drivers, clock tree, bias generator and wires as schematic netlists with the wire plan of the floorplan. The model's figures come from the real-number model with each run's measured element currents, delays and glitch charges.
 
 | parameter | conditions | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
 | resolution | | | 8 | | bit | |
 | full-scale current, IOUTP | code 255 less code 0, 15 seeded and 3 nominal runs | 1.946 | 1.974 | 1.992 | mA | extracted array |
-| DNL | pointer frozen, every code | | 0.012 | 0.049 | LSB | extracted array |
-| INL | endpoint line, pointer frozen | | 0.012 | 0.047 | LSB | extracted array |
-| INL of the drawn array alone | nominal extracted unit currents, pointer 0 | 0.012 | 0.013 | 0.013 | LSB | extracted array alone |
-| settling to 0.5 LSB | full-scale step, both edges and outputs | 2.60 | 2.65 | 2.84 | ns | extracted array |
-| subarray skew | spread of the eight subarrays' mean switching times | 0.23 | 0.29 | 0.30 | ps | extracted array |
-| edge skew | turn-on against turn-off delay of a pair | 0.35 | 0.35 | 0.74 | ps | extracted array |
-| common-node swing | full-scale step | 24.6 | 27.4 | 29.9 | mV | extracted array |
-| least pair current | full-scale step, against steady | 86.6 | 89.4 | | % | extracted array |
-| VBP kick | full-scale step | 0.022 | 0.023 | 0.024 | mV | extracted array |
-| least Vds - Vdsat | source, cascode, switch, bias sinks, code 128 | 146.1 | 200.4 | | mV | extracted array |
-| sine error | whole circuit with the encoder, DEM on, best-fit line | 0.011 | 0.011 | 0.012 | LSB | extracted array |
-| SFDR, DEM on | 1843/4096 fs, 4096 samples | 66.9 | 67.0 | 67.1 | dBc | model |
-| SFDR, pointer frozen | worst of the eight pointers | 66.9 | 67.0 | 67.1 | dBc | model |
-| DEM gain | SFDR with DEM on less frozen | -0.02 | -0.01 | 0.07 | dB | model |
-| model against transistors | every tested code, pointer 0 | 0.0007 | 0.0007 | 0.0020 | LSB | model and extracted array |
+| DNL | pointer frozen, every code | | 0.0012 | 0.054 | LSB | extracted array |
+| INL | endpoint line, pointer frozen | | 0.0014 | 0.052 | LSB | extracted array |
+| INL of the drawn array alone | nominal extracted unit currents, pointer 0 | 0.0024 | 0.0026 | 0.0030 | LSB | extracted array alone |
+| settling to 0.5 LSB | full-scale step, both edges and outputs | 1.21 | 1.28 | 1.44 | ns | extracted array |
+| subarray skew | spread of the eight subarrays' mean switching times | 0.026 | 0.038 | 0.038 | ps | extracted array |
+| edge skew | turn-on against turn-off delay of a pair | 0.28 | 0.53 | 1.13 | ps | extracted array |
+| common-node swing | full-scale step | 21.1 | 21.1 | 26.6 | mV | extracted array |
+| least pair current | full-scale step, against steady | 87.8 | 89.4 | | % | extracted array |
+| VBP kick | full-scale step | 0.0017 | 0.0019 | 0.0034 | mV | extracted array |
+| least Vds - Vdsat | source, cascode, switch, bias sinks, code 128 | 141.0 | 200.4 | | mV | extracted array |
+| sine error | whole circuit with the encoder, DEM on, best-fit line | 0.0020 | 0.0020 | 0.0027 | LSB | extracted array |
+| SFDR, DEM on | 1843/4096 fs, 4096 samples | 66.9 | 67.1 | 67.1 | dBc | model |
+| SFDR, pointer frozen | worst of the eight pointers | 67.0 | 67.1 | 67.1 | dBc | model |
+| DEM gain | SFDR with DEM on less frozen | -0.05 | 0.00 | 0.00 | dB | model |
+| model against transistors | every tested code, pointer 0 | 0.0007 | 0.0007 | 0.0016 | LSB | model and extracted array |
 | tester reconstruction | unit and LSB currents, tt, 5 seeds | 0.00013 | | 0.00013 | LSB | extracted array |
-| power | analog blocks and clock tree, DEM on, full-scale sine | 10.9 | 12.2 | 14.0 | mW | extracted array |
+| power | analog blocks and clock tree, DEM on, full-scale sine | 4.69 | 5.11 | 5.70 | mW | extracted array |
+| power from VDDA | array and bias | 3.43 | 3.68 | 3.91 | mW | extracted array |
+| power from VDDD | drivers and clock tree | 1.26 | 1.43 | 1.78 | mW | extracted array |
 
-The power at tt, 1.8 V, 27 C is the specification's condition. The drawn array's source supplies spread by 0.019 mV and its subarray means by 0.0014 mV at full scale (extracted with resistance).
+The power at tt, 1.8 V, 27 C is the specification's condition. The power at ss_cold and ff_hot is at 1.7 V and 1.9 V. The drawn array's source supplies spread by 0.021 mV and its subarray means by 0.0021 mV at full scale (extracted with resistance).
 
 The encoder passes its self-checking bench (0 failures in 78 868 checks) and its reset test (no unknown output), and the kit's stock flow routes it with no violation and 0.365 ns and 0.217 ns of worst slack at the slow and fast corners with a 5 % derate.
 
@@ -109,7 +111,7 @@ With FREEZE high the redraw parts are gone and the output noise is the thermal p
 
 ## Plots
 
-The plots are drawn by doc/plots.py from the run folders of the signoff run of commit afeba1b: DNL and INL of the worst seed (ramp bench, extracted array), the full-scale step at the three corners (step bench, extracted array), and the model's spectrum of a 1843/4096 fs sine in the run with the highest spur, with DEM on and at the worst frozen pointer. The layout picture is drawn by layout/render_png.py from the GDS of layout/unit_array.tcl.
+The plots are drawn by doc/plots.py from the run folders of the signoff run in the `.ci/run` of commit 7a55eef, and each title names the array that its run simulated: DNL and INL of the worst seed (ramp bench, extracted array), the full-scale step at the three corners (step bench, extracted array), and the model's spectrum of a 1843/4096 fs sine in the run with the highest spur, with DEM on and at the worst frozen pointer. The layout picture is drawn by layout/render_png.py from the GDS of layout/unit_array.tcl.
 
 ![DNL and INL](linearity.png)
 
@@ -121,8 +123,7 @@ The plots are drawn by doc/plots.py from the run folders of the signoff run of c
 
 ## Limitations
 
-- The power at tt is 12.2 mW against the limit of 10 mW (extracted array). The drivers sized for the 116 fF gate lanes draw about 90 uA each at one transition a clock, three times the drivers sized for the schematic array, and DEM switches about half the elements every clock. Smaller supply and detector devices in the drivers saved up to 17 % of their current in the block deck but cost 5 to 7 points of pair current (doc/design_notes.md).
-- The least pair current on a full-scale step is 86.6 to 89.5 % against the project's goal of 90 % (extracted array, quarter cell's turn-on edge).
-- The redraw noise of the switching times with mismatch reaches 17.9 pA/rtHz against a goal of 10 (ss_cold seed 3, model, signoff run of commit afeba1b), because the switch pair's effective delay moves 0.85 ps for every mV of threshold difference between its switches. The noise limit is still met with it in RSS.
-- The DEM gain is at most 0.07 dB (model, signoff run of commit afeba1b) against the stretch goal of 6 dB. The quantizer, not the mismatch, sets the SFDR at this matching, so DEM has no spur to remove.
-- At ff, -40 C, 1.9 V (a crossing of the specification's ranges, outside CI) the noise bench's first operating point stalls with the drivers' nodesets (`make crossings` on the schematic array before the lanes were drawn, doc/crossings.md). The crossings have not been run with the drawn array and its drivers.
+- The least pair current on a full-scale step is 87.8 to 89.4 % against the project's goal of 90 % (extracted array). Every cell dips at the same instant while the falling gate forms the turning-on switch's channel from the common node (doc/design_notes.md).
+- The redraw noise of the switching times with mismatch reaches 15.9 pA/rtHz against a goal of 10 (ss_cold seed 1, model). The switch-row drivers separate the gates about five times faster than the lane drivers did, and the spread left comes from the drivers' own small stages. The noise limit is still met with it in RSS.
+- The DEM gain is at most 0.005 dB (model) against the stretch goal of 6 dB. The quantizer, not the mismatch, sets the SFDR at this matching, so DEM has no spur to remove.
+- At ff, -40 C, 1.9 V (a crossing of the specification's ranges, outside CI) the noise bench's first operating point stalled with the drivers' nodesets (`make crossings` on the schematic array before the lanes were drawn, doc/crossings.md). The crossings have not been run on the source matrix and switch row.

@@ -267,9 +267,9 @@ The sizing took three recorded attempts, all in copies of the block deck with th
 The drawn source matrix and switch row replaced the lane drawing in every bench of the DAC's configuration, with the drivers of the section above and the wire plan redrawn for the row. The failures met on the way:
 
 - The step and noise benches refused the first extraction with "the switches of cell 0 share no common node". The pair is now drawn mirror-symmetric, and Magic named the IOUTN switch's common node its drain and IOUTN its source. caddis/probes.py now takes the terminal on IOUTP or IOUTN as the output whichever side the extraction calls the drain. BSIM4 reports the same channel current in either orientation (a two-device deck at tt gave 116.6 uA for both), so the skew transient's currents keep their sign.
-- The step bench stopped on its first time point ("Timestep too small", the drivers' NAND nodes named as the trouble) at ss_cold, and after other changes at tt and ff_hot, on the schematic and the drawn array alike, with every driver node at its rail in the operating point. Which corner failed moved with the time step of the start (a tstep of 1 ps instead of 10 ps cured ss_cold and not tt), with the end time, and with `.option rshunt=1e12`, so it was the solver, not the circuit. With KLU replaced by Sparse 1.3 the same tt deck ran through. The step bench now runs on Sparse with a tstep of 1 ps, and the transient benches (step, model skew, sine) keep 1 Tohm from every node to ground, which draws about 2 pA a node. The model skew transient and the sine stay on KLU, which started them at every corner tried.
+- The step bench stopped on its first time point ("Timestep too small", the drivers' NAND nodes named as the trouble) at ss_cold, and after other changes at tt and ff_hot, on the schematic and the drawn array alike, with every driver node at its rail in the operating point. Which corner failed moved with the time step of the start (a tstep of 1 ps instead of 10 ps cured ss_cold and not tt), with the end time, and with `.option rshunt=1e12`, so it was the solver, not the circuit. With KLU replaced by Sparse 1.3 the same tt deck ran through. The step bench now runs on Sparse with a tstep of 1 ps, and the transient benches (step, model skew, sine) keep 1 Tohm from every node to ground, which draws about 2 pA a node. The model skew transient and the sine stay on KLU, which started them at all three corners in the sign-off run of commit 7a55eef.
 - With the nodesets of the follower supplies GPE and GNE at VDDD, the step's operating points at tt fell into gmin and then source stepping (a 22-minute run), while ss_cold and ff_hot converged directly. Without them tt and ff_hot converge directly and ss_cold needs one round of true gmin stepping. The keepers hold both supplies at VDDD in DC at every corner, so the step bench now leaves them out. The ramp, tester and noise benches keep them, and converged directly at tt and ff_hot with them (op_aids 0).
-- The planted fault weak_clock_branch (one inverter in a branch that has four) no longer moves the model's skew noise, because each branch now serves one unit of every subarray and a late branch delays every subarray's mean alike. That is what the row order is for. The model fault is now early_clock_leaf: one leaf takes its input from the trunk net instead of its branch, so one unit switches about 90 ps early. On the schematic array it raised skew_noise_nominal from 2.7 to 14.6 pA/rtHz at tt and 18.7 at ss_cold (`signoff sim signoff/caddis_nest.toml model --corner tt,ss_cold --samples 0` on a patched copy). A leaf taken from the group arm, one level up, inverts that unit's clock, and the model bench refuses it (the element switches the wrong way), so that version moves no figure and was not kept.
+- The planted fault weak_clock_branch (one inverter in a branch that has four) no longer moves the model's skew noise, because each branch now serves one unit of every subarray and a late branch delays every subarray's mean alike. That is what the row order is for. The model fault is now early_clock_leaf: one leaf takes its input from the trunk net instead of its branch, so one unit switches about 90 ps early. On the schematic array it raised skew_noise_nominal from 2.7 to 14.6 pA/rtHz at tt and 18.7 at ss_cold (`signoff sim signoff/caddis_nest.toml model --corner tt,ss_cold --samples 0` on a patched copy). On the drawn array the sign-off run's fault check (`.ci/run` of commit 7a55eef) gave 14.4, 19.5 and 12.0 pA/rtHz at tt, ss_cold and ff_hot against 1.3, 4.0 and 0.6 without the fault. A leaf taken from the group arm, one level up, inverts that unit's clock, and the model bench refuses it (the element switches the wrong way), so that version moves no figure and was not kept.
 - The bus check of the first row order could only hold the subarrays' sums of signed offsets equal; the swap of neighbouring rows in the outer eighths (section "Source matrix and switch row") makes the bus lengths equal too.
 - Pair current on the switch row is 89.4 % at tt, 87.8 % at ss_cold and 89.1 % at ff_hot (`signoff sim signoff/caddis_nest.toml step --corner tt,ss_cold,ff_hot`, capacitance-only extraction, Sparse), against 90.3 to 93.7 % in the driver's block deck. A transient of the whole core at ss_cold that saved unit 0's cascode and switch currents, VBC and both outputs shows why: every cell dips at the same instant, while GP falls from 1.7 to 0.47 V in about 50 ps and the turning-on switch's channel forms from the common node (14 mV down), VBC moves by 0.06 mV only, and IOUTP first dips by 5.9 mV from the 65 falling gates before it rises. The block deck's single unit sees neither the output step nor that kick. The goal stays in signoff/pending. A slower fall of GP is the lever, and the block deck should carry a stand-in of the whole array's output step before it is tuned again.
 - The skew noise with mismatch is 6.5 to 9.0 pA/rtHz at tt, 11.0 to 15.9 at ss_cold and 5.4 to 6.9 at ff_hot over the nine seeded model runs on the switch row (`signoff sim signoff/caddis_nest.toml model --corner tt,ss_cold,ff_hot`), against 4.9 to 17.9 on the lane drivers. This is a fourth attempt at the goal. The gates now separate at 5.6 mV/ps at ss_cold instead of about 1.2, but the delay spread with mismatch is still 26 to 41 ps at ss_cold against 14 ps at nominal devices, so most of it now comes from the driver's own stages, which the block-deck sizing took down to 0.42 to 2 um. The driver draws 0.24 pJ a transition of the 0.55 pJ budget, so wider stages in the path from CK to the gates are the next attempt. The goal stays in signoff/pending.
