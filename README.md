@@ -119,7 +119,7 @@ The kit is sky130A under `$PDK_ROOT` (default /opt/pdk). `make sim` and `make te
 
 ## Run time
 
-The whole of `.ci/run` of commit 7a55eef in a fresh clone with an empty HOME took 3001 s (50 minutes) on this 8-core machine, with five sign-off runs at once, and exited 0: caddis_nest SIGNOFF OPEN (spec 16 of 16, goals 12 of 14 with the two open goals in signoff/pending, faults 3 of 3), unit_array SIGNOFF PASS, 348 tests passed. That is over the aim of 30 minutes. The memory sampler of that run stopped at its first sample (a pipe without ngspice running ended it under `set -e`), so its peak memory and CPU total are not known; the sampler and the CPU count were mended after it.
+The whole of `.ci/run` of commit 7a55eef in a fresh clone with an empty HOME took 3001 s (50 minutes) on this 8-core machine, with five sign-off runs at once, and exited 0: caddis_nest SIGNOFF OPEN (spec 16 of 16, goals 12 of 14 with the two open goals in signoff/pending, faults 3 of 3), unit_array SIGNOFF PASS, 348 tests passed. Its memory sampler stopped at its first sample (a pipe without ngspice running ended it under `set -e`). The `.ci/run` of commit 374cacc, with the sampler mended and the same figures, took 3477 s with the session's other work idle, used 222 CPU minutes of user time and 4 of system time in all, peaked at 14.2 GB of memory in use, and its largest ngspice process held 2.81 GB at a 5 s sample. Both runs are over the aim of 30 minutes and 180 CPU minutes.
 
 Time of each bench's runs in that CI run, from the run folders' file times, with five runs sharing the machine. Every run is one process on one thread, so this is close to its CPU time.
 
