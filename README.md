@@ -43,7 +43,7 @@ Power at the three corners, sine bench with DEM on (same run, extracted array):
 | ss_cold, 1.7 V, -40 C | 3.43 mW | 1.26 mW | 4.69 mW |
 | ff_hot, 1.9 V, 85 C | 3.91 mW | 1.78 mW | 5.70 mW |
 
-The power at tt is inside the plan's budget of 7 mW (a goal), against 12.2 mW on the first drawing, whose gate lines ran the whole height of the array.
+The power at tt is inside the plan's budget of 7 mW (a goal), against 12.2 mW on the first drawing (signoff run of commit afeba1b), whose gate lines ran the whole height of the array.
 
 The noise splits into a thermal part of 9.4 to 10.8 pA/rtHz (the worse output, every corner) and a redraw part of up to 26.6 pA/rtHz over the 15 seeds, from each seed's own subarray currents. With the unit sigma measured in each run (up to 0.138 %), the part that 99 % of parts stay under gives at most 43.7 pA/rtHz in RSS with the thermal part (goal at most 47.9 pA/rtHz). The redraw noise of the drawn array's IR drop is 0.48 to 0.59 pA/rtHz (extracted array alone, with resistance). The redraw noise of the switching times, from the model with measured delays and equal currents, is 0.6 to 4.0 pA/rtHz at nominal devices and 5.4 to 15.9 pA/rtHz over the nine seeded runs (goal at most 10, unmet at ss_cold and listed in signoff/pending). With every term at its worst, from different runs (10.8 thermal, 26.6 mismatch redraw, 0.59 IR, 15.9 skew), the RSS is 32.8 pA/rtHz, under the limit of 50.
 

@@ -88,26 +88,26 @@ The encoder passes its self-checking bench (0 failures in 78 868 checks) and its
 
 ## Noise
 
-The output noise at 10 MHz, code 128, DEM on, has four parts. The thermal part is the .noise estimate over |Zout| on the worse output. The mismatch redraw part is the noise that DEM makes of the subarrays' unequal currents, from the noise bench's own element sweep and, beside it, from the model with the tester-recovered currents of the same seed. The IR redraw part comes from the drawn array's nominal extracted subarray currents, and the skew redraw part from the model with the measured delays and equal currents. All in pA/rtHz, signoff run of commit afeba1b, extracted array.
+The output noise at 10 MHz, code 128, DEM on, has four parts. The thermal part is the .noise estimate over |Zout| on the worse output. The mismatch redraw part is the noise that DEM makes of the subarrays' unequal currents, from the noise bench's own element sweep and, beside it, from the model with the tester-recovered currents of the same seed. The IR redraw part comes from the drawn array's nominal extracted subarray currents, and the skew redraw part from the model with the measured delays and equal currents. All in pA/rtHz, `.ci/run` of commit 7a55eef, extracted array.
 
 | corner and seed | thermal | mismatch redraw, noise bench | mismatch redraw, model | IR redraw | skew redraw | RSS |
 |---|---|---|---|---|---|---|
-| tt nominal | 10.20 | 0.00 | 0.00 | 0.15 | 3.86 | 10.91 |
-| tt seed 1 | 10.20 | 16.61 | 16.51 | 0.15 | 11.25 | 22.50 |
-| tt seed 2 | 10.20 | 9.26 | 9.34 | 0.15 | 5.70 | 14.91 |
-| tt seed 3 | 10.19 | 22.03 | 22.00 | 0.15 | 13.29 | 27.67 |
-| ss_cold nominal | 9.49 | 0.01 | 0.00 | 0.18 | 3.21 | 10.01 |
-| ss_cold seed 1 | 9.49 | 18.82 | 18.63 | 0.18 | 15.04 | 25.89 |
-| ss_cold seed 2 | 9.48 | 10.28 | 10.41 | 0.18 | 8.01 | 16.12 |
-| ss_cold seed 3 | 9.48 | 24.71 | 24.66 | 0.18 | 17.94 | 31.97 |
-| ff_hot nominal | 10.72 | 0.00 | 0.00 | 0.14 | 5.73 | 12.16 |
-| ff_hot seed 1 | 10.72 | 15.28 | 15.22 | 0.14 | 9.95 | 21.15 |
-| ff_hot seed 2 | 10.72 | 8.60 | 8.65 | 0.14 | 4.91 | 14.59 |
-| ff_hot seed 3 | 10.71 | 20.34 | 20.32 | 0.14 | 11.07 | 25.52 |
+| tt nominal | 10.23 | 0.00 | 0.00 | 0.52 | 1.30 | 10.33 |
+| tt seed 1 | 10.23 | 19.29 | 19.24 | 0.52 | 9.02 | 23.63 |
+| tt seed 2 | 10.23 | 17.69 | 17.80 | 0.52 | 6.51 | 21.45 |
+| tt seed 3 | 10.23 | 23.60 | 23.61 | 0.52 | 8.44 | 27.07 |
+| ss_cold nominal | 9.52 | 0.01 | 0.00 | 0.59 | 4.03 | 10.36 |
+| ss_cold seed 1 | 9.52 | 22.70 | 22.61 | 0.59 | 15.89 | 29.30 |
+| ss_cold seed 2 | 9.52 | 20.02 | 20.22 | 0.59 | 11.00 | 24.75 |
+| ss_cold seed 3 | 9.51 | 26.61 | 26.64 | 0.59 | 15.47 | 32.22 |
+| ff_hot nominal | 10.76 | 0.00 | 0.00 | 0.48 | 0.64 | 10.79 |
+| ff_hot seed 1 | 10.76 | 17.38 | 17.35 | 0.48 | 6.93 | 21.59 |
+| ff_hot seed 2 | 10.76 | 16.27 | 16.35 | 0.48 | 5.40 | 20.25 |
+| ff_hot seed 3 | 10.75 | 21.73 | 21.75 | 0.48 | 6.92 | 25.22 |
 
-The bench's and the model's mismatch redraw agree within 1.3 % in every seed. The noise row itself runs five seeds a corner and is worst at ss_cold seed 3, with 26.46 pA/rtHz (9.48 thermal, 24.71 redraw), the same part as the model's seed 3. With every term at its worst, from different runs (10.72 thermal, 24.71 mismatch redraw, 0.18 IR, 17.94 skew), the RSS is 32.4 pA/rtHz, under the limit of 50. The part that 99 % of parts stay under at each run's measured unit sigma gives at most 40.2 pA/rtHz in RSS with the thermal part. The seeds draw other parts than in the schematic runs, because the extracted netlist lists its devices in another order.
+The bench's and the model's mismatch redraw agree within 1.0 % in every seed. The noise row itself runs five seeds a corner and is worst at ss_cold seed 3, with 28.26 pA/rtHz (9.51 thermal, 26.61 redraw), the same part as the model's seed 3. With every term at its worst, from different runs (10.76 thermal, 26.61 mismatch redraw, 0.59 IR, 15.89 skew), the RSS is 32.8 pA/rtHz, under the limit of 50.
 
-With FREEZE high the redraw parts are gone and the output noise is the thermal part alone, 9.5 to 10.7 pA/rtHz, while the mismatch then stays in place as static error (DNL and INL above) and SFDR is the frozen figure above. DEM on and frozen give the same SFDR within 0.04 dB at this matching, because the 8-bit quantizer's 67.4 dBc on this record bounds both.
+With FREEZE high the redraw parts are gone and the output noise is the thermal part alone, 9.5 to 10.8 pA/rtHz, while the mismatch then stays in place as static error (DNL and INL above) and SFDR is the frozen figure above. DEM on and frozen give the same SFDR within 0.06 dB at this matching, because the 8-bit quantizer's 67.4 dBc on this record bounds both.
 
 ## Plots
 
