@@ -20,10 +20,13 @@ LAYOUT_GDS := $(BUILD)/layout/unit_array.gds
 
 CONFIG := signoff/caddis_nest.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# the configurations of single blocks, which CI runs beside the DAC's
+SIDE_CONFIGS := $(filter-out $(CONFIG),$(CONFIGS))
 # PARALLEL RUNS
 # One a core, within the free memory less a 2 GiB reserve, at the largest whole-core
-# ngspice run's measured size plus 15 % (RUN_KB, README's run-time table).
-RUN_KB ?= 3940000
+# ngspice run's measured size plus 15 % (RUN_KB, README's run-time table). The reserve
+# also holds the side configurations' one run at a time (the array alone, under 1 GB).
+RUN_KB ?= 3390000
 RESERVE_KB := 2097152
 JOBS ?= $(shell awk -v cores=$$(nproc) -v run=$(RUN_KB) -v reserve=$(RESERVE_KB) '/^MemAvailable/ {jobs = int(($$2 - reserve) / run); if (jobs > cores) jobs = cores; if (jobs < 1) jobs = 1; print jobs}' /proc/meminfo)
 BENCH ?= sine
@@ -68,10 +71,20 @@ $(LAYOUT_GDS): layout/unit_array.tcl xschem/unit_cell.sch xschem/half_cell.sch x
 deps:
 	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
+# The DAC's configuration runs JOBS at once. The tests, and the single blocks' configurations
+# one run at a time, run beside it; their logs follow the DAC's report, and any failure fails
+# the target.
 test: deps all
-	python3 -m pytest -q tests
-	@echo "signoff runs $(JOBS) at once"
-	for config in $(CONFIGS); do signoff run -j $(JOBS) $$config || exit 1; done
+	@echo "signoff runs $(JOBS) at once, and beside it the tests and the single blocks one run at a time"
+	@python3 -m pytest -q tests > $(BUILD)/tests.log 2>&1 & tests=$$!; \
+	( for config in $(SIDE_CONFIGS); do signoff run -j 1 $$config || exit 1; done ) \
+	  > $(BUILD)/side_configs.log 2>&1 & side=$$!; \
+	signoff run -j $(JOBS) $(CONFIG); main=$$?; \
+	wait $$tests; tests_status=$$?; \
+	wait $$side; side_status=$$?; \
+	echo "== tests =="; cat $(BUILD)/tests.log; \
+	echo "== single blocks =="; cat $(BUILD)/side_configs.log; \
+	test $$tests_status -eq 0 && test $$main -eq 0 && test $$side_status -eq 0
 
 sim: deps all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)

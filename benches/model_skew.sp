@@ -17,15 +17,15 @@ rclk CLKS CLK 50
 
 * CONTROL PINS
 * Reset holds code 0 at the operating point and ends before the first falling edge. Code 255
-* at pointer 0 is registered at 15 ns and code 0 at 25 ns, then code 255 at pointer 4 at 35 ns
-* and code 0 at 45 ns, so every control but unit 7 of subarray 0 (of subarray 4) turns on at
-* the rising edge at 20 ns (40 ns) and off at the one at 30 ns (50 ns).
+* at pointer 0 is registered at 5 ns and code 0 at 15 ns, then code 255 at pointer 4 at 25 ns
+* and code 0 at 35 ns, so every control but unit 7 of subarray 0 (of subarray 4) turns on at
+* the rising edge at 10 ns (30 ns) and off at the one at 20 ns (40 ns).
 vrst RSTS 0 pwl(0 0 2n 0 2.1n {vddd})
 rrst RSTS RST_N 50
-vcode CODES 0 pwl(0 0 10n 0 10.1n {vddd} 20n {vddd} 20.1n 0 30n 0 30.1n {vddd} 40n {vddd} 40.1n 0)
+vcode CODES 0 pwl(0 0 3n 0 3.1n {vddd} 10n {vddd} 10.1n 0 20n 0 20.1n {vddd} 30n {vddd} 30.1n 0)
 rcode CODES CODE 50
 ccode CODE 0 5f
-vpointer POINTERS 0 pwl(0 0 30n 0 30.1n {vddd})
+vpointer POINTERS 0 pwl(0 0 20n 0 20.1n {vddd})
 rpointer POINTERS PTR2 50
 cpointer PTR2 0 5f
 vfreeze FREEZE 0 {vddd}
@@ -134,8 +134,11 @@ set xtrtol=7
 
 save v(CLK)
 * ARRAY SAVES
-* tstep 1p, as in the step bench, whose first time step failed at ss_cold with 10p
-tran 1p 60n 0 50p
+* tstep 1p, as in the step bench, whose first time step failed at ss_cold with 10p. The
+* edges set their own steps; the largest step only spans the settled part of each period,
+* and 200 ps instead of 50 ps moved no delay by more than 0.36 ps and no glitch charge by
+* more than 5 aC at tt (doc/design_notes.md).
+tran 1p 50n 0 200p
 * ARRAY PROBES
 .endc
 .end

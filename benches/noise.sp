@@ -1,5 +1,12 @@
 * caddis-nest noise: operating point, each element's current and output noise at 10 MHz, code 128
 * Sparse 1.3, because KLU breaks .noise
+
+* Device bypass: a transistor whose terminal voltages moved less than the tolerances keeps
+* its last evaluation, and most of the 2500 driver transistors do not move between
+* iterations. The ramp's currents agree with a run without it to 1e-7 LSB
+* (doc/design_notes.md). Static decks only: in a transient it moved glitch charges.
+.option bypass=1
+
 .include "$ROOT/spice/caddis_nest.spice"
 .include "$ROOT/spice/clock_tree.spice"
 .include "$ROOT/benches/frozen_decoder.spice"
@@ -20,11 +27,13 @@ izn 0 IOUTN dc 0 ac 1
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-op
-
-* OPERATING POINT
-let vbc = v(xdut.vbc)
-echo "vbc_v = $&vbc"
+* OUTPUT NOISE OF IOUTP
+* Each test current sits on its output, so inoise_spectrum is the output noise
+* voltage over |Zout|, the noise current that the converter drives into its load. The
+* analysis solves the operating point first, and the devices keep it for the probes below,
+* so no separate op is run: each operating point spends most of its time on the nodesets.
+noise v(IOUTP) izp lin 1 10meg 10meg
+wrdata noise_current_p.txt inoise_spectrum onoise_spectrum
 
 * STACK AND BIAS DEVICES
 * |Vds|, |Vdsat| and |Id| of every array device and of the bias devices. The array's lines
@@ -69,11 +78,7 @@ let element = vector(66)
 let current = const.element_current
 wrdata noise_elements.txt current
 
-* OUTPUT NOISE
-* Each test current sits on its output, so inoise_spectrum is the output noise
-* voltage over |Zout|, the noise current that the converter drives into its load.
-noise v(IOUTP) izp lin 1 10meg 10meg
-wrdata noise_current_p.txt inoise_spectrum onoise_spectrum
+* OUTPUT NOISE OF IOUTN
 noise v(IOUTN) izn lin 1 10meg 10meg
 wrdata noise_current_n.txt inoise_spectrum onoise_spectrum
 

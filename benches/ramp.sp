@@ -2,6 +2,12 @@
 * KLU, because Sparse 1.3 spends most of the run factoring a matrix of this size
 .option klu
 
+* Device bypass: a transistor whose terminal voltages moved less than the tolerances keeps
+* its last evaluation, and most of the 2500 driver transistors do not move between
+* iterations. The ramp's currents agree with a run without it to 1e-7 LSB
+* (doc/design_notes.md). Static decks only: in a transient it moved glitch charges.
+.option bypass=1
+
 .include "$ROOT/spice/caddis_nest.spice"
 .include "$ROOT/spice/clock_tree.spice"
 .include "$ROOT/benches/frozen_decoder.spice"

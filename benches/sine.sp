@@ -17,8 +17,8 @@ vclk CLKS 0 pulse({vddd} 0 10n 100p 100p 4.9n 10n)
 rclk CLKS CLK 50
 
 * CONTROL PINS
-* eight falling edges in reset, DEM on
-vrst RSTS 0 pwl(0 0 85n 0 85.1n {vddd})
+* three falling edges in reset, DEM on
+vrst RSTS 0 pwl(0 0 35n 0 35.1n {vddd})
 rrst RSTS RST_N 50
 vfreeze FREEZE 0 0
 vptr2 PTR2 0 0
@@ -128,7 +128,9 @@ set wr_vecnames
 * the analog core; keep the analog default
 set xtrtol=7
 save v(CLK) i(vmp) i(vmn) i(vdda) i(vddd) v(VDDA) v(VDDD)
-tran 20p 420n 0 100p
+* Steps of up to 500 ps only span the settled end of each period; against 100 ps the error
+* and the power at tt moved by less than 0.02 % (doc/design_notes.md).
+tran 20p 210n 0 500p
 wrdata sine.txt v(clk) i(vmp) i(vmn) i(vdda) i(vddd) v(vdda) v(vddd)
 .endc
 .end

@@ -195,16 +195,6 @@ set wr_vecnames
 * the analog core; keep the analog default
 set xtrtol=7
 
-* START
-* DC outputs of code 0 from an operating point with the latches transparent, where reset
-* holds the encoder
-op
-let rail = v(vddd)
-set supply = "$&rail"
-let p0 = i(vmp)
-let n0 = i(vmn)
-set opplot = $curplot
-
 * STEP
 * the array-side gates of every pair, for the switching times
 set gates = ( )
@@ -218,6 +208,16 @@ save v(CLK) i(vmp) i(vmn) v(xdut.vbp) v(vddd) $gates
 * The first time step follows tstep: at ss_cold a 10p tstep failed on the first step
 * with the switch-row drivers, so tstep is 1p and only the maximum step sets the grid.
 tran 1p 60n 0 50p
+
+* START
+* The transient's first point is its operating point, code 0 with the latches transparent
+* and the encoder held in reset, so it gives the DC outputs of code 0.
+let rail = v(vddd)[0]
+set supply = "$&rail"
+let p0 = i(vmp)[0]
+let n0 = i(vmn)[0]
+set opplot = $curplot
+
 let vbp = v(xdut.vbp)
 let vddd = v(vddd)
 * ARRAY PROBES

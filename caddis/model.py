@@ -452,3 +452,38 @@ def redraw_noise(currents, on_delay, off_delay, on_charge_p, on_charge_n, off_ch
 def closed_form_noise(currents, timing, code=128, period=PERIOD_S, frequency=dem.NOISE_HZ):
     """redraw_noise of the worse output, the delays and charges given as write_params keywords."""
     return max(redraw_noise(currents, code=code, period=period, frequency=frequency, **timing))
+
+
+# GLITCH IMPULSE
+
+LOAD_OHM = 50.0
+
+
+def glitch_impulse(currents, timing, start, end, pointer=0, load=LOAD_OHM):
+    """Net glitch area in V s of a code change at a frozen pointer: IOUTP, IOUTN and IOUTP - IOUTN.
+
+    Each element that switches adds its glitch charge and the area between its own step and
+    an ideal step at the current-weighted mean delay of the switching elements, so a delay
+    common to all of them adds nothing. The elements add as if alone.
+    """
+    currents = _vector("currents", currents)
+    timing = {name: _vector(name, timing[name]) for name in FIELDS[1:]}
+    for code in (start, end):
+        if code != int(code) or not 0 <= code < 256:
+            raise MeasureError(f"code {code} out of range")
+    before = controls(int(start), pointer, 0)
+    after = controls(int(end), pointer, 0)
+    rising = (before == 0) & (after == 1)
+    falling = (before == 1) & (after == 0)
+    if not (rising.any() or falling.any()):
+        raise MeasureError(f"codes {start} and {end} switch no element")
+
+    delays = np.concatenate((timing["on_delay"][rising], timing["off_delay"][falling]))
+    weights = np.concatenate((currents[rising], currents[falling]))
+    reference = float(np.sum(weights * delays) / np.sum(weights))
+    late_on = np.sum(currents[rising] * (timing["on_delay"][rising] - reference))
+    late_off = np.sum(currents[falling] * (timing["off_delay"][falling] - reference))
+
+    area_p = late_off - late_on + np.sum(timing["on_charge_p"][rising]) + np.sum(timing["off_charge_p"][falling])
+    area_n = late_on - late_off + np.sum(timing["on_charge_n"][rising]) + np.sum(timing["off_charge_n"][falling])
+    return load * area_p, load * area_n, load * (area_p - area_n)

@@ -15,12 +15,13 @@ from .spicedata import read_wrdata
 
 PERIOD = 10e-9
 ELEMENTS = 66
-SKEW_EDGES = ((20e-9, True), (30e-9, False), (40e-9, True), (50e-9, False))
+SKEW_EDGES = ((10e-9, True), (20e-9, False), (30e-9, True), (40e-9, False))
 AGREEMENT_CODES = [4 * k + 3 for k in range(64)]
 SINE_BIN = 1843
 RECORD = 4096
 HOLD_SAMPLES = 8192
 SETTLE_SAMPLES = 8
+CARRY = (127, 128)
 
 
 # STATIC PART
@@ -181,6 +182,13 @@ def figures(folder, currents, timing, transistor_p, transistor_n):
     equal_p, equal_n = equal_p[SETTLE_SAMPLES:], equal_n[SETTLE_SAMPLES:]
     values["skew_noise_pa"] = max(model.noise_density(equal_p), model.noise_density(equal_n)) * 1e12
     values["skew_noise_closed_pa"] = model.closed_form_noise(nominal_currents(currents), timing) * 1e12
+
+    # MID-SCALE CARRY
+    # code 127 to 128 and back at frozen pointer 0, from the measured delays and charges
+    for name, (start, end) in (("up", CARRY), ("down", CARRY[::-1])):
+        impulses = model.glitch_impulse(currents, timing, start, end)
+        for output, impulse in zip(("p", "n", "diff"), impulses):
+            values[f"glitch_{name}_{output}_pvs"] = impulse * 1e12
     return values
 
 

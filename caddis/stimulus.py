@@ -5,17 +5,21 @@ Run from the repository root: python3 -m caddis.stimulus
 import numpy as np
 
 PERIOD_NS = 10.0
-RESET_CYCLES = 8
-SAMPLES = 32
-CYCLES_IN_RECORD = 15
+RESET_CYCLES = 3
+# The first 16 samples of a 15/32 fs sine, near Nyquist so that most controls toggle every
+# clock, as in the power row's full-scale sine. The error is taken against a best-fit line
+# over the codes, so the record need not hold whole sine periods.
+SAMPLES = 16
+CYCLES = 15
+CYCLE_SAMPLES = 32
 EDGE_NS = 0.1
-FIRST_CHANGE_NS = 85.0     # rising CLK edge after the eighth falling edge
+FIRST_CHANGE_NS = 35.0     # rising CLK edge after the third falling edge
 LATENCY_EDGES = 1          # dem_encoder registers once, on the falling edge
 
 
 def codes():
     n = np.arange(SAMPLES)
-    return np.rint(127.5 + 127.5 * np.sin(2 * np.pi * CYCLES_IN_RECORD * n / SAMPLES)).astype(int)
+    return np.rint(127.5 + 127.5 * np.sin(2 * np.pi * CYCLES * n / CYCLE_SAMPLES)).astype(int)
 
 
 def bit_waveform(bit, sequence):

@@ -68,6 +68,14 @@ def test_unit_sigma_and_sums():
     assert dem.subarray_sums(elements)[1] == pytest.approx(sum(range(8, 16)) * 1e-6)
 
 
+def test_unit_sigma_is_the_sample_sigma():
+    # 64 units at +-a about their mean: the sample variance is 64 a^2 / 63
+    units = np.full(64, UNIT)
+    units[::2] += 0.1e-6
+    units[1::2] -= 0.1e-6
+    assert dem.unit_sigma(units) == pytest.approx(0.1e-6 * np.sqrt(64 / 63) / UNIT, rel=1e-9)
+
+
 def test_lfsr_covers_every_pair():
     pointers, rotations = dem.lfsr_draws(2000)
     assert set(pointers) == set(range(8))

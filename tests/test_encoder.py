@@ -3,8 +3,6 @@ import shutil
 import subprocess
 from pathlib import Path
 
-import pytest
-
 ROOT = Path(__file__).resolve().parents[1]
 RTL = sorted(str(path) for path in (ROOT / "rtl").glob("dem_*.sv"))
 
@@ -26,9 +24,8 @@ def test_encoder_self_check_in_icarus(tmp_path):
 
 
 def test_encoder_through_d_cosim():
-    library = ROOT / "build/dem_encoder_cosim.so"
-    if not library.exists():
-        pytest.fail("build/dem_encoder_cosim.so is missing: run make cosim")
+    # the deck loads build/dem_encoder_cosim.so, which a fresh clone has not built yet
+    subprocess.run(["make", "-C", str(ROOT), "cosim"], check=True)
     run = subprocess.run(["ngspice", "-b", "tests/cases/encoder_cosim.sp"], cwd=ROOT,
                          capture_output=True, text=True, timeout=300)
     passed, failed = _closing_counts(run.stdout)

@@ -378,6 +378,19 @@ def test_noise_density_of_a_moving_average(sign):
     assert model.noise_density(samples) == pytest.approx(expected, rel=0.03)
 
 
+@pytest.mark.parametrize("delay", [2, 3, 4, 5])
+def test_noise_density_sums_every_lag_up_to_the_last(delay):
+    # x_n + b x_(n-d) adds 2 b cos(2 pi d f / fs), which the default four lags hold up to d = 4
+    white = np.random.default_rng(10 + delay).standard_normal((1 << 16) + delay)
+    b = 0.5
+    samples = white[delay:] + b * white[:-delay]
+    spectrum = 1 + b * b
+    if delay <= 4:
+        spectrum += 2 * b * math.cos(0.2 * math.pi * delay)
+    expected = math.sqrt(2 * spectrum / dem.FS_HZ) * np.sinc(0.1)
+    assert model.noise_density(samples) == pytest.approx(expected, rel=0.03)
+
+
 def test_noise_density_refuses_bad_records():
     samples = np.random.default_rng(1).standard_normal(4096)
     with pytest.raises(MeasureError):

@@ -25,14 +25,14 @@ def _glitch(time, at, charge, width=60e-12):
 
 
 def _records(on_delay, off_delay, charge_p, charge_n, held=(7, 39)):
-    """Every element on at 20 and 40 ns and off at 30 and 50 ns, as the skew deck switches them,
-    element held[0] only at pointer 4 (40 and 50 ns) and held[1] only at pointer 0."""
-    time = np.arange(0, 60e-9 + STEP / 2, STEP)
+    """Every element on at 10 and 30 ns and off at 20 and 40 ns, as the skew deck switches them,
+    element held[0] only at pointer 4 (30 and 40 ns) and held[1] only at pointer 0."""
+    time = np.arange(0, 50e-9 + STEP / 2, STEP)
     count = len(on_delay)
     currents_p = np.zeros((count, time.size))
     currents_n = np.zeros((count, time.size))
     for element in range(count):
-        edges = ((20e-9, 30e-9), (40e-9, 50e-9))
+        edges = ((10e-9, 20e-9), (30e-9, 40e-9))
         if element == held[0]:
             edges = edges[1:]
         elif element == held[1]:

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from caddis import post, stimulus
+from caddis import dem, post, stimulus
 from caddis.measure import LSB_A, MeasureError
 
 
@@ -88,6 +88,24 @@ def test_noise_percentile_part_uses_the_measured_sigma(tmp_path, capsys):
     assert figures["unit_sigma_pct"] == pytest.approx(0.2, rel=0.02)
     # 0.2 % gives about 63 pA/rtHz at the 99th percentile
     assert 55 < figures["noise_p99_pa"] < 70
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_noise_percentile_figure_by_hand(tmp_path, capsys, swap):
+    quiet, loud = 0.5e-9, 4e-9      # 10 and 80 pA/rtHz over 50 ohm
+    thermal_p, thermal_n = (loud, quiet) if swap else (quiet, loud)
+    _noise_files(tmp_path, [(0.4, 0.2, 31e-6)], thermal_p=thermal_p, thermal_n=thermal_n)
+    units = UNIT * (1 + 0.002 * np.random.default_rng(12).standard_normal(64))
+    own = np.concatenate((units, [UNIT / 4, UNIT / 2]))
+    _write(tmp_path / "noise_elements.txt", ["element", "current"], [np.arange(66), own])
+    post.noise(tmp_path)
+    figures = _figures(capsys.readouterr().out)
+
+    # sample sigma and mean of the 64 units only, with the louder output's thermal part
+    sigma = np.std(units, ddof=1) / np.mean(units)
+    part = dem.percentile_noise(sigma, np.mean(units))
+    assert figures["unit_sigma_pct"] == pytest.approx(100 * sigma, rel=2e-5)
+    assert figures["noise_p99_pa"] == pytest.approx(np.hypot(80e-12, part) * 1e12, rel=2e-5)
 
 
 @pytest.mark.parametrize("missing", ["noise_current_p.txt", "noise_current_n.txt", "noise_elements.txt"])

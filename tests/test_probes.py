@@ -1,3 +1,4 @@
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -41,6 +42,8 @@ def _extracted(swap_drains=None, drop_cascode=None, reverse_gn=False):
 
 
 def _schematic():
+    # the leaf netlists come from xschem, and a fresh clone has none yet
+    subprocess.run(["make", "-C", str(ROOT), "netlists"], check=True)
     text = "".join((ROOT / "build" / "netlist" / f"{cell}.spice").read_text()
                    for cell in ("unit_cell", "half_cell", "quarter_cell"))
     return text + (ROOT / "spice" / "unit_array.spice").read_text()

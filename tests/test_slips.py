@@ -29,6 +29,17 @@ CATCHERS = {
     "worst_error_signed": ("test_tester.py", "test_post_static.py"),
     "step_worst_settle_as_best": ("test_step.py",),
     "step_swapped_final_values": ("test_step.py",),
+    "skew_noise_reset_kept": ("test_model_figures.py",),
+    "skew_noise_better_output": ("test_model_figures.py",),
+    "agreement_mean": ("test_model_figures.py",),
+    "agreement_switching_clock": ("test_model_figures.py",),
+    "dem_noise_reset_kept": ("test_model_figures.py",),
+    "p99_ioutp_thermal": ("test_post.py",),
+    "p99_mean_of_all_elements": ("test_post.py",),
+    "unit_sigma_population": ("test_dem.py", "test_post.py"),
+    "noise_density_last_lag": ("test_model.py",),
+    "glitch_reference_unweighted": ("test_glitch.py",),
+    "glitch_turn_on_sign": ("test_glitch.py",),
 }
 
 # Slips that their test file is known to miss. They stay listed here and are
@@ -37,7 +48,8 @@ MISSES = {}
 
 
 def _copy(folder):
-    for name in ("caddis", "tests"):
+    # the model's tests compile the encoder RTL and the model in Icarus
+    for name in ("caddis", "tests", "rtl", "model"):
         shutil.copytree(ROOT / name, folder / name,
                         ignore=shutil.ignore_patterns("__pycache__", ".pytest_cache"))
     return folder
