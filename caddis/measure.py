@@ -190,6 +190,49 @@ def spread_of_means(values, groups):
     return float(max(means) - min(means))
 
 
+# GLITCH
+
+def _mean_over(time, signal, start, stop):
+    window = (time >= start) & (time <= stop)
+    if np.count_nonzero(window) < 2:
+        raise MeasureError("too few time points to take a level")
+    return float(np.mean(signal[window]))
+
+
+def step_levels(time, current, edge, period):
+    """Output current before a clock edge and at the end of the period that follows it."""
+    time = _finite("time", time)
+    current = _finite("current", current, time.size)
+    if edge - 1e-9 < time[0] or edge + period > time[-1]:
+        raise MeasureError("the record does not cover the period around the edge")
+    return (_mean_over(time, current, edge - 1e-9, edge - 0.1e-9),
+            _mean_over(time, current, edge + period - 1e-9, edge + period))
+
+
+def step_delay(time, current, edge, period):
+    """Time from the edge to the first halfway crossing of the output's step."""
+    before, after = step_levels(time, current, edge, period)
+    if after == before:
+        raise MeasureError("the output does not step")
+    window = (time >= edge) & (time <= edge + period)
+    found = crossings(time[window], current[window], (before + after) / 2, rising=after > before)
+    if found.size == 0:
+        raise MeasureError("the output never crosses halfway")
+    return float(found[0] - edge)
+
+
+def glitch_area(time, current, edge, reference, period):
+    """Net area in A s of one output over the period after edge, less an ideal step from its
+    level before the edge to its level at the end of the period, placed at reference."""
+    before, after = step_levels(time, current, edge, period)
+    if not edge < reference < edge + period:
+        raise MeasureError("the ideal step lies outside the period")
+    inside = (time > edge) & (time < edge + period)
+    grid = np.concatenate(([edge], time[inside], [edge + period]))
+    total = np.trapezoid(np.interp(grid, time, current), grid)
+    return float(total - before * (reference - edge) - after * (edge + period - reference))
+
+
 # CONVERGENCE
 
 _AIDS = re.compile(r"Starting (dynamic |true |spice3 )?gmin stepping|Starting source stepping|Transient op started",

@@ -120,6 +120,49 @@ def noise(folder):
     _print_aids(folder)
 
 
+GLITCH_EDGES_NS = (10.0, 20.0, 30.0)     # 0 to 127, 127 to 128, 128 to 127
+LOAD_OHM = 50.0
+
+
+def glitch(folder):
+    names = ["v(clk)", "v(vddd)", "i(vmp)", "i(vmn)"]
+    data = read_wrdata(folder / "glitch.txt", names)
+    time = data["scale"]
+    vddd = float(np.median(data["v(vddd)"]))
+    rising = measure.crossings(time, data["v(clk)"], vddd / 2, rising=True)
+    edges = []
+    for nominal in GLITCH_EDGES_NS:
+        if rising.size == 0 or np.min(np.abs(rising - nominal * 1e-9)) > 1e-9:
+            raise MeasureError(f"no rising clock edge near {nominal:g} ns")
+        edges.append(float(rising[np.argmin(np.abs(rising - nominal * 1e-9))]))
+    period = stimulus.PERIOD_NS * 1e-9
+    outputs = {"p": data["i(vmp)"], "n": data["i(vmn)"]}
+
+    # the codes must be what the deck means them to be: 127 LSB within the full scale's
+    # corner spread, then one of the run's own LSB each way
+    before, after = measure.step_levels(time, outputs["p"], edges[0], period)
+    if abs((after - before) / LSB_A - 127) > 0.06 * 127:
+        raise MeasureError(f"IOUTP steps by {(after - before) / LSB_A:.2f} LSB at the 0 to 127 edge")
+    lsb = (after - before) / 127
+    for (start, end), edge in zip(((127, 128), (128, 127)), edges[1:]):
+        before, after = measure.step_levels(time, outputs["p"], edge, period)
+        if abs((after - before) / lsb - (end - start)) > 0.25:
+            raise MeasureError(f"IOUTP steps by {(after - before) / lsb:.2f} LSB at the {start} to {end} edge")
+
+    # the ideal step sits at the array's own delay, from the 0 to 127 step on IOUTP
+    delay = measure.step_delay(time, outputs["p"], edges[0], period)
+    _print("glitch_delay_ps", delay * 1e12)
+    worst = 0.0
+    for name, edge in (("up", edges[1]), ("down", edges[2])):
+        areas = {output: LOAD_OHM * measure.glitch_area(time, current, edge, edge + delay, period)
+                 for output, current in outputs.items()}
+        areas["diff"] = areas["p"] - areas["n"]
+        for output, area in areas.items():
+            _print(f"glitch_{name}_{output}_pvs", area * 1e12)
+            worst = max(worst, abs(area))
+    _print("glitch_pvs", worst * 1e12)
+
+
 STEP_EDGES_NS = (20.0, 40.0)
 STEP_PROBES = ("u0", "u8", "u63", "half", "quarter")
 STEP_PAIRS = 66
@@ -199,7 +242,7 @@ def read_values_row(path, names):
     return {name: float(data[name][0]) for name in names}
 
 
-BENCHES = {"ramp": ramp, "noise": noise, "step": step, "tester": tester_bench, "sine": sine}
+BENCHES = {"glitch": glitch, "ramp": ramp, "noise": noise, "step": step, "tester": tester_bench, "sine": sine}
 
 
 def main(argv):

@@ -331,3 +331,59 @@ The changed plan was then worked by hand once more.
      - step bench switch_skew goal (6 ps); model bench skew_noise goal;
        separation rate in tests/cases/driver_line.sp
 
+
+Fourth round
+------------
+
+The redrawn array was reviewed from the clean-clone run of commit 7588a30, the
+crossings and the measurement code, into which slips were planted one at a time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - C1
+     - CI took 2528 s and about 227 CPU minutes on 8 cores, past CI's own limit
+       of 120 minutes on a 2-core machine.
+     - serious
+     - Four nodesets a driver instead of sixteen, device bypass in the static
+       decks, one operating point less in the noise and step benches, a shorter
+       skew transient with a larger maximum step, a 16-sample sine, and the
+       tests and the array's configuration beside the DAC's run.
+     - README run-time table; design notes, CI time on the drawn array
+   * - C2
+     - The crossings had only been run on the schematic array, and the noise
+       bench stalled at ff -40 C 1.9 V.
+     - moderate
+     - The crossings run on the drawn array. The stall was the nodesets' cost in
+       gmin stepping; the need for gmin stepping is the driver's own at cold and
+       high supply, and stays listed.
+     - doc/crossings.md; signoff/pending
+   * - C3
+     - The datasheet had no glitch impulse, while the first drawing put a
+       0.5 mA spike on IOUTP at ss_cold.
+     - moderate
+     - The model bench prints the mid-scale carry's impulse on each output and
+       the difference from the measured delays and charges.
+     - model bench glitch figures; tests/test_glitch.py
+   * - C4
+     - Of 31 planted slips in the measurement code 15 passed the suite, among
+       them skew and redraw noise with the reset samples kept or the better
+       output taken, agreement as a mean or on the switching clock, and the
+       percentile noise with the wrong thermal term, mean or sigma.
+     - serious
+     - Tests with stand-in records that tell each of them apart.
+     - tests/test_model_figures.py, tests/test_post.py, tests/test_dem.py,
+       tests/test_model.py; the slips in tests/slips, replayed by
+       tests/test_slips.py
+   * - C5
+     - Three tests failed in a fresh clone before the build, because they read
+       build outputs.
+     - minor
+     - They build the encoder library and the netlists themselves.
+     - tests/test_encoder.py, tests/test_probes.py

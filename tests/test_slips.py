@@ -40,6 +40,8 @@ CATCHERS = {
     "noise_density_last_lag": ("test_model.py",),
     "glitch_reference_unweighted": ("test_glitch.py",),
     "glitch_turn_on_sign": ("test_glitch.py",),
+    "glitch_step_at_edge": ("test_glitch.py",),
+    "glitch_signed_worst": ("test_glitch.py",),
 }
 
 # Slips that their test file is known to miss. They stay listed here and are

@@ -119,24 +119,28 @@ The kit is sky130A under `$PDK_ROOT` (default /opt/pdk). `make sim` and `make te
 
 ## Run time
 
-The whole of `.ci/run` of commit 7a55eef in a fresh clone with an empty HOME took 3001 s (50 minutes) on this 8-core machine, with five sign-off runs at once, and exited 0: caddis_nest SIGNOFF OPEN (spec 16 of 16, goals 12 of 14 with the two open goals in signoff/pending, faults 3 of 3), unit_array SIGNOFF PASS, 348 tests passed. Its memory sampler stopped at its first sample (a pipe without ngspice running ended it under `set -e`). The `.ci/run` of commit 374cacc, with the sampler mended and the same figures, took 3477 s with the session's other work idle, used 222 CPU minutes of user time and 4 of system time in all, peaked at 14.2 GB of memory in use, and its largest ngspice process held 2.81 GB at a 5 s sample. Both runs are over the aim of 30 minutes and 180 CPU minutes.
+The whole of `.ci/run` of commit 97e0ff2 in a fresh clone with an empty HOME took 1646 s (27.4 minutes) on this 8-core machine and exited 0: caddis_nest SIGNOFF OPEN (spec 16 of 16, goals 12 of 14 with the two open goals in signoff/pending, faults 3 of 3), unit_array SIGNOFF PASS, 381 tests passed. Its processes used 135.6 CPU minutes of user time and 4.8 of system time, 140 in all, against the aims of 30 minutes and 180 CPU minutes. Memory in use peaked at 17.4 GB, and the largest ngspice process held 2.81 GB at a 5 s sample.
 
-Time of each bench's runs in that CI run, from the run folders' file times, with five runs sharing the machine. Every run is one process on one thread, so this is close to its CPU time.
+The DAC's configuration runs six sign-off runs at once; the tests and the array's own configuration run beside it, one process each. The time of each run below comes from its run folder's file times in that CI run. Every run is one single-threaded process on its own core, so this is close to its CPU time.
 
-| bench | runs in `signoff run` | minutes per run | minutes in all |
+| part | runs | minutes per run | minutes in all |
 |---|---|---|---|
-| ramp | 18 (3 corners, 5 seeds, and nominal) | 1.9 to 2.8 | 41 |
-| noise | 18 | 1.1 to 1.9 | 27 |
-| step | 3 | 3.1 to 3.7 | 10 |
-| tester | 5 (tt, 5 seeds) | 2.5 to 2.8 | 13 |
-| sine | 3 | 7.4 to 8.1 | 23 |
-| model | 12 (3 corners, 3 seeds, and nominal) | 3.0 to 4.1 | 43 |
+| ramp | 18 (3 corners, 5 seeds, and nominal) | 1.0 to 1.6 | 23.3 |
+| noise | 18 | 0.7 to 1.7 | 21.2 |
+| step | 3 (tt 3.9, ss_cold 4.2, ff_hot 4.0) | 3.9 to 4.2 | 12.0 |
+| tester | 5 (tt, 5 seeds) | 1.6 to 2.1 | 9.1 |
+| sine | 3 | 3.7 to 4.2 | 11.5 |
+| model | 12 (3 corners, 3 seeds, and nominal) | 2.5 to 3.2 | 34.2 |
 | logic | 1 | 0.1 | 0.1 |
-| flow | 1 (two threads) | 2.9 | 3 |
-| faults | sine at tt, model at 3 corners, logic | | 714 s wall |
-| unit array alone (signoff/unit_array.toml) | DRC, LVS, extraction with resistance, 3 bench runs, 1 fault | | about 4 |
+| flow | 1 (two threads) | 3.7 | 3.7 |
+| faults | sine at tt, model at 3 corners, logic | 0.1 to 4.3 | 13.1 (361 s of the run) |
+| unit array alone (signoff/unit_array.toml) | DRC, LVS, extraction with resistance, 3 bench runs, 1 fault | | about 11.5 (693 s beside the DAC's run) |
+| tests | 381, one process | | 3.1 (187 s beside the DAC's run) |
+| builds | netlists, the encoder library, the layout | | under 1 |
 
-The DAC's benches add up to about 160 CPU minutes and the faults to about 20. The largest whole-core run measured here is the step bench at ss_cold, 3.42 GB (`/usr/bin/time -v` on a copy of its deck), so the Makefile budgets 3.94 GB a run (that plus 15 %) and keeps 2 GiB of the machine free, which gives five runs at once on 23 GiB.
+The model bench is over its aim of 2 CPU minutes a run. In the nominal tt run its sweep of 200 codes took 68 s (about 12 s of it reading the kit, the rest about 36 Newton iterations at each code that flips a driver), its 50 ns skew transient 82 s (about 830 time points, most of them at the ten clock edges), and Icarus with the figures 14 s. Looser step control moved the delays by up to 6 ps (design notes, CI time on the drawn array), so neither transient is cut further. The step run at ss_cold takes 1.09 times the tt run.
+
+Every run holds 2.6 to 2.9 GB (`/usr/bin/time` on `signoff sim` of each bench at tt: tester 2.94 GB, the largest), so the Makefile budgets 3.39 GB a run (that plus 15 %) and keeps 2 GiB of the machine free for the tests and the array's own runs, which gives six runs at once on 23 GiB.
 
 ## Layout of the repository
 

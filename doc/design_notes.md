@@ -273,3 +273,23 @@ The drawn source matrix and switch row replaced the lane drawing in every bench 
 - The bus check of the first row order could only hold the subarrays' sums of signed offsets equal; the swap of neighbouring rows in the outer eighths (section "Source matrix and switch row") makes the bus lengths equal too.
 - Pair current on the switch row is 89.4 % at tt, 87.8 % at ss_cold and 89.1 % at ff_hot (`signoff sim signoff/caddis_nest.toml step --corner tt,ss_cold,ff_hot`, capacitance-only extraction, Sparse), against 90.3 to 93.7 % in the driver's block deck. A transient of the whole core at ss_cold that saved unit 0's cascode and switch currents, VBC and both outputs shows why: every cell dips at the same instant, while GP falls from 1.7 to 0.47 V in about 50 ps and the turning-on switch's channel forms from the common node (14 mV down), VBC moves by 0.06 mV only, and IOUTP first dips by 5.9 mV from the 65 falling gates before it rises. The block deck's single unit sees neither the output step nor that kick. The goal stays in signoff/pending. A slower fall of GP is the lever, and the block deck should carry a stand-in of the whole array's output step before it is tuned again.
 - The skew noise with mismatch is 6.5 to 9.0 pA/rtHz at tt, 11.0 to 15.9 at ss_cold and 5.4 to 6.9 at ff_hot over the nine seeded model runs on the switch row (`signoff sim signoff/caddis_nest.toml model --corner tt,ss_cold,ff_hot`), against 4.9 to 17.9 on the lane drivers. This is a fourth attempt at the goal. The gates now separate at 5.6 mV/ps at ss_cold instead of about 1.2, but the delay spread with mismatch is still 26 to 41 ps at ss_cold against 14 ps at nominal devices, so most of it now comes from the driver's own stages, which the block-deck sizing took down to 0.42 to 2 um. The driver draws 0.24 pJ a transition of the 0.55 pJ budget, so wider stages in the path from CK to the gates are the next attempt. The goal stays in signoff/pending.
+
+## CI time on the drawn array
+
+The clean-clone `.ci/run` of commit 7588a30 took 2528 s and about 227 CPU minutes, and that of commit 374cacc 3477 s and 226, against an aim of 30 minutes and 180. Profiles of copies of the sign-off decks at tt (`rusage all` after each analysis, scratch folders) showed where a whole-core run spends its time:
+
+- Reading the kit and expanding its parameters takes about 12 s in every run.
+- The first operating point of a static deck took 14 s of loads with KLU for 22 iterations, and the noise bench's took 28 s with Sparse for 12, while the sweep points after it cost about 10 ms an iteration. ngspice clears each nodeset's matrix row against every one of the 19067 nodes on each iteration of the nodeset phase, so 16 nodesets on each of 66 drivers cost more than the 256 codes of a ramp. The noise bench paid it three times (its op and the operating point that each of its two noise analyses solves again), and the step bench twice before its transient.
+- A code step of a DC sweep that flips even one driver takes about 36 Newton iterations, and one that flips none about 2. Neither reltol (1e-3 against 1e-4), rshunt nor gmin changed that by more than 12 %, and the B-source decoder is not the cause (a plain source on one driver's input gives the same count).
+- The model's skew transient had 1671 time points in 60 ns, of which about 1200 were set by the 50 ps maximum step; the sine transient 8281 points in 420 ns.
+
+Cuts, each checked against the run before it:
+
+- Nodesets on four nodes a driver (GP, GN and the latch's X and XB) instead of 16. They hold the driver's two regenerative loops, and every other node follows them. Operating-point-only copies of all 18 ramp decks (code 0) and all 18 noise decks (code 128) of the CI run of commit 9b24223 converged directly with them, in 28 to 33 iterations. With the latch nodes alone two ramp seeds at tt needed gmin stepping, and with no driver nodesets one ramp seed at ss_cold did (and a noise seed took 395 iterations).
+- Device bypass (`.option bypass=1`) in the static decks (ramp, tester, model sweep, noise). The loads of a 32-code ramp fell from 16 to 3.6 s with the same iteration count, the currents agree to 1e-7 LSB, and the ramp and tester figures at tt were unchanged in their printed digits (DNL 0.0012218 against 0.0012217 LSB, recon error 0.00012827). In the skew transient bypass moved glitch charges by up to 60 aC and saved 10 %, so the transient decks do not use it.
+- The noise bench takes its stack and element probes after the first noise analysis, whose operating point the devices keep, so it solves two operating points instead of three; margin and noise at tt are unchanged (200.39 mV, 10.232 pA/rtHz). The step bench takes code 0's DC outputs from its transient's first point instead of a separate op; every step figure at tt is unchanged.
+- The model's skew transient switches at 10, 20, 30 and 40 ns instead of 20 to 50 and ends at 50 ns, with a 200 ps maximum step. Against the 60 ns, 50 ps deck at tt the delays moved by 0.23 ps on average (at most 0.35) and the glitch charges by at most 5 aC. The nominal skew noise at tt then reads 1.03 pA/rtHz against 1.30: with delays spread over 13 ps, a few tenths of a picosecond of step control move this small figure by a fifth (1.28 to 1.36 for 50, 100 and 200 ps maximum steps on the old deck), so its last digits are numerical. The early-leaf fault moves it by a factor of ten.
+- The sine record is the first 16 samples of the same 15/32 fs sine after three reset cycles instead of eight, with a 500 ps maximum step. At tt the error is 0.00193 LSB against 0.00202 and the power 5.12 mW against 5.11 (`signoff sim ... sine --corner tt`); a 500 ps step alone on the old record moved neither by more than 0.02 %. The error is taken against a best-fit line over the codes, so the record need not hold whole periods of the sine, and the frequency is kept near Nyquist so that most controls toggle every clock, as the power row's full-scale sine asks.
+- The tests and the array's own configuration run beside the DAC's configuration instead of before and after it.
+
+Per run at tt after the cuts (`/usr/bin/time` on `signoff sim ... --corner tt --samples 0`, two to four runs sharing the machine): ramp 96 s (160 before), tester 110 (190), noise 80 (100), step 239 (345), model 176 (263), sine 260 (563).
