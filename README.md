@@ -16,7 +16,7 @@ caddis-nest is an 8-bit, 100 MS/s current-steering transmit DAC hard macro in SK
 
 ## Results
 
-Every figure below comes from the `.ci/run` of commit 7a55eef in a fresh clone (its `signoff run` of signoff/caddis_nest.toml and signoff/unit_array.toml), and is the worst over the corners and seeds that its row names. The DAC's rows are judged with the drawn unit array, source matrix and switch row, extracted with capacitance only, and the drivers, clock tree and bias generator as schematic netlists with the wire plan of the floorplan. The model's rows take the model's parameters from the same runs. The datasheet (doc/datasheet.md) gives every figure with its least, typical and greatest value.
+Every figure below comes from the `.ci/run` of commit 7615da5 in a fresh clone (its `signoff run` of signoff/caddis_nest.toml and signoff/unit_array.toml), and is the worst over the corners and seeds that its row names. The DAC's rows are judged with the drawn unit array, source matrix and switch row, extracted with capacitance only, and the drivers, clock tree and bias generator as schematic netlists with the wire plan of the floorplan. The model's rows take the model's parameters from the same runs. The datasheet (doc/datasheet.md) gives every figure with its least, typical and greatest value.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
@@ -28,9 +28,9 @@ Every figure below comes from the `.ci/run` of commit 7a55eef in a fresh clone (
 | SFDR, DEM on, 3 seeds a corner | at least 56 dBc | 66.9 dBc | ss_cold seed 3 | met by the model |
 | SFDR stretch | at least 62 dBc | 66.9 dBc | ss_cold seed 3 | met by the model |
 | DEM gain (stretch) | at least 6 dB | -0.05 dB | ss_cold seed 3 | missed by the model, out of reach (signoff/pending) |
-| power, DEM on, full-scale sine | at most 10 mW | 5.11 mW | tt | met on the extracted array |
+| power, DEM on, full-scale sine | at most 10 mW | 5.12 mW | tt | met on the extracted array |
 | model against the transistors, every tested code | at most 0.15 LSB | 0.0016 LSB | ss_cold seed 1 | met |
-| sine error against the best-fit line, whole circuit with the encoder | at most 1 LSB | 0.0027 LSB | ss_cold | met on the extracted array |
+| sine error against the best-fit line, whole circuit with the encoder | at most 1 LSB | 0.0026 LSB | ss_cold | met on the extracted array |
 | encoder's self-checking bench and reset test | 0 failures, 0 unknowns | 0 of 78 868 checks, 0 | | met |
 | encoder flow: routing violations, slack slow and fast | 0, at least 0 ns | 0, 0.365 ns, 0.217 ns | | met |
 | systematic INL of the drawn array alone, nominal devices | at most 0.8 LSB | 0.0030 LSB | ss_cold | met on the extracted array (resistance included) |
@@ -39,19 +39,19 @@ Power at the three corners, sine bench with DEM on (same run, extracted array):
 
 | corner | VDDA | VDDD | total |
 |---|---|---|---|
-| tt, 1.8 V, 27 C | 3.68 mW | 1.43 mW | 5.11 mW |
-| ss_cold, 1.7 V, -40 C | 3.43 mW | 1.26 mW | 4.69 mW |
-| ff_hot, 1.9 V, 85 C | 3.91 mW | 1.78 mW | 5.70 mW |
+| tt, 1.8 V, 27 C | 3.68 mW | 1.44 mW | 5.12 mW |
+| ss_cold, 1.7 V, -40 C | 3.43 mW | 1.28 mW | 4.71 mW |
+| ff_hot, 1.9 V, 85 C | 3.91 mW | 1.80 mW | 5.71 mW |
 
 The power at tt is inside the plan's budget of 7 mW (a goal), against 12.2 mW on the first drawing (signoff run of commit afeba1b), whose gate lines ran the whole height of the array.
 
-The noise splits into a thermal part of 9.4 to 10.8 pA/rtHz (the worse output, every corner) and a redraw part of up to 26.6 pA/rtHz over the 15 seeds, from each seed's own subarray currents. With the unit sigma measured in each run (up to 0.138 %), the part that 99 % of parts stay under gives at most 43.7 pA/rtHz in RSS with the thermal part (goal at most 47.9 pA/rtHz). The redraw noise of the drawn array's IR drop is 0.48 to 0.59 pA/rtHz (extracted array alone, with resistance). The redraw noise of the switching times, from the model with measured delays and equal currents, is 0.6 to 4.0 pA/rtHz at nominal devices and 5.4 to 15.9 pA/rtHz over the nine seeded runs (goal at most 10, unmet at ss_cold and listed in signoff/pending). With every term at its worst, from different runs (10.8 thermal, 26.6 mismatch redraw, 0.59 IR, 15.9 skew), the RSS is 32.8 pA/rtHz, under the limit of 50.
+The noise splits into a thermal part of 9.4 to 10.8 pA/rtHz (the worse output, every corner) and a redraw part of up to 26.6 pA/rtHz over the 15 seeds, from each seed's own subarray currents. With the unit sigma measured in each run (up to 0.138 %), the part that 99 % of parts stay under gives at most 43.7 pA/rtHz in RSS with the thermal part (goal at most 47.9 pA/rtHz). The redraw noise of the drawn array's IR drop is 0.48 to 0.59 pA/rtHz (extracted array alone, with resistance). The redraw noise of the switching times, from the model with measured delays and equal currents, is 0.5 to 2.1 pA/rtHz at nominal devices and 5.3 to 15.8 pA/rtHz over the nine seeded runs (goal at most 10, unmet at ss_cold and listed in signoff/pending). With every term at its worst, from different runs (10.8 thermal, 26.6 mismatch redraw, 0.59 IR, 15.8 skew), the RSS is 32.8 pA/rtHz, under the limit of 50.
 
-The project's own figures, with goals, worst over the three corners: full scale 1.946 to 1.992 mA (goal 1.892 to 2.092 mA), least Vds - Vdsat 200.4 mV at nominal tt and 141.0 mV over the seeds (goal at least 100 mV), VBP kick 0.0034 mV (goal at most 0.05 mV), common-node swing 26.6 mV (goal at most 50 mV), pair current 87.8 % (goal at least 90 %, unmet and listed in signoff/pending), skew between the subarrays' mean switching times 0.038 ps (goal at most 6 ps) and between a pair's turn-on and turn-off 1.13 ps (goal at most 3 ps). Every ramp, tester and noise run converged without gmin or source stepping (op_aids 0 in all 41 runs). The drawn array alone gives a source supply spread of 0.021 mV (goal at most 0.3 mV) and a spread of the subarray means of 0.0021 mV (goal at most 0.025 mV).
+The project's own figures, with goals, worst over the three corners: full scale 1.946 to 1.992 mA (goal 1.892 to 2.092 mA), least Vds - Vdsat 200.4 mV at nominal tt and 141.0 mV over the seeds (goal at least 100 mV), VBP kick 0.0034 mV (goal at most 0.05 mV), common-node swing 26.6 mV (goal at most 50 mV), pair current 87.8 % (goal at least 90 %, unmet and listed in signoff/pending), skew between the subarrays' mean switching times 0.038 ps (goal at most 6 ps) and between a pair's turn-on and turn-off 1.13 ps (goal at most 3 ps). Every ramp, tester and noise run converged without gmin or source stepping (op_aids 0 in all 41 runs). The net glitch impulse of the mid-scale carry (code 127 to 128 and back, pointer frozen, whole core) is at most 0.058 pV s into 50 ohm on either output or their difference (ss_cold; goal at most 0.5 pV s). The drawn array alone gives a source supply spread of 0.021 mV (goal at most 0.3 mV) and a spread of the subarray means of 0.0021 mV (goal at most 0.025 mV).
 
 The sine error at nominal devices does not include mismatch, because the sine bench runs without seeds; DEM then has nothing to average.
 
-The drivers were sized again for the switch row's gate lines (tests/cases/driver_line.sp): in the block deck they draw 0.23 to 0.26 pJ a transition at tt with their leaf, against the plan's 0.55 pJ, and separate the two gates at 5.6 to 6.6 mV/ps at ss_cold. doc/design_notes.md records the attempts. The crossings of the specification's ranges are in doc/crossings.md, run on the schematic array before the lanes were drawn, and not yet run on the source matrix and switch row.
+The drivers were sized again for the switch row's gate lines (tests/cases/driver_line.sp): in the block deck they draw 0.23 to 0.26 pJ a transition at tt with their leaf, against the plan's 0.55 pJ, and separate the two gates at 5.6 to 6.6 mV/ps at ss_cold. doc/design_notes.md records the attempts. The crossings of the specification's ranges, run on the drawn array, are in doc/crossings.md: every noise and step figure meets its limit or goal there except the pair current, and at ff -40 C 1.9 V the noise bench's operating points need gmin stepping (listed in signoff/pending).
 
 ## Layout
 
@@ -119,26 +119,27 @@ The kit is sky130A under `$PDK_ROOT` (default /opt/pdk). `make sim` and `make te
 
 ## Run time
 
-The whole of `.ci/run` of commit 97e0ff2 in a fresh clone with an empty HOME took 1646 s (27.4 minutes) on this 8-core machine and exited 0: caddis_nest SIGNOFF OPEN (spec 16 of 16, goals 12 of 14 with the two open goals in signoff/pending, faults 3 of 3), unit_array SIGNOFF PASS, 381 tests passed. Its processes used 135.6 CPU minutes of user time and 4.8 of system time, 140 in all, against the aims of 30 minutes and 180 CPU minutes. Memory in use peaked at 17.4 GB, and the largest ngspice process held 2.81 GB at a 5 s sample.
+The whole of `.ci/run` of commit 7615da5 in a fresh clone with an empty HOME took 1281 s (21.4 minutes) on this 8-core machine and exited 0: caddis_nest SIGNOFF OPEN (spec 16 of 16, goals 13 of 15 with the two open goals in signoff/pending, faults 3 of 3), unit_array SIGNOFF PASS, 388 tests passed. Its processes used 107.0 CPU minutes of user time and 4.4 of system time, 111 in all, against the aims of 30 minutes and 180 CPU minutes. Memory in use peaked at 17.2 GB, and the largest ngspice process held 2.81 GB at a 5 s sample. The run of the commit before it (97e0ff2, without the glitch bench) took 1646 s and 140 CPU minutes while other work shared the machine.
 
-The DAC's configuration runs six sign-off runs at once; the tests and the array's own configuration run beside it, one process each. The time of each run below comes from its run folder's file times in that CI run. Every run is one single-threaded process on its own core, so this is close to its CPU time.
+The DAC's configuration runs six sign-off runs at once, and the tests and the array's own configuration run beside it, one process each. The time of each run below comes from its run folder's file times in the CI run of commit 7615da5. Every run is one single-threaded process on its own core, and the folder times add up to about 114 minutes against the 111 CPU minutes of the whole run, so they are close to each run's CPU time.
 
 | part | runs | minutes per run | minutes in all |
 |---|---|---|---|
-| ramp | 18 (3 corners, 5 seeds, and nominal) | 1.0 to 1.6 | 23.3 |
-| noise | 18 | 0.7 to 1.7 | 21.2 |
-| step | 3 (tt 3.9, ss_cold 4.2, ff_hot 4.0) | 3.9 to 4.2 | 12.0 |
-| tester | 5 (tt, 5 seeds) | 1.6 to 2.1 | 9.1 |
-| sine | 3 | 3.7 to 4.2 | 11.5 |
-| model | 12 (3 corners, 3 seeds, and nominal) | 2.5 to 3.2 | 34.2 |
+| ramp | 18 (3 corners, 5 seeds, and nominal) | 0.8 to 1.3 | 18.8 |
+| noise | 18 | 0.5 to 1.0 | 13.7 |
+| step | 3 (tt 2.7, ss_cold 2.8, ff_hot 3.0) | 2.7 to 3.0 | 8.4 |
+| tester | 5 (tt, 5 seeds) | 1.4 to 1.8 | 7.5 |
+| sine | 3 | 3.2 to 3.5 | 9.8 |
+| glitch | 3 | 1.2 to 1.3 | 3.8 |
+| model | 12 (3 corners, 3 seeds, and nominal) | 1.8 to 2.5 | 26.4 |
 | logic | 1 | 0.1 | 0.1 |
-| flow | 1 (two threads) | 3.7 | 3.7 |
-| faults | sine at tt, model at 3 corners, logic | 0.1 to 4.3 | 13.1 (361 s of the run) |
-| unit array alone (signoff/unit_array.toml) | DRC, LVS, extraction with resistance, 3 bench runs, 1 fault | | about 11.5 (693 s beside the DAC's run) |
-| tests | 381, one process | | 3.1 (187 s beside the DAC's run) |
+| flow | 1 (two threads) | 3.3 | 3.3 |
+| faults | sine at tt, model at 3 corners, logic | 0.1 to 3.1 | 9.4 (272 s of the run) |
+| unit array alone (signoff/unit_array.toml) | DRC, LVS, extraction with resistance, 3 bench runs, 1 fault | | about 9.6 (575 s beside the DAC's run) |
+| tests | 388, one process | | 2.7 (164 s beside the DAC's run) |
 | builds | netlists, the encoder library, the layout | | under 1 |
 
-The model bench is over its aim of 2 CPU minutes a run. In the nominal tt run its sweep of 200 codes took 68 s (about 12 s of it reading the kit, the rest about 36 Newton iterations at each code that flips a driver), its 50 ns skew transient 82 s (about 830 time points, most of them at the ten clock edges), and Icarus with the figures 14 s. Looser step control moved the delays by up to 6 ps (design notes, CI time on the drawn array), so neither transient is cut further. The step run at ss_cold takes 1.09 times the tt run.
+The model bench meets its aim of 2 CPU minutes a run only when it runs alone. At tt on an idle machine its run folder spans 116 s (`signoff sim signoff/caddis_nest.toml model --corner tt --samples 0`): the sweep of 200 codes 43 s (about 12 s of it reading the kit, the rest about 36 Newton iterations at each code that flips a driver), the 50 ns skew transient 59 s (about 830 time points, most of them near the ten clock edges) and Icarus with the figures 14 s. With six runs sharing the machine in CI the model's runs took 1.8 to 2.5 minutes. Looser step control moved the delays by up to 6 ps (design notes, CI time on the drawn array), so neither of its simulations is cut further. The step run at ss_cold takes 1.01 times the tt run.
 
 Every run holds 2.6 to 2.9 GB (`/usr/bin/time` on `signoff sim` of each bench at tt: tester 2.94 GB, the largest), so the Makefile budgets 3.39 GB a run (that plus 15 %) and keeps 2 GiB of the machine free for the tests and the array's own runs, which gives six runs at once on 23 GiB.
 

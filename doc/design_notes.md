@@ -180,6 +180,23 @@ Switches of four times the area (W = 8, L = 0.7) gave 12.7 ps, because the large
 
 The stretch row asks DEM to raise the model's SFDR by 6 dB over the frozen pointer. Over the nine seeded model runs the gain is -0.05 to +0.04 dB. With the pointer frozen the record already gives 66.9 to 67.1 dBc, and the codes of the record alone, quantised to 8 bits, give 67.4 dBc (`caddis.model.sfdr_dbc` on `caddis.model.sine_codes(1843)`), so the largest spur is the quantiser's and no mismatch spur is left for DEM to spread. A unit sigma near 0.1 % puts the mismatch spurs some 20 dB below that. DEM does spread a systematic error: with the weak clock branch of the planted model fault (subarray 3 switching 91 ps late), the frozen pointer falls to 60.2 dBc and DEM restores 67.8 dBc, a gain of 7.6 dB. A gain on the clean design would need larger mismatch, which the noise row forbids, so the row stays unmet and is listed in signoff/pending.
 
+## DEM gain on the switch row
+
+Three attempts at the stretch row's 6 dB, on the model with the element currents, delays and charges of the CI run of commit 7615da5 (scratch script calling caddis.model on the model bench's parameter files; the design is not changed):
+
+- The sign-off runs themselves: over the nine seeded model runs the gain is -0.05 to -0.01 dB, with the frozen pointer at 66.96 to 67.13 dBc, and at nominal devices at most +0.003 dB.
+- Other signal bins: for 1843/4096, 1031/4096 and 409/4096 fs the codes of the record alone, quantized to 8 bits, give 67.40 dBc each, and with the currents of ss_cold seed 3 (the lowest SFDR) the gain at 1031/4096 fs is 0.04 dB. The quantizer's spur caps both DEM on and frozen on every record.
+- The units' deviations from their mean scaled up by k, with the same delays and charges (ss_cold seed 3, unit sigma 0.134 %):
+
+| k | unit sigma | DEM on, 1843/4096 | worst frozen | gain | gain at 1031/4096 |
+|---|---|---|---|---|---|
+| 1 | 0.134 % | 66.91 dBc | 66.96 dBc | -0.05 dB | 0.04 dB |
+| 3 | 0.40 % | 66.80 dBc | 62.97 dBc | 3.83 dB | 1.12 dB |
+| 10 | 1.34 % | 66.40 dBc | 53.90 dBc | 12.50 dB | 11.33 dB |
+| 30 | 4.02 % | 65.15 dBc | 44.80 dBc | 20.36 dB | 20.93 dB |
+
+DEM works in the model: once the mismatch spurs rise above the quantizer's, it spreads them and gains 4 to 20 dB. A 6 dB gain needs a unit sigma of roughly 0.5 %, nearly four times the present one, which the noise row forbids (its 99th-percentile part needs at most about 0.145 %). The row stays unmet and listed in signoff/pending, and the design is not made worse to show a gain.
+
 ## Source matrix and switch row
 
 The unit array is drawn as a source matrix above a row of 66 cascodes and switch pairs (layout/unit_array.tcl). The matrix holds every source segment and a ring of dummy segments in one n-well, on a grid of 35 slots of 20 um by 11 tile rows of 40.4 um: the ring, unit rows 0 to 3, the LSB row, unit rows 4 to 7 and the ring. A unit fills four neighbouring slots of one tile row, with the drains of slots 0 and 1 (and of 2 and 3) facing each other. The row's cells have a pitch of 10 um, half a slot, so every unit column stands over its own eight cells. Because the half and quarter cells take the two middle cells, the matrix has a centre column of dummy slots between unit columns 3 and 4. In the LSB row that column holds the quarter cell's segment at the matrix centre, and the half cell's two segments sit in the slots on either side, so the LSB row keeps the same slot grid. The script stops unless every subarray, every ULSB pair (units 2m and 2m + 1 of one subarray), the half cell and the quarter cell have their centroid at the matrix centre within 0.01 um. A single unit fills one tile and cannot have its centroid there.
@@ -293,3 +310,13 @@ Cuts, each checked against the run before it:
 - The tests and the array's own configuration run beside the DAC's configuration instead of before and after it.
 
 Per run at tt after the cuts (`/usr/bin/time` on `signoff sim ... --corner tt --samples 0`, two to four runs sharing the machine): ramp 96 s (160 before), tester 110 (190), noise 80 (100), step 239 (345), model 176 (263), sine 260 (563).
+
+Not kept: a maximum step of 500 ps in the skew transient (710 points against 830, but some elements then had too few points to take a level before their edge), and trtol 20 instead of the analog default of 7 in that transient (630 points, but the delays moved by up to 5.8 ps and the nominal skew noise from 1.01 to 0.41 pA/rtHz). The skew transient therefore keeps its time points. The model bench was over its aim of 2 CPU minutes a run in the CI run of commit 97e0ff2, 2.5 to 3.2 minutes, of which the sweep of 200 codes takes about 70 s, the transient about 80 s and Icarus with the figures about 14 s. That CI run took 1646 s and 140 CPU minutes in all. The CI run of commit 7615da5, with the glitch bench added and the machine otherwise idle, took 1281 s and 111 CPU minutes, its model runs 1.8 to 2.5 minutes each, and a model run alone at tt takes 116 s (sweep 43 s, transient 59 s, Icarus and figures 14 s), so the model meets its aim only when it does not share the machine.
+
+## Glitch impulse of the mid-scale carry
+
+The datasheet's glitch impulse is the net area, into 50 ohm, of each output over the clock period after the carry from code 127 to 128 and back at frozen pointer 0, less an ideal one-LSB step. Where that step sits matters at this size: a shift of 10 ps moves the area by 7.8 uA x 10 ps x 50 ohm = 0.004 pV s. The glitch bench places it at the array's own delay, the halfway crossing of the 0 to 127 step that the same transient makes one clock earlier, and the model places it at the current-weighted mean of the switching elements' measured delays.
+
+- The first comparison put the transistor transient's ideal step at the model's mean delay and found areas five to eight times the model's, of the same sign. With the array's own delay as the reference the two agree within a factor of two (tt, up: IOUTP -0.0060 against -0.0064 pV s; down: 0.027 against 0.014; `signoff sim signoff/caddis_nest.toml glitch --corner tt,ss_cold,ff_hot` and the model bench of the CI run of commit 97e0ff2). The model adds each element's glitch as measured on the full-scale toggle, where the output moves by 100 mV, and at the carry the output hardly moves, so the transient is the figure of record and the model's estimate is printed beside it.
+- The turning-on and turning-off groups nearly cancel: at ss_cold each unit's turn-on charge is about -0.27 fC on IOUTP and its turn-off charge about +0.29 fC, so the 8 units that turn on and the 7.75 that turn off leave about 0.1 fC.
+- The first post refused the ss_cold run because it asked the 0 to 127 step to be 127 nominal LSB within 1 %, while the full scale there is 2.2 % low. It now takes the step within the full scale's own 6 % and judges the carry in the run's own LSB.
