@@ -192,7 +192,8 @@ def spread_of_means(values, groups):
 
 # GLITCH
 
-def _mean_over(time, signal, start, stop):
+def level(time, signal, start, stop):
+    """Mean of signal over the samples inside [start, stop]."""
     window = (time >= start) & (time <= stop)
     if np.count_nonzero(window) < 2:
         raise MeasureError("too few time points to take a level")
@@ -205,8 +206,8 @@ def step_levels(time, current, edge, period):
     current = _finite("current", current, time.size)
     if edge - 1e-9 < time[0] or edge + period > time[-1]:
         raise MeasureError("the record does not cover the period around the edge")
-    return (_mean_over(time, current, edge - 1e-9, edge - 0.1e-9),
-            _mean_over(time, current, edge + period - 1e-9, edge + period))
+    return (level(time, current, edge - 1e-9, edge - 0.1e-9),
+            level(time, current, edge + period - 1e-9, edge + period))
 
 
 def step_delay(time, current, edge, period):

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from . import deckrun, dem, model, tester
-from .measure import LSB_A, MeasureError, crossings
+from .measure import LSB_A, MeasureError, crossings, level
 from .spicedata import read_wrdata
 
 PERIOD = 10e-9
@@ -45,13 +45,6 @@ def static_readings(data):
 
 # SKEW PART
 
-def _level(time, signal, start, stop):
-    window = (time >= start) & (time <= stop)
-    if np.count_nonzero(window) < 2:
-        raise MeasureError("too few time points to take a level")
-    return float(np.mean(signal[window]))
-
-
 def _integral(time, signal, start, stop):
     inside = (time > start) & (time < stop)
     grid = np.concatenate(([start], time[inside], [stop]))
@@ -65,10 +58,10 @@ def transition(time, current_p, current_n, edge, period=PERIOD):
     edge and at the end of the period. Each output's charge is what flows in that period beyond
     an ideal step at that delay.
     """
-    before_p = _level(time, current_p, edge - 1e-9, edge - 0.1e-9)
-    after_p = _level(time, current_p, edge + period - 1e-9, edge + period)
-    before_n = _level(time, current_n, edge - 1e-9, edge - 0.1e-9)
-    after_n = _level(time, current_n, edge + period - 1e-9, edge + period)
+    before_p = level(time, current_p, edge - 1e-9, edge - 0.1e-9)
+    after_p = level(time, current_p, edge + period - 1e-9, edge + period)
+    before_n = level(time, current_n, edge - 1e-9, edge - 0.1e-9)
+    after_n = level(time, current_n, edge + period - 1e-9, edge + period)
     swing = after_p - before_p
     if abs(swing) < 0.5 * max(abs(before_p), abs(after_p), 1e-6):
         return None
