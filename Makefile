@@ -25,7 +25,7 @@ SIDE_CONFIGS := $(filter-out $(CONFIG),$(CONFIGS))
 # PARALLEL RUNS
 # One a core, within the free memory less a 2 GiB reserve, at the largest whole-core
 # ngspice run's measured size plus 15 % (RUN_KB, README's run-time table). The reserve
-# also holds the side configurations' one run at a time (the array alone, under 1 GB).
+# also holds the tests and the single blocks' one run at a time beside the DAC's runs.
 RUN_KB ?= 3390000
 RESERVE_KB := 2097152
 JOBS ?= $(shell awk -v cores=$$(nproc) -v run=$(RUN_KB) -v reserve=$(RESERVE_KB) '/^MemAvailable/ {jobs = int(($$2 - reserve) / run); if (jobs > cores) jobs = cores; if (jobs < 1) jobs = 1; print jobs}' /proc/meminfo)

@@ -313,6 +313,10 @@ Per run at tt after the cuts (`/usr/bin/time` on `signoff sim ... --corner tt --
 
 Not kept: a maximum step of 500 ps in the skew transient (710 points against 830, but some elements then had too few points to take a level before their edge), and trtol 20 instead of the analog default of 7 in that transient (630 points, but the delays moved by up to 5.8 ps and the nominal skew noise from 1.01 to 0.41 pA/rtHz). The skew transient therefore keeps its time points. The model bench was over its aim of 2 CPU minutes a run in the CI run of commit 97e0ff2, 2.5 to 3.2 minutes, of which the sweep of 200 codes takes about 70 s, the transient about 80 s and Icarus with the figures about 14 s. That CI run took 1646 s and 140 CPU minutes in all. The CI run of commit 7615da5, with the glitch bench added and the machine otherwise idle, took 1281 s and 111 CPU minutes, its model runs 1.8 to 2.5 minutes each, and a model run alone at tt takes 116 s (sweep 43 s, transient 59 s, Icarus and figures 14 s), so the model meets its aim only when it does not share the machine.
 
+## Noise bench at ff -40 C 1.9 V
+
+The crossing at ff, -40 C, 1.9 V was first reported as a noise operating point that stalled. On the drawn array with four nodesets a driver it finishes in 14 minutes, with both operating points in dynamic gmin stepping (op_aids 2) and healthy figures (margin 191.9 mV, 9.62 pA/rtHz). The stall was the cost of gmin stepping's thousand-odd iterations with all sixteen nodesets of every driver on Sparse 1.3, about a second each. The need for gmin stepping itself was traced in operating-point-only scratch decks: the whole core needs it with four, sixteen or no driver nodesets, with the harness's bias guesses, the exact bias solution or none, and with 1 Tohm shunts; the bias generator alone converges directly; one switch driver with its leaf inverter alone needs it at ff and tt, -40 C and -20 C, from 1.8 V up, and not at ff 27 C 1.9 V, ff -40 C 1.7 V or ss -40 C 1.9 V. Which of the driver's loops keeps Newton from converging was not found, so the case stays in signoff/pending (doc/crossings.md). The sign-off corners are clear of it.
+
 ## Glitch impulse of the mid-scale carry
 
 The datasheet's glitch impulse is the net area, into 50 ohm, of each output over the clock period after the carry from code 127 to 128 and back at frozen pointer 0, less an ideal one-LSB step. Where that step sits matters at this size: a shift of 10 ps moves the area by 7.8 uA x 10 ps x 50 ohm = 0.004 pV s. The glitch bench places it at the array's own delay, the halfway crossing of the 0 to 127 step that the same transient makes one clock earlier, and the model places it at the current-weighted mean of the switching elements' measured delays.
