@@ -119,7 +119,7 @@ The kit is sky130A under `$PDK_ROOT` (default /opt/pdk). `make sim` and `make te
 
 ## Run time
 
-The whole of `.ci/run` of commit 7615da5 in a fresh clone with an empty HOME took 1281 s (21.4 minutes) on this 8-core machine and exited 0: caddis_nest SIGNOFF OPEN (spec 16 of 16, goals 13 of 15 with the two open goals in signoff/pending, faults 3 of 3), unit_array SIGNOFF PASS, 388 tests passed. Its processes used 107.0 CPU minutes of user time and 4.4 of system time, 111 in all, against the aims of 30 minutes and 180 CPU minutes. Memory in use peaked at 17.2 GB, and the largest ngspice process held 2.81 GB at a 5 s sample. The run of the commit before it (97e0ff2, without the glitch bench) took 1646 s and 140 CPU minutes while other work shared the machine. The CI run of commit 1553693, which only moves a helper of the model bench, took 1370 s and 120 CPU minutes with a peak of 17.3 GB, and printed every figure of doc/summary.py unchanged; its model runs took 2.0 to 2.5 minutes.
+The whole of `.ci/run` of commit 7615da5 in a fresh clone with an empty HOME took 1281 s (21.4 minutes) on this 8-core machine and exited 0: caddis_nest SIGNOFF OPEN (spec 16 of 16, goals 13 of 15 with the two open goals in signoff/pending, faults 3 of 3), unit_array SIGNOFF PASS, 388 tests passed. Its processes used 107.0 CPU minutes of user time and 4.4 of system time, 111 in all, against the aims of 30 minutes and 180 CPU minutes. Memory in use peaked at 17.2 GB, and the largest ngspice process held 2.81 GB at a 5 s sample. The run of the commit before it (97e0ff2, without the glitch bench) took 1646 s and 140 CPU minutes while other work shared the machine. The CI run of commit 1553693, which only moves a helper of the model bench, took 1370 s and 120 CPU minutes with a peak of 17.3 GB, and printed every figure of doc/summary.py unchanged; its model runs took 2.0 to 2.5 minutes. The CI run of commit 7e8ba09, whose transient decks take the encoder's outputs and drive resistors from shared includes, took 1204 s and 107 CPU minutes with a peak of 17.7 GB, again with every figure unchanged; its model runs took 1.8 to 2.5 minutes.
 
 The DAC's configuration runs six sign-off runs at once, and the tests and the array's own configuration run beside it, one process each. The time of each run below comes from its run folder's file times in the CI run of commit 7615da5. Every run is one single-threaded process on its own core, and the folder times add up to about 114 minutes against the 111 CPU minutes of the whole run, so they are close to each run's CPU time.
 
