@@ -32,6 +32,15 @@ JOBS ?= $(shell awk -v cores=$$(nproc) -v run=$(RUN_KB) -v reserve=$(RESERVE_KB)
 BENCH ?= sine
 CORNER ?= tt
 
+# PYTHON
+# Every Python step runs from a virtual environment under build/, made from whichever
+# python3 is found first, because a system Python may refuse pip installs (PEP 668).
+# signoff's benches inherit PATH, so their python3 is this one too.
+VENV := $(abspath $(BUILD))/venv
+SYSTEM_PYTHON := $(shell command -v python3)
+export PATH := $(VENV)/bin:$(PATH)
+export VIRTUAL_ENV := $(VENV)
+
 .PHONY: all deps netlists cosim layout test sim crossings clean
 
 all: netlists cosim layout
@@ -63,28 +72,38 @@ layout: $(LAYOUT_GDS)
 
 # The script reads its device sizes from the leaf schematics. Magic stays at its
 # prompt after a script error, so stdin is closed and the GDS is checked.
-$(LAYOUT_GDS): layout/unit_array.tcl xschem/unit_cell.sch xschem/half_cell.sch xschem/quarter_cell.sch
+$(LAYOUT_GDS): layout/unit_array.tcl layout/row_order.tcl xschem/unit_cell.sch xschem/half_cell.sch xschem/quarter_cell.sch
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/unit_array.tcl </dev/null
 	@test -f $@ || { echo "layout/unit_array.tcl wrote no $@"; exit 1; }
 
-deps:
-	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
+deps: $(VENV)/installed
 
-# The DAC's configuration runs JOBS at once. The tests, and the single blocks' configurations
-# one run at a time, run beside it; their logs follow the DAC's report, and any failure fails
-# the target.
+$(VENV)/installed: requirements.txt
+	@test -n "$(SYSTEM_PYTHON)" || { echo "no python3 on the PATH"; exit 1; }
+	$(SYSTEM_PYTHON) -m venv $(VENV)
+	$(VENV)/bin/python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# The DAC's configuration runs JOBS at once. Beside it run the tests and one lane for each
+# single block's configuration, one run at a time each; their logs follow the DAC's report,
+# and any failure fails the target.
 test: deps all
-	@echo "signoff runs $(JOBS) at once, and beside it the tests and the single blocks one run at a time"
+	@echo "signoff runs $(JOBS) at once, and beside it the tests and $(words $(SIDE_CONFIGS)) single-block lanes"
 	@python3 -m pytest -q tests > $(BUILD)/tests.log 2>&1 & tests=$$!; \
-	( for config in $(SIDE_CONFIGS); do signoff run -j 1 $$config || exit 1; done ) \
-	  > $(BUILD)/side_configs.log 2>&1 & side=$$!; \
+	lanes=""; \
+	for config in $(SIDE_CONFIGS); do \
+	  signoff run -j 1 $$config > $(BUILD)/lane_$$(basename $$config .toml).log 2>&1 & lanes="$$lanes $$!"; \
+	done; \
 	signoff run -j $(JOBS) $(CONFIG); main=$$?; \
 	wait $$tests; tests_status=$$?; \
-	wait $$side; side_status=$$?; \
+	lanes_status=0; \
+	for lane in $$lanes; do wait $$lane || lanes_status=1; done; \
 	echo "== tests =="; cat $(BUILD)/tests.log; \
-	echo "== single blocks =="; cat $(BUILD)/side_configs.log; \
-	test $$tests_status -eq 0 && test $$main -eq 0 && test $$side_status -eq 0
+	for config in $(SIDE_CONFIGS); do \
+	  echo "== $$config =="; cat $(BUILD)/lane_$$(basename $$config .toml).log; \
+	done; \
+	test $$tests_status -eq 0 && test $$main -eq 0 && test $$lanes_status -eq 0
 
 sim: deps all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)

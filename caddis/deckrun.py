@@ -61,15 +61,17 @@ def build(deck, header, netlist, root, lines):
     return "\n".join([deck_lines[0], f'.include "{header}"', f'.include "{netlist}"', *body]) + "\n"
 
 
-def simulate(bench, folder, header, netlist, root, stem=None):
-    """Run benches/BENCH.sp in folder with the run's header and netlist, the probes placed."""
+def simulate(bench, folder, header, netlist, root, stem=None, lines=None):
+    """Run benches/BENCH.sp in folder with the run's header and netlist, the probes placed,
+    or the given lines at the deck's markers."""
     try:
         netlist_text = netlist.read_text()
         deck = (root / "benches" / f"{bench}.sp").read_text()
     except OSError as error:
         raise MeasureError(str(error)) from None
 
-    lines = probe_lines(bench, probes.array_devices(netlist_text))
+    if lines is None:
+        lines = probe_lines(bench, probes.array_devices(netlist_text))
     stem = stem or bench
     deck_path = folder / f"{stem}.sp"
     log_path = folder / f"{stem}.log"

@@ -108,6 +108,12 @@ def element_timing(time, clock, currents_p, currents_n, vddd, edges=SKEW_EDGES, 
     return table
 
 
+def delay_spread(timing):
+    """Largest minus least delay over every element's turn-on and turn-off, in s."""
+    delays = np.concatenate((timing["on_delay"], timing["off_delay"]))
+    return float(delays.max() - delays.min())
+
+
 def read_skew(path):
     names = ["v(clk)"] + [f"i{side}{element}" for element in range(ELEMENTS) for side in "pn"]
     data = read_wrdata(path, names)
@@ -207,8 +213,7 @@ def run():
     timing = element_timing(time, clock, currents_p, currents_n, vddd)
 
     values = figures(folder, currents, timing, transistor_p, transistor_n)
-    on, off = timing["on_delay"], timing["off_delay"]
-    values["delay_spread_ps"] = float((max(on.max(), off.max()) - min(on.min(), off.min())) * 1e12)
+    values["delay_spread_ps"] = delay_spread(timing) * 1e12
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
 

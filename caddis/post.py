@@ -82,6 +82,17 @@ def sine(folder):
     _print("power_mw", sum(parts.values()) * 1e3)
 
 
+def worse_output(figures):
+    """Output whose total noise is the larger, from {output: (thermal, total)}.
+
+    Each cell steers its whole current to one side, so both outputs see the same redraw
+    term today, but the judged output is the one with the larger total, not thermal part.
+    """
+    if not figures:
+        raise MeasureError("no output noise to judge")
+    return max(figures, key=lambda output: figures[output][1])
+
+
 def noise(folder):
     stack = read_wrdata(folder / "noise_stack.txt", ["vds", "vdsat", "id"])
     conducting = stack["id"] > 0.5e-6     # an off switch has no margin to keep
@@ -105,10 +116,7 @@ def noise(folder):
         figures[output] = (thermal, float(np.hypot(thermal, redraw)))
         _print(f"thermal_{output}_pa", thermal * 1e12)
 
-    # the worse output is judged; each cell steers its whole current to one side, so
-    # both outputs see the same redraw term
-    worse = max(figures, key=lambda output: figures[output][1])
-    thermal, total = figures[worse]
+    thermal, total = figures[worse_output(figures)]
     _print("thermal_pa", thermal * 1e12)
     _print("dem_pa", redraw * 1e12)
     _print("inoise_pa", total * 1e12)

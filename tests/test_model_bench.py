@@ -214,3 +214,42 @@ def test_figures_take_the_worse_output_for_agreement_and_noise(tmp_path, monkeyp
     # white samples of 3e-7 A rms at 100 MS/s, with the hold's sinc at 10 MHz
     white = np.sqrt(2 * (3e-7) ** 2 / 100e6) * np.sinc(0.1) * 1e12
     assert values["dem_noise_pa"] == pytest.approx(white, rel=0.1)
+
+
+def _ringing(first, dip, second, edge=10e-9):
+    """IOUTP current of one turn-on that crosses halfway at first, falls back below it at dip
+    and crosses again at second (delays after edge); IOUTN carries the rest of the unit."""
+    time = np.arange(0, edge + 12e-9, STEP)
+    knots = edge + np.array([0, first - 20e-12, first + 20e-12, dip - 20e-12, dip + 20e-12,
+                             second - 20e-12, second + 20e-12, 11e-9])
+    levels = UNIT * np.array([0, 0.3, 0.7, 0.7, 0.3, 0.3, 1, 1])
+    current_p = np.interp(time, knots, levels)
+    return time, current_p, UNIT - current_p
+
+
+@pytest.mark.parametrize("first, second", [(300e-12, 700e-12), (450e-12, 900e-12)])
+def test_delay_is_the_first_halfway_crossing(first, second):
+    time, current_p, current_n = _ringing(first, (first + second) / 2, second)
+    result = model_bench.transition(time, current_p, current_n, 10e-9)
+    assert result is not None
+    turns_on, delay, _, _ = result
+    assert turns_on
+    assert delay == pytest.approx(first, abs=0.5e-12)
+
+
+@pytest.mark.parametrize("wider", ["on", "off"])
+def test_delay_spread_takes_both_edges(wider):
+    count = model_bench.ELEMENTS
+    narrow = 500e-12 + 1e-12 * np.arange(count) / count      # 1 ps
+    wide = 520e-12 + 30e-12 * np.arange(count)[::-1] / count   # 30 ps, later than every narrow delay
+    timing = {"on_delay": wide if wider == "on" else narrow, "off_delay": narrow if wider == "on" else wide}
+    # from the earliest narrow delay to the latest wide one
+    expected = wide.max() - narrow.min()
+    assert model_bench.delay_spread(timing) == pytest.approx(expected, rel=1e-9)
+    # neither edge's spread alone comes near it
+    assert expected - (wide.max() - wide.min()) > 10e-12
+
+
+def test_delay_spread_refuses_a_missing_edge():
+    with pytest.raises(KeyError):
+        model_bench.delay_spread({"on_delay": np.full(66, 5e-10)})

@@ -84,3 +84,31 @@ def test_hold_noise_of_the_worse_output_after_settling(tmp_path, monkeypatch, de
     # the four-lag estimate of 8192 white samples scatters by a few percent
     assert values["dem_noise_pa"] == pytest.approx(_white_density(3e-7) * 1e12, rel=0.1)
     assert values["skew_noise_pa"] == pytest.approx(_white_density(5e-8) * 1e12, rel=0.1)
+
+
+@pytest.mark.parametrize("louder", ["p", "n"])
+def test_skew_noise_takes_each_outputs_own_turn_on_charges(tmp_path, monkeypatch, louder):
+    # The equal-element hold stands in for Icarus with a white noise whose rms on each
+    # output is the spread of that output's turn-on charges in the parameter file, so the
+    # figure follows whichever charges the bench hands to the model for each output.
+    _stand_in(monkeypatch, _agreement_record((0, 0.0), (0, 0.0)), (1e-7, 1e-7), (0, 0))
+    generator = np.random.default_rng(5)
+
+    def single(params, codes, freeze, pointer, workdir):
+        table = model_bench.model.read_params(params)
+        rms = [np.std(table[name]) / model_bench.PERIOD for name in ("on_charge_p", "on_charge_n")]
+        return _hold(len(codes), rms, generator)
+
+    monkeypatch.setattr(model_bench.model, "simulate", single)
+    count = model_bench.ELEMENTS
+    charges = {"p": np.zeros(count), "n": np.zeros(count)}
+    charges[louder] = 1e-16 * np.where(np.arange(count) % 2, 1.0, -1.0)    # 1e-8 A rms over a period
+    charges["p" if louder == "n" else "n"] += 1e-17 * np.where(np.arange(count) % 2, 1.0, -1.0)
+    zeros = np.zeros(count)
+    timing = {"on_delay": np.linspace(5e-10, 5.2e-10, count), "off_delay": np.full(count, 5.1e-10),
+              "on_charge_p": charges["p"], "on_charge_n": charges["n"],
+              "off_charge_p": zeros, "off_charge_n": zeros}
+    transistor_p = np.array(model_bench.AGREEMENT_CODES) * LSB_A
+    currents = np.concatenate((np.full(64, UNIT), [UNIT / 4, UNIT / 2]))
+    values = model_bench.figures(tmp_path, currents, timing, transistor_p, 259 * LSB_A - transistor_p)
+    assert values["skew_noise_pa"] == pytest.approx(_white_density(1e-8) * 1e12, rel=0.1)

@@ -176,3 +176,16 @@ def test_operating_point_aids_need_a_finished_log(tmp_path, text):
         (tmp_path / "run.log").write_text(text)
     with pytest.raises(MeasureError):
         post.noise(tmp_path)
+
+
+@pytest.mark.parametrize("order", [("p", "n"), ("n", "p")])
+def test_worse_output_is_the_larger_total(order):
+    # the quieter output by thermal noise is the louder one in total
+    louder, quieter = order
+    figures = {louder: (10e-12, 40e-12), quieter: (30e-12, 35e-12)}
+    assert post.worse_output(figures) == louder
+
+
+def test_worse_output_needs_figures():
+    with pytest.raises(MeasureError):
+        post.worse_output({})

@@ -42,6 +42,10 @@ CATCHERS = {
     "glitch_turn_on_sign": ("test_glitch.py",),
     "glitch_step_at_edge": ("test_glitch.py",),
     "glitch_signed_worst": ("test_glitch.py",),
+    "skew_noise_turn_on_charge_p": ("test_model_figures.py",),
+    "delay_last_crossing": ("test_model_bench.py",),
+    "noise_worse_on_thermal": ("test_post.py",),
+    "delay_spread_turn_on_only": ("test_model_bench.py",),
 }
 
 # Slips that their test file is known to miss. They stay listed here and are
