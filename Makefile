@@ -17,17 +17,21 @@ COSIM_SO := $(BUILD)/dem_encoder_cosim.so
 
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 LAYOUT_GDS := $(BUILD)/layout/unit_array.gds
+DRIVER_ROW_GDS := $(BUILD)/layout/driver_row.gds
 
 CONFIG := signoff/caddis_nest.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # the configurations of single blocks, which CI runs beside the DAC's
 SIDE_CONFIGS := $(filter-out $(CONFIG),$(CONFIGS))
 # PARALLEL RUNS
-# One a core, within the free memory less a 2 GiB reserve, at the largest whole-core
+# One a core, within the free memory less the lanes' reserve, at the largest whole-core
 # ngspice run's measured size plus 15 % (RUN_KB, README's run-time table). The reserve
-# also holds the tests and the single blocks' one run at a time beside the DAC's runs.
+# holds 2 GiB for the tests and the unit array's lane, and the driver row's lane, which
+# runs its three corners at once at up to 3.15 GB each (RUN_KB apiece), because one
+# corner of its bench takes about 20 minutes.
 RUN_KB ?= 3390000
-RESERVE_KB := 2097152
+ROW_LANE_JOBS := 3
+RESERVE_KB := $(shell echo $$((2097152 + $(ROW_LANE_JOBS) * $(RUN_KB))))
 JOBS ?= $(shell awk -v cores=$$(nproc) -v run=$(RUN_KB) -v reserve=$(RESERVE_KB) '/^MemAvailable/ {jobs = int(($$2 - reserve) / run); if (jobs > cores) jobs = cores; if (jobs < 1) jobs = 1; print jobs}' /proc/meminfo)
 BENCH ?= sine
 CORNER ?= tt
@@ -68,7 +72,7 @@ $(COSIM_SO): $(RTL) rtl/dem_encoder_cosim.v
 	@test -f $(BUILD)/vlnggen/dem_encoder_cosim.so || { echo "vlnggen built no dem_encoder_cosim.so"; exit 1; }
 	cp $(BUILD)/vlnggen/dem_encoder_cosim.so $@
 
-layout: $(LAYOUT_GDS)
+layout: $(LAYOUT_GDS) $(DRIVER_ROW_GDS)
 
 # The script reads its device sizes from the leaf schematics. Magic stays at its
 # prompt after a script error, so stdin is closed and the GDS is checked.
@@ -76,6 +80,12 @@ $(LAYOUT_GDS): layout/unit_array.tcl layout/row_order.tcl xschem/unit_cell.sch x
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/unit_array.tcl </dev/null
 	@test -f $@ || { echo "layout/unit_array.tcl wrote no $@"; exit 1; }
+
+# The driver cell and the clock inverter are drawn from their netlists.
+$(DRIVER_ROW_GDS): layout/driver_row.tcl layout/row_order.tcl $(NETDIR)/switch_driver.spice $(NETDIR)/clock_inverter.spice
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/driver_row.tcl </dev/null
+	@test -f $@ || { echo "layout/driver_row.tcl wrote no $@"; exit 1; }
 
 deps: $(VENV)/installed
 
@@ -86,14 +96,15 @@ $(VENV)/installed: requirements.txt
 	touch $@
 
 # The DAC's configuration runs JOBS at once. Beside it run the tests and one lane for each
-# single block's configuration, one run at a time each; their logs follow the DAC's report,
-# and any failure fails the target.
+# single block's configuration, one run at a time each but the driver row's three; their logs
+# follow the DAC's report, and any failure fails the target.
 test: deps all
 	@echo "signoff runs $(JOBS) at once, and beside it the tests and $(words $(SIDE_CONFIGS)) single-block lanes"
 	@python3 -m pytest -q tests > $(BUILD)/tests.log 2>&1 & tests=$$!; \
 	lanes=""; \
 	for config in $(SIDE_CONFIGS); do \
-	  signoff run -j 1 $$config > $(BUILD)/lane_$$(basename $$config .toml).log 2>&1 & lanes="$$lanes $$!"; \
+	  lane_jobs=1; [ "$$(basename $$config .toml)" = driver_row ] && lane_jobs=$(ROW_LANE_JOBS); \
+	  signoff run -j $$lane_jobs $$config > $(BUILD)/lane_$$(basename $$config .toml).log 2>&1 & lanes="$$lanes $$!"; \
 	done; \
 	signoff run -j $(JOBS) $(CONFIG); main=$$?; \
 	wait $$tests; tests_status=$$?; \

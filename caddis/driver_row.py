@@ -24,7 +24,15 @@ QUARTER = tuple(8 * subarray + unit for subarray in range(SUBARRAYS) for unit in
 D_DELAY = 1e-9          # after the falling CLK edge, as the encoder launches D
 D_EDGE = 100e-12
 WINDOW = 3e-9           # after a rising CLK edge, for crossings and droop
-RAIL_SAMPLE = 2000      # rail pieces saved at most, spread over the rail
+GRID_STEP = 25e-12      # forced time step through the edges
+GRID_START = 0.1e-9     # after the CLK pin's edge
+GRID_SPAN = 1.2e-9      # past the gates' crossing at ss_cold, about 0.92 ns
+GRID_FALL_SPAN = 0.8e-9
+# The extraction splits each rail into some 5000 pieces, of which about 1700 (VDDD) and
+# 1250 (VSS) feed a device's drain or source. Those are too many to save, so an even
+# sample of them is saved and the droop is the worst over that sample.
+RAIL_SAMPLE = 600
+CHUNK = 100             # vectors a save or wrdata line, below ngspice's argument limit
 CAP_UNITS = {"f": 1e-15, "p": 1e-12, "a": 1e-18, "n": 1e-9}
 
 
@@ -40,8 +48,26 @@ def d_levels(element):
     return levels
 
 
+def grid_times(step=GRID_STEP):
+    """Time points forced through the CK edges and the gates' crossings after every rising
+    CLK edge, and through the falling CK edges of the first pattern, which the solver's own
+    steps cross in two or three points. Without them the edges of the second pattern read
+    up to 38 ps late from interpolation alone."""
+    times = []
+    for edge, _, pattern in EDGES:
+        starts = [(edge, GRID_SPAN)]
+        if pattern == "all":
+            starts.append((edge - PERIOD / 2, GRID_FALL_SPAN))
+        for start, span in starts:
+            times.extend(start + GRID_START + step * np.arange(int(round(span / step)) + 1))
+    return np.sort(np.array(times))
+
+
 def stimulus_lines(vddd="vddd"):
-    lines = []
+    # a source of no consequence whose corners force the time points of grid_times
+    corners = [f"{time:.5g} {1e-6 * (index % 2):g}" for index, time in enumerate(grid_times())]
+    lines = ["vgrid GRID 0 pwl(0 0"] + [f"+ {' '.join(corners[start:start + 10])}" for start in range(0, len(corners), 10)]
+    lines += ["+ )", "rgrid GRID 0 1Meg"]
     for element in range(ELEMENTS):
         points = ["0", "0"]
         level = False
@@ -66,25 +92,19 @@ def _subckt(netlist_text, name):
     return re.sub(r"\n\+", " ", match.group(0))
 
 
-def _nodes(body):
-    nodes = set()
-    for line in body.splitlines()[1:]:
+def terminal_pieces(body, port):
+    """Pieces of a port's net on a MOSFET's drain or source, without the port node itself.
+
+    The well and substrate pieces under the bulk terminals bounce far more than the
+    metal that feeds the devices, so the droop is taken where the devices draw current.
+    """
+    wanted = re.compile(rf"^{re.escape(port)}__\w+$", re.IGNORECASE)
+    found = set()
+    for line in body.splitlines():
         fields = line.split()
-        if not fields or fields[0].startswith("*") or fields[0].startswith("."):
-            continue
-        kind = fields[0][0].lower()
-        count = {"x": None, "c": 2, "r": 2, "m": 4}.get(kind)
-        if count is None:
-            nodes.update(field for field in fields[1:] if "=" not in field)
-        else:
-            nodes.update(fields[1:1 + count])
-    return nodes
-
-
-def pieces(nodes, net):
-    """The net and its pieces (NET__*) of an extraction with resistance, case-blind."""
-    wanted = re.compile(rf"^{re.escape(net)}(__\w+)?$", re.IGNORECASE)
-    return sorted(node for node in nodes if wanted.match(node))
+        if len(fields) > 5 and fields[0][0].lower() == "x" and "fet" in line.lower():
+            found.update(node for node in (fields[1], fields[3]) if wanted.match(node))
+    return sorted(found)
 
 
 def wiring_capacitance(body, net):
@@ -235,33 +255,40 @@ def gate_load_figures(body, gate):
 
 # RUN
 
-def deck_lines(nodes, clocks):
-    vddd_rails = rail_sample(pieces(nodes, "VDDD"))
-    vss_rails = rail_sample(pieces(nodes, "VSS"))
+def deck_lines(body, clocks):
+    vddd_rails = rail_sample(terminal_pieces(body, "VDDD"))
+    vss_rails = rail_sample(terminal_pieces(body, "VSS"))
     if not vddd_rails or not vss_rails:
-        raise MeasureError("the row's netlist has no VDDD or VSS net")
+        raise MeasureError("no device of the row sits on a piece of VDDD or VSS, so the rails have no resistance")
     gates = " ".join(f"v(GP{element}) v(GN{element})" for element in range(ELEMENTS))
     clock = " ".join(f"v(xrow.{net})" for net in clocks)
-    rails = " ".join(f"v(xrow.{node})" for node in vddd_rails + vss_rails)
+    rails = [f"v(xrow.{node})" for node in vddd_rails + vss_rails]
+    chunks = [rails[start:start + CHUNK] for start in range(0, len(rails), CHUNK)]
     switches = ["@m.xarray.xu0.xmp.msky130_fd_pr__pfet_01v8_lvt[cgg]",
                 "@m.xarray.xu0.xmn.msky130_fd_pr__pfet_01v8_lvt[cgg]",
                 "@m.xarray.xquarter.xmp.msky130_fd_pr__pfet_01v8_lvt[cgg]",
                 "@m.xarray.xquarter.xmn.msky130_fd_pr__pfet_01v8_lvt[cgg]",
                 "@m.xarray.xhalf.xmp.msky130_fd_pr__pfet_01v8_lvt[cgg]",
                 "@m.xarray.xhalf.xmn.msky130_fd_pr__pfet_01v8_lvt[cgg]"]
-    saves = [f"save {gates}", f"save {clock}", f"save {rails}", f"save {' '.join(switches)}"]
+    saves = [f"save {gates}", f"save {clock}", f"save {' '.join(switches)}"]
+    saves += [f"save {' '.join(chunk)}" for chunk in chunks]
     writes = [f"wrdata row_gates.txt v(clk) {gates}",
-              f"wrdata row_clock.txt {clock}",
-              f"wrdata row_rails.txt {rails}",
+              f"wrdata row_clock.txt {clock}"]
+    writes += [f"wrdata row_rails{index}.txt {' '.join(chunk)}" for index, chunk in enumerate(chunks)]
+    writes += [
               "let gate_unit = (abs(" + switches[0] + ") + abs(" + switches[1] + ")) / 2",
               "let gate_quarter = (abs(" + switches[2] + ") + abs(" + switches[3] + ")) / 2",
               "let gate_half = (abs(" + switches[4] + ") + abs(" + switches[5] + ")) / 2",
-              "echo \"switch_gate_unit_f = $&gate_unit[length(gate_unit) - 1]\"",
-              "echo \"switch_gate_quarter_f = $&gate_quarter[length(gate_quarter) - 1]\"",
-              "echo \"switch_gate_half_f = $&gate_half[length(gate_half) - 1]\""]
-    names = {"clock": [f"v(xrow.{net})".lower() for net in clocks],
-             "vddd": [f"v(xrow.{node})".lower() for node in vddd_rails],
-             "vss": [f"v(xrow.{node})".lower() for node in vss_rails]}
+              "let gate_unit_end = gate_unit[length(gate_unit) - 1]",
+              "echo \"switch_gate_unit_f = $&gate_unit_end\"",
+              "let gate_quarter_end = gate_quarter[length(gate_quarter) - 1]",
+              "echo \"switch_gate_quarter_f = $&gate_quarter_end\"",
+              "let gate_half_end = gate_half[length(gate_half) - 1]",
+              "echo \"switch_gate_half_f = $&gate_half_end\""]
+    # wrdata heads its columns with the names exactly as the deck writes them
+    names = {"clock": [f"v(xrow.{net})" for net in clocks], "rail_files": len(chunks),
+             "vddd": [f"v(xrow.{node})" for node in vddd_rails],
+             "vss": [f"v(xrow.{node})" for node in vss_rails]}
     return {"* ROW STIMULUS": stimulus_lines(), "* ROW SAVES": saves, "* ROW WRITES": writes}, names
 
 
@@ -277,10 +304,10 @@ def _echoed(log, name):
 
 def figures(folder, log, body, vddd, names):
     data = read_wrdata(folder / "row_gates.txt",
-                       ["v(clk)"] + [f"v(g{side}{e})" for e in range(ELEMENTS) for side in "pn"])
+                       ["v(clk)"] + [f"v(G{side}{e})" for e in range(ELEMENTS) for side in "PN"])
     time = data["scale"]
-    gates_p = [data[f"v(gp{e})"] for e in range(ELEMENTS)]
-    gates_n = [data[f"v(gn{e})"] for e in range(ELEMENTS)]
+    gates_p = [data[f"v(GP{e})"] for e in range(ELEMENTS)]
+    gates_n = [data[f"v(GN{e})"] for e in range(ELEMENTS)]
     clock_edges = rising_clock_edges(time, data["v(clk)"], vddd)
     delays = switching_delays(time, gates_p, gates_n, clock_edges)
 
@@ -291,10 +318,15 @@ def figures(folder, log, body, vddd, names):
     values["delay_off_ps"] = 1e12 * float(np.mean(delays[1]))
 
     clock = read_wrdata(folder / "row_clock.txt", names["clock"])
-    values["ck_edge_ps"] = 1e12 * max(transition_time(clock["scale"], clock[name], edge - 2e-9, edge + WINDOW, vddd)
+    # each window holds the falling CK edge half a period before the rising one
+    values["ck_edge_ps"] = 1e12 * max(transition_time(clock["scale"], clock[name], edge - 5.5e-9, edge + WINDOW, vddd)
                                       for name in names["clock"] for edge in clock_edges[:2])
 
-    rails = read_wrdata(folder / "row_rails.txt", names["vddd"] + names["vss"])
+    rails = {}
+    wanted = names["vddd"] + names["vss"]
+    for index in range(names["rail_files"]):
+        chunk = wanted[index * CHUNK:(index + 1) * CHUNK]
+        rails.update(read_wrdata(folder / f"row_rails{index}.txt", chunk))
     vddd_rails = [rails[name] for name in names["vddd"]]
     vss_rails = [rails[name] for name in names["vss"]]
     values.update(pattern_figures(rails["scale"], clock_edges, vddd_rails, vss_rails, delays))
@@ -325,11 +357,10 @@ def run():
         clocks = clock_nets((root / "spice/driver_row.spice").read_text())
     except OSError as error:
         raise MeasureError(str(error)) from None
-    nodes = _nodes(body)
-    lines, names = deck_lines(nodes, clocks)
+    lines, names = deck_lines(body, clocks)
     log = deckrun.simulate("driver_row", folder, header, netlist, root, stem="run", lines=lines)
     values = figures(folder, log, body, vddd, names)
-    values["rail_pieces"] = len(pieces(nodes, "VDDD")) + len(pieces(nodes, "VSS"))
+    values["rail_pieces"] = len(terminal_pieces(body, "VDDD")) + len(terminal_pieces(body, "VSS"))
     values["rail_pieces_saved"] = len(names["vddd"]) + len(names["vss"])
     for name, value in values.items():
         print(f"{name} = {value:.6g}")

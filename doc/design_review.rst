@@ -387,3 +387,122 @@ crossings and the measurement code, into which slips were planted one at a time.
      - minor
      - They build the encoder library and the netlists themselves.
      - tests/test_encoder.py, tests/test_probes.py
+
+
+Fifth round, the drawn core
+---------------------------
+
+The plan to draw the rest of the core (the driver row with its clock tree, the
+bias generator, and the assembled core with pins and a LEF) was reviewed against
+the figures of the clean-clone run of commit 7216949, the Makefile, the leaf
+schematics and the layout script. R1 to R3 come from a separate reading of the
+project as a new user would meet it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - D1
+     - At 1.6 pA/rtHz a ps the 6 ps allowance between subarray means and a
+       2.2 mV/ps crossing each give about 9.5 pA/rtHz, and their RSS (13.5)
+       exceeds the skew noise goal of 10 before the drivers' own random delay,
+       which is the largest term measured (26 to 41 ps of spread at ss_cold).
+     - serious
+     - The goal is split in RSS: subarray means within 2 ps, the switches'
+       threshold term at most 5 pA/rtHz (a separation of about 4 mV/ps), and
+       the drivers' random delay at most 7 pA/rtHz, about 18 ps of spread at
+       ss_cold. The stages that set the delay are resized in the block deck.
+     - driver row's subarray_skew row; tests/cases/driver_block.sp (seeded
+       spread); model bench skew_noise goal
+   * - D2
+     - The pair current's shortfall is channel charge drawn while GP falls, so
+       speeding the GP fall for the skew lowers it further (about 78 % for a
+       1.8 times faster separation through GP alone).
+     - serious
+     - Both goals are sized together in a block deck that loads the driver
+       with the switch pair, the cascode and a stand-in of the array's output
+       step. The faster separation must come from the rising gate near the
+       crossing.
+     - tests/cases/driver_block.sp; step bench pair_current goal
+   * - D3
+     - A bias generator benched alone sees about 160 times less filtering on
+       VBP than in the DAC, where about 0.6 nF of segment gates sit on it.
+     - serious
+     - The bias generator's own bench loads VBP with kit MOS of the segments'
+       gate area and VBC with the cascode gates.
+     - the bias generator's drawing, not built yet (signoff/pending)
+   * - D4
+     - Seven runs of 3 GB leave little room on 23.4 GiB for extraction and LVS,
+       and the extracted driver row makes every run larger.
+     - minor
+     - The memory of a whole-core run is measured on the first extracted
+       driver row, and the parallel runs are set from it with a reserve of one
+       whole-core run and the tests.
+     - Makefile RUN_KB and reserve; README run-time table; .ci/run peak
+   * - D5
+     - VBC reaches the output through each unit's cascode source node (about
+       200 fF), not through the source's gm, which would overstate its noise 20
+       to 25 times.
+     - serious
+     - VBC is referred through the source node's admittance, and the noise
+       bench prints the VBP and VBC terms on the whole core.
+     - the bias generator's drawing, not built yet (signoff/pending)
+   * - D6
+     - The single-block configurations ran one after another beside the DAC's;
+       with the driver row, the bias generator and the core added the chain
+       would take at least 34 minutes.
+     - serious
+     - Each single-block configuration is a lane of its own beside the DAC's
+       runs. The driver row's extraction with resistance records its resistor
+       count, and its bench switches two edges a pattern.
+     - Makefile test target; README run-time table; design notes, driver row
+   * - D7
+     - At the plan's scaling 6 ps between subarray means is about 9.4 pA/rtHz,
+       which leaves the random part too little.
+     - minor
+     - The subarray means are held within 2 ps on the drawn row.
+     - driver row's subarray_skew row
+   * - D8
+     - On metal3 the output riser up the matrix's centre column would cut the
+       VBP rails and the VBC feed.
+     - minor
+     - The riser runs on metal2 between the half and quarter cells' source
+       lines.
+     - the core's assembly, not built yet (signoff/pending)
+   * - D9
+     - About 48 drivers draw some 20 mA in 0.3 ns, and the count changes every
+       clock under DEM; narrow metal1 rails fed at the centre would droop about
+       100 mV, and the drivers' delay moves 0.36 ps per mV at ss_cold.
+     - minor
+     - The row's rails are strapped on the upper metals, and the droop must
+       change by at most 3 mV between every driver toggling and a quarter of
+       them.
+     - driver row's droop_change goal
+   * - R1
+     - On a machine whose python3 is the system's own, pip refused to install
+       requirements.txt and .ci/run stopped at its first step.
+     - serious
+     - The Makefile makes a virtual environment in build/venv from the first
+       python3 on the PATH, and every Python step runs from it.
+     - .ci/run; README set-up commands run from a shell with only the system
+       Python
+   * - R2
+     - Four slips passed the suite: the skew noise with IOUTP's turn-on charges
+       on IOUTN, a delay at the last halfway crossing, the worse output judged
+       on its thermal noise alone, and the delay spread over turn-on delays
+       only.
+     - moderate
+     - Tests with stand-in records that tell each apart.
+     - tests/test_model_figures.py, tests/test_model_bench.py,
+       tests/test_post.py; the four slips in tests/slips
+   * - R3
+     - The README's results table said "met on the extracted array" where
+       signoff printed "met on the schematic".
+     - minor
+     - The table gives signoff's own label and says why.
+     - README results table

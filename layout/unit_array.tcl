@@ -117,7 +117,7 @@ foreach leaf {unit_cell half_cell quarter_cell} {
 # centre slot column over the half and quarter cells. The matrix is 35 slots
 # wide: the ring columns 0 and 34, four units of four slots on either side of
 # centre column 17, which holds dummies except in the LSB row.
-set pitch 10.0
+source layout/row_order.tcl
 set slot_pitch [expr {2 * $pitch}]
 set slots 35
 set centre_slot 17
@@ -183,26 +183,10 @@ proc tile_y {i} {
     global matrix_bottom tile_height
     return [expr {$matrix_bottom + $tile_height * $i}]
 }
-proc cell_left {q} {
-    global pitch
-    return [expr {$pitch * ($q + 2)}]
-}
 set matrix_width [expr {$slot_pitch * $slots}]
 set matrix_top [tile_y $rows]
 set centre_x [expr {$matrix_width / 2.0}]
 set centre_y [expr {[tile_y $lsb_row] + $source_bottom + $source_width / 2.0}]
-
-# PLACEMENT
-# Unit (r, c): columns from the left, rows from the bottom. Point symmetry about
-# the centre pairs unit 2m in column 3 - m with unit 2m + 1 in column 4 + m.
-proc subarray_of {r c} {
-    if {$c <= 3} { return [expr {($r + 2 * $c) % 8}] }
-    return [expr {((7 - $r) + 2 * (7 - $c)) % 8}]
-}
-proc unit_of {c} {
-    if {$c <= 3} { return [expr {2 * (3 - $c)}] }
-    return [expr {2 * ($c - 4) + 1}]
-}
 
 # Contents of matrix slot (i, j): role and element
 proc slot_at {i j} {
@@ -219,22 +203,6 @@ proc slot_at {i j} {
     return [list source [expr {8 * [subarray_of $r $c] + [unit_of $c]}]]
 }
 
-# Switch row position of every element. The two outer eighths on either side swap
-# neighbouring rows, so that every subarray's units lie at the same total distance
-# from the row's centre.
-array set element_cell {}
-for {set c 0} {$c < 8} {incr c} {
-    for {set r 0} {$r < 8} {incr r} {
-        set k [expr {$c <= 1 || $c >= 6 ? $r ^ 1 : $r}]
-        set q [expr {$c <= 3 ? 8 * $c + $k : 34 + 8 * ($c - 4) + $k}]
-        set element_cell([expr {8 * [subarray_of $r $c] + [unit_of $c]}]) $q
-    }
-}
-set element_cell(65) 32
-set element_cell(64) 33
-array set cell_element {}
-foreach {element q} [array get element_cell] { set cell_element($q) $element }
-if {[array size cell_element] != 66} { error "switch row positions are not one a cell" }
 proc line_x {element} {
     global element_cell cell_x
     return [expr {[cell_left $element_cell($element)] + $cell_x(line)}]

@@ -15,7 +15,7 @@ def test_every_driver_toggles_in_the_first_pattern_and_a_quarter_in_the_second()
     assert toggling == list(driver_row.QUARTER)
     assert len(toggling) == 16
     assert all(driver_row.d_levels(element)[:2] == [True, False] for element in range(66))
-    lines = driver_row.stimulus_lines()
+    lines = [line for line in driver_row.stimulus_lines() if not line.lower().startswith(("vgrid", "rgrid", "+"))]
     assert len(lines) == 2 * 66
     # D of a quarter unit rises after the falling CLK edge at 25 ns, before the rising one at 30 ns
     assert "2.6e-08 0 2.61e-08 {vddd}" in lines[0]
@@ -153,7 +153,6 @@ def test_wiring_capacitance_takes_every_piece_and_coupling():
     # GP10 is not a piece of GP1
     assert driver_row.wiring_capacitance(body, "GP1") == 0
     assert driver_row.wiring_capacitance(body, "GN0") == pytest.approx(0.77e-15)
-    assert "GP0__3" in driver_row.pieces(driver_row._nodes(body), "GP0")
 
 
 @pytest.mark.parametrize("text", ["0.5x", "abc", ""])
@@ -215,3 +214,14 @@ def test_rail_sample_keeps_the_ends():
 def test_missing_record_fails(tmp_path):
     with pytest.raises(MeasureError):
         driver_row.figures(tmp_path, "", NETLIST, VDDD, {"clock": [], "vddd": [], "vss": []})
+
+
+def test_terminal_pieces_are_drains_and_sources_only():
+    body = """.subckt driver_row VDDD VSS
+X0 VDDD__4 A Y VDDD__9 sky130_fd_pr__pfet_01v8 w=1 l=0.15
+X1 Y A VSS__2 VSS__7 sky130_fd_pr__nfet_01v8 w=1 l=0.15
+X2 VDDD B Z VDDD__9 sky130_fd_pr__pfet_01v8 w=1 l=0.15
+R0 VDDD VDDD__4 1
+.ends"""
+    assert driver_row.terminal_pieces(body, "VDDD") == ["VDDD__4"]
+    assert driver_row.terminal_pieces(body, "VSS") == ["VSS__2"]

@@ -55,13 +55,13 @@ C {devices/lab_pin.sym} 20 110 2 0 {name=l1_3 sig_type=std_logic lab=VDDD}
 T {twice the nfet width for equal edges} 60 130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 420 0 0 {name=MCK
 L=0.15
-W=1
+W=2.5
 nf=1
 mult=1
-ad=0.29
-as=0.29
-pd=2.58
-ps=2.58
+ad=0.725
+as=0.725
+pd=5.58
+ps=5.58
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -70,16 +70,16 @@ C {devices/lab_pin.sym} -20 420 0 0 {name=l2_0 sig_type=std_logic lab=CK}
 C {devices/lab_pin.sym} 20 420 2 0 {name=l2_1 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 390 2 0 {name=l2_2 sig_type=std_logic lab=FOOT}
 C {devices/lab_pin.sym} 20 450 2 0 {name=l2_3 sig_type=std_logic lab=VSS}
-T {stack of 1.0 overrides the 0.42 keeper at ss} 60 410 0 0 0.2 0.2 {}
+T {stack of 2.5 overrides the 1.05 keeper at ss, with the area that the random delay asks} 60 410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 560 0 0 {name=MWD
 L=0.15
-W=1
+W=2.5
 nf=1
 mult=1
-ad=0.29
-as=0.29
-pd=2.58
-ps=2.58
+ad=0.725
+as=0.725
+pd=5.58
+ps=5.58
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -91,13 +91,13 @@ C {devices/lab_pin.sym} 20 590 2 0 {name=l3_3 sig_type=std_logic lab=FOOT}
 T {write, sized with MCK} 60 550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 700 0 0 {name=MWB
 L=0.15
-W=1
+W=2.5
 nf=1
 mult=1
-ad=0.29
-as=0.29
-pd=2.58
-ps=2.58
+ad=0.725
+as=0.725
+pd=5.58
+ps=5.58
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -127,13 +127,13 @@ C {devices/lab_pin.sym} 20 1010 2 0 {name=l5_3 sig_type=std_logic lab=VSS}
 T {min size keeper} 60 970 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1120 0 0 {name=MKXP
 L=0.15
-W=0.42
+W=1.05
 nf=1
 mult=1
-ad=0.1218
-as=0.1218
-pd=1.42
-ps=1.42
+ad=0.3045
+as=0.3045
+pd=2.68
+ps=2.68
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
@@ -142,7 +142,7 @@ C {devices/lab_pin.sym} -20 1120 0 0 {name=l6_0 sig_type=std_logic lab=XB}
 C {devices/lab_pin.sym} 20 1120 2 0 {name=l6_1 sig_type=std_logic lab=VDDD}
 C {devices/lab_pin.sym} 20 1150 2 0 {name=l6_2 sig_type=std_logic lab=X}
 C {devices/lab_pin.sym} 20 1090 2 0 {name=l6_3 sig_type=std_logic lab=VDDD}
-T {min size keeper, lifts X} 60 1110 0 0 0.2 0.2 {}
+T {keeper, lifts X, 1.05 because at 0.42 its spread led the turn-on delay} 60 1110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1260 0 0 {name=MKBN
 L=0.15
 W=0.42
@@ -163,13 +163,13 @@ C {devices/lab_pin.sym} 20 1290 2 0 {name=l7_3 sig_type=std_logic lab=VSS}
 T {min size keeper} 60 1250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1400 0 0 {name=MKBP
 L=0.15
-W=0.42
+W=1.05
 nf=1
 mult=1
-ad=0.1218
-as=0.1218
-pd=1.42
-ps=1.42
+ad=0.3045
+as=0.3045
+pd=2.68
+ps=2.68
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
@@ -178,7 +178,7 @@ C {devices/lab_pin.sym} -20 1400 0 0 {name=l8_0 sig_type=std_logic lab=X}
 C {devices/lab_pin.sym} 20 1400 2 0 {name=l8_1 sig_type=std_logic lab=VDDD}
 C {devices/lab_pin.sym} 20 1430 2 0 {name=l8_2 sig_type=std_logic lab=XB}
 C {devices/lab_pin.sym} 20 1370 2 0 {name=l8_3 sig_type=std_logic lab=VDDD}
-T {min size keeper, lifts XB} 60 1390 0 0 0.2 0.2 {}
+T {keeper, lifts XB, as MKXP} 60 1390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 420 0 0 0 {name=MAPN1
 L=0.15
 W=0.84
@@ -217,13 +217,13 @@ C {devices/lab_pin.sym} 440 170 2 0 {name=l10_3 sig_type=std_logic lab=APM}
 T {as MAPN1} 480 130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 420 280 0 0 {name=MAPP1
 L=0.15
-W=1.68
+W=4
 nf=1
 mult=1
-ad=0.4872
-as=0.4872
-pd=3.94
-ps=3.94
+ad=1.16
+as=1.16
+pd=8.58
+ps=8.58
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
@@ -232,7 +232,7 @@ C {devices/lab_pin.sym} 400 280 0 0 {name=l11_0 sig_type=std_logic lab=XBBUF}
 C {devices/lab_pin.sym} 440 280 2 0 {name=l11_1 sig_type=std_logic lab=VDDD}
 C {devices/lab_pin.sym} 440 310 2 0 {name=l11_2 sig_type=std_logic lab=AP}
 C {devices/lab_pin.sym} 440 250 2 0 {name=l11_3 sig_type=std_logic lab=VDDD}
-T {1.68, AP rises fast into the 3 um of output gates} 480 270 0 0 0.2 0.2 {}
+T {4, its spread sets the start of the GP fall and with it the turn-on delay} 480 270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 420 420 0 0 {name=MAPP2
 L=0.15
 W=0.42
@@ -325,13 +325,13 @@ C {devices/lab_pin.sym} 440 1290 2 0 {name=l16_3 sig_type=std_logic lab=GPE}
 T {1.3 lifts GP through the switch threshold while GN lands} 480 1250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 420 1540 0 0 {name=MSPN
 L=0.15
-W=1.68
+W=3
 nf=1
 mult=1
-ad=0.4872
-as=0.4872
-pd=3.94
-ps=3.94
+ad=0.87
+as=0.87
+pd=6.58
+ps=6.58
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -340,16 +340,16 @@ C {devices/lab_pin.sym} 400 1540 0 0 {name=l17_0 sig_type=std_logic lab=GP}
 C {devices/lab_pin.sym} 440 1540 2 0 {name=l17_1 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 440 1510 2 0 {name=l17_2 sig_type=std_logic lab=GPLOW}
 C {devices/lab_pin.sym} 440 1570 2 0 {name=l17_3 sig_type=std_logic lab=VSS}
-T {1.68 vs MSPP, trip point follows the nfet threshold, so GPLOW rises later at ff_hot} 480 1530 0 0 0.2 0.2 {}
+T {3 vs MSPP, trip point near the nfet threshold, so GPLOW rises later at ff_hot} 480 1530 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 1680 0 0 {name=MSPP
 L=0.35
-W=2
+W=2.5
 nf=1
 mult=1
-ad=0.58
-as=0.58
-pd=4.58
-ps=4.58
+ad=0.725
+as=0.725
+pd=5.58
+ps=5.58
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
@@ -358,7 +358,7 @@ C {devices/lab_pin.sym} 400 1680 0 0 {name=l18_0 sig_type=std_logic lab=GP}
 C {devices/lab_pin.sym} 440 1680 2 0 {name=l18_1 sig_type=std_logic lab=VDDD}
 C {devices/lab_pin.sym} 440 1710 2 0 {name=l18_2 sig_type=std_logic lab=GPLOW}
 C {devices/lab_pin.sym} 440 1650 2 0 {name=l18_3 sig_type=std_logic lab=VDDD}
-T {lvt so that GPLOW rises before GP lands at ss_cold, L=0.35 is the lvt minimum} 480 1670 0 0 0.2 0.2 {}
+T {lvt so that GPLOW rises before GP lands at ss_cold, 2.5 holds the crossing up behind the faster AP} 480 1670 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 840 0 0 0 {name=MANN1
 L=0.15
 W=0.84
@@ -397,13 +397,13 @@ C {devices/lab_pin.sym} 860 170 2 0 {name=l20_3 sig_type=std_logic lab=ANM}
 T {as MAPN1} 900 130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 840 280 0 0 {name=MANP1
 L=0.15
-W=1.68
+W=4
 nf=1
 mult=1
-ad=0.4872
-as=0.4872
-pd=3.94
-ps=3.94
+ad=1.16
+as=1.16
+pd=8.58
+ps=8.58
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
@@ -505,13 +505,13 @@ C {devices/lab_pin.sym} 860 1290 2 0 {name=l26_3 sig_type=std_logic lab=GNE}
 T {as MFPN} 900 1250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 840 1540 0 0 {name=MSNN
 L=0.15
-W=1.68
+W=3
 nf=1
 mult=1
-ad=0.4872
-as=0.4872
-pd=3.94
-ps=3.94
+ad=0.87
+as=0.87
+pd=6.58
+ps=6.58
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -523,13 +523,13 @@ C {devices/lab_pin.sym} 860 1570 2 0 {name=l27_3 sig_type=std_logic lab=VSS}
 T {as MSPN} 900 1530 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 1680 0 0 {name=MSNP
 L=0.35
-W=2
+W=2.5
 nf=1
 mult=1
-ad=0.58
-as=0.58
-pd=4.58
-ps=4.58
+ad=0.725
+as=0.725
+pd=5.58
+ps=5.58
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
@@ -542,13 +542,13 @@ T {as MSPP} 900 1670 0 0 0.2 0.2 {}
 T {LATCH BUFFERS} 1220 -80 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1260 0 0 0 {name=MIXN
 L=0.15
-W=0.42
+W=1.05
 nf=1
 mult=1
-ad=0.1218
-as=0.1218
-pd=1.42
-ps=1.42
+ad=0.3045
+as=0.3045
+pd=2.68
+ps=2.68
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -557,16 +557,16 @@ C {devices/lab_pin.sym} 1240 0 0 0 {name=l29_0 sig_type=std_logic lab=X}
 C {devices/lab_pin.sym} 1280 0 2 0 {name=l29_1 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1280 -30 2 0 {name=l29_2 sig_type=std_logic lab=XINV}
 C {devices/lab_pin.sym} 1280 30 2 0 {name=l29_3 sig_type=std_logic lab=VSS}
-T {min size, the latch sees little load} 1320 -10 0 0 0.2 0.2 {}
+T {1.05, the 0.42 nfet's 58 mV threshold spread at ss_cold led the random delay} 1320 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1260 140 0 0 {name=MIXP
 L=0.15
-W=0.84
+W=2.1
 nf=1
 mult=1
-ad=0.2436
-as=0.2436
-pd=2.26
-ps=2.26
+ad=0.609
+as=0.609
+pd=4.78
+ps=4.78
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
@@ -578,13 +578,13 @@ C {devices/lab_pin.sym} 1280 110 2 0 {name=l30_3 sig_type=std_logic lab=VDDD}
 T {twice the nfet width} 1320 130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1260 280 0 0 {name=MBXN
 L=0.15
-W=0.84
+W=2.1
 nf=1
 mult=1
-ad=0.2436
-as=0.2436
-pd=2.26
-ps=2.26
+ad=0.609
+as=0.609
+pd=4.78
+ps=4.78
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -593,16 +593,16 @@ C {devices/lab_pin.sym} 1240 280 0 0 {name=l31_0 sig_type=std_logic lab=XINV}
 C {devices/lab_pin.sym} 1280 280 2 0 {name=l31_1 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1280 250 2 0 {name=l31_2 sig_type=std_logic lab=XBUF}
 C {devices/lab_pin.sym} 1280 310 2 0 {name=l31_3 sig_type=std_logic lab=VSS}
-T {0.84/1.68 drives the 4.2 um of NAND and supply gates on XBUF} 1320 270 0 0 0.2 0.2 {}
+T {2.1/4 drives the 6.5 um of NAND and supply gates on XBUF} 1320 270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1260 420 0 0 {name=MBXP
 L=0.15
-W=1.68
+W=4
 nf=1
 mult=1
-ad=0.4872
-as=0.4872
-pd=3.94
-ps=3.94
+ad=1.16
+as=1.16
+pd=8.58
+ps=8.58
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
@@ -614,13 +614,13 @@ C {devices/lab_pin.sym} 1280 390 2 0 {name=l32_3 sig_type=std_logic lab=VDDD}
 T {twice the nfet width} 1320 410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1260 700 0 0 {name=MIBN
 L=0.15
-W=0.42
+W=1.05
 nf=1
 mult=1
-ad=0.1218
-as=0.1218
-pd=1.42
-ps=1.42
+ad=0.3045
+as=0.3045
+pd=2.68
+ps=2.68
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -632,13 +632,13 @@ C {devices/lab_pin.sym} 1280 730 2 0 {name=l33_3 sig_type=std_logic lab=VSS}
 T {as MIXN, for XB} 1320 690 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1260 840 0 0 {name=MIBP
 L=0.15
-W=0.84
+W=2.1
 nf=1
 mult=1
-ad=0.2436
-as=0.2436
-pd=2.26
-ps=2.26
+ad=0.609
+as=0.609
+pd=4.78
+ps=4.78
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
@@ -650,13 +650,13 @@ C {devices/lab_pin.sym} 1280 810 2 0 {name=l34_3 sig_type=std_logic lab=VDDD}
 T {as MIXP} 1320 830 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1260 980 0 0 {name=MBBN
 L=0.15
-W=0.84
+W=2.1
 nf=1
 mult=1
-ad=0.2436
-as=0.2436
-pd=2.26
-ps=2.26
+ad=0.609
+as=0.609
+pd=4.78
+ps=4.78
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -668,13 +668,13 @@ C {devices/lab_pin.sym} 1280 1010 2 0 {name=l35_3 sig_type=std_logic lab=VSS}
 T {as MBXN, for XBBUF} 1320 970 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1260 1120 0 0 {name=MBBP
 L=0.15
-W=1.68
+W=4
 nf=1
 mult=1
-ad=0.4872
-as=0.4872
-pd=3.94
-ps=3.94
+ad=1.16
+as=1.16
+pd=8.58
+ps=8.58
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X

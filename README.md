@@ -74,6 +74,25 @@ Extracted loads of the drawing, capacitance only (`signoff extract signoff/caddi
 
 IOUTP carries 25 fF more than IOUTN, because its bus runs beside the cascodes. The picture is made by layout/render_png.py.
 
+### Driver row
+
+![driver row](doc/driver_row.png)
+
+The 66 switch drivers and their clock tree are drawn by layout/driver_row.tcl as one block of 662 by 75.5 um directly below the switch row, at its x coordinates, so the two abut with no route between them. Each driver cell (10 by 42.26 um) sits under its own switch cell, with its GP and GN halves mirror-symmetric about the cell's centre line, and its GP and GN pins meet the switch cell's gate pins at the top edge. Below the drivers are a leaf inverter under each driver, a branch of four inverters under the middle of each eighth of the row, and the root at the centre, where CLK enters. The root drives the eight branches through an H-tree on metal3 whose paths are all 299.09 um long, and the LSB branch in the middle serves the half and quarter cells and LEAF. VDDD and VSS are metal5 bands over the row, fed through a metal4 stripe of each net in every cell. The D pins leave the bottom edge at the driver pitch in the switch row's order, and CLK and LEAF leave it at the centre.
+
+Extracted loads of the row (`signoff run signoff/driver_row.toml`, extraction with resistance, every capacitor on the net and its pieces summed; the switch gate from the operating point of the array's schematic in the row's bench):
+
+| line | least | largest |
+|---|---|---|
+| GP, wiring of the row | 5.21 fF | 5.22 fF |
+| GN, wiring of the row | 5.18 fF | 5.20 fF |
+| GP or GN with the switch gate | 6.48 fF (quarter cell) | 10.21 fF |
+| GP against GN of one pair | 0 fF | 0.025 fF (0.25 %) |
+| CK at a driver, wiring | 2.95 fF | 3.06 fF |
+| D, wiring from the bottom edge to the driver | 9.3 fF | 10.1 fF |
+
+The drawn row is signed off alone (its own configuration). The DAC's configuration still simulates the schematic drivers and the schematic clock tree with their wire plan (signoff/pending, driver_row_in_dac), so signoff labels every DAC figure "met on the schematic".
+
 ## Set-up
 
 Install the Python packages, build the netlists, the encoder library and the layout, then run the sine bench at the typical corner:
@@ -113,9 +132,9 @@ IOUTN carries four LSB more than the complement of IOUTP, because unit 7 of the 
 | Icarus Verilog 13 | the real-number model, the encoder's logic bench and reset test, the encoder self-check, and the RTL side of the stand-in decoder's test |
 | OpenROAD flow scripts (`$FLOW_HOME`), Yosys, OpenROAD | the encoder's flow bench on sky130hd (flow/, caddis/flow.py) |
 | Magic 8.3, Netgen, KLayout | the drawn unit array (layout/unit_array.tcl), its DRC, LVS and extraction through signoff, and its picture |
-| Python 3.11 with numpy, scipy, pytest, matplotlib | measurements, tester procedure, model runner, tests, the datasheet's plots |
+| Python 3 (3.11 or later) with numpy, scipy, pytest, matplotlib | measurements, tester procedure, model runner, tests, the datasheet's plots |
 
-The kit is sky130A under `$PDK_ROOT` (default /opt/pdk). `make sim` and `make test` install the Python packages from requirements.txt, and `.ci/run` checks that every tool is present.
+The kit is sky130A under `$PDK_ROOT` (default /opt/pdk). `make sim` and `make test` make a virtual environment in build/venv from the first python3 on the PATH and install requirements.txt into it, because a system Python refuses installs of its own (externally managed). Every Python step of the Makefile and of the benches runs from that environment. `.ci/run` checks that every tool is present.
 
 ## Run time
 

@@ -324,3 +324,154 @@ The datasheet's glitch impulse is the net area, into 50 ohm, of each output over
 - The first comparison put the transistor transient's ideal step at the model's mean delay and found areas five to eight times the model's, of the same sign. With the array's own delay as the reference the two agree within a factor of two (tt, up: IOUTP -0.0060 against -0.0064 pV s; down: 0.027 against 0.014; `signoff sim signoff/caddis_nest.toml glitch --corner tt,ss_cold,ff_hot` and the model bench of the CI run of commit 97e0ff2). The model adds each element's glitch as measured on the full-scale toggle, where the output moves by 100 mV, and at the carry the output hardly moves, so the transient is the figure of record and the model's estimate is printed beside it.
 - The turning-on and turning-off groups nearly cancel: at ss_cold each unit's turn-on charge is about -0.27 fC on IOUTP and its turn-off charge about +0.29 fC, so the 8 units that turn on and the 7.75 that turn off leave about 0.1 fC.
 - The first post refused the ss_cold run because it asked the 0 to 127 step to be 127 nominal LSB within 1 %, while the full scale there is 2.2 % low. It now takes the step within the full scale's own 6 % and judges the carry in the run's own LSB.
+
+## Drivers resized for their random delay
+
+The switch row's driver was resized in xschem/switch_driver.sch for two goals on the whole DAC: skew redraw noise with mismatch of at most 10 pA/rtHz at every corner, and a pair current of at least 90 % with a common-node dip of at most 50 mV. The topology and every device and net name are unchanged. Every figure below comes from the schematic driver. DAC figures come from `signoff sim signoff/caddis_nest.toml BENCH --corner C [--samples 3] -j 1 --out build/driver_sizing/RUN` on the capacitance-only extraction of the drawn array, with the run folder named in each table.
+
+### Block deck
+
+tests/cases/driver_block.sp loads two drivers from one bias generator, one driving unit 0 and one the quarter cell, the step bench's worst pair. Each line is the 30 ohm pi section of 4, 8 or 12 fF. The common node and source line of each cell carry the wiring of the array's extraction (unit 0: 5.27 and 57.3 fF, quarter cell: 4.0 and 36.5 fF), including the 0.117 fF (0.035 fF) from each gate line into its common node. The whole array's output step is a copy of each cell's own drain currents into its 50 ohm and 2.27 pF outputs, scaled to the other 64 elements of a full-scale step (62.75 units, or 254 quarter cells). The copy carries the cell's gate charge, so it follows the driver's own edges as its sizes change. The deck loads the kit's mismatch sections and switches the draws off (`alterparam mc_mm_switch=0`) for the nominal figures. It then draws 12 fixed seeds (`setseed` 11 to 22, `mc_mm_switch=1`) at 8 fF and prints the spread and sigma of three delays from CK: the gate crossing (the driver's own delay), the instant of equal channel currents, and the halfway point of the unit's IOUTP current, which is the model bench's measure. Every measure is checked, and a failure is counted and printed.
+
+The first version of the deck held the unit alone without the extracted wiring, and read 2 to 4 % high against the step bench on the driver then in the tree (90.7 % at ss_cold against 87.8 %). The common-node and source-line wiring brought the quarter cell into line (attempt C4 below: 88.9 % against 88.5 %), and the gate line's 0.117 fF into the common node brought the unit into line. That coupling alone takes 3 % off the unit's pair current while GP falls (attempt L8 at ss_cold: 92.8 to 89.8 %), and unit 0 cut from the extraction as a subcircuit gave 89.6 % in the same deck, against 89.2 % in the step bench. The gate lines' coupling into the output buses (7.65 fF on IOUTP over the row) deepened the deck's IOUTP dip from 2.5 to 6.0 mV, as in the whole core (6.4 mV), but moved the pair current by less than 0.1 %, so the deck leaves it out. With the common node's wiring and coupling, the deck gives the driver of the tree 87.9 %, 89.6 % and 89.5 % at ss_cold, tt and ff_hot (4 fF), against 87.8, 89.4 and 89.1 % from the step bench.
+
+### Where the random delay came from
+
+A 10 mV offset in series with one gate at a time, in the first deck at ss_cold, gave each device's sensitivity, and a seeded run of 80 devices of each size gave its threshold sigma at ss_cold. Narrow nfets at L = 0.15 have far more than their area predicts: 57.7 mV at 0.42 um, 26.4 mV at 0.84 um, 12.5 mV at 1.68 um and 6.2 mV at 4 um, against 21.9, 17.4, 11.9 and 7.9 mV for the pfets. The largest terms of the driver of the tree (ps of delay sigma on the edge that each device sets):
+
+| device | W/L (um) | sigma of threshold (mV) | sensitivity (ps/mV) | delay sigma (ps) |
+|---|---|---|---|---|
+| MIBP, MIXP | 0.84/0.15 | 17.4 | 0.114 | 1.98 |
+| MIXN, MIBN | 0.42/0.15 | 57.7 | 0.030 | 1.73 |
+| MBBN, MBXN | 0.84/0.15 | 26.4 | 0.063 | 1.66 |
+| MKXP, MKBP | 0.42/0.15 | 21.9 | 0.074 | 1.62 |
+| MAPP1, MANP1 | 1.68/0.15 | 11.9 | 0.094 | 1.12 |
+| MCK | 1/0.15 | 19.5 | 0.057 | 1.11 |
+| MOPN, MONN | 2/0.15 | 11.4 | 0.072 | 0.82 |
+
+In RSS they give 4.1 ps on each edge. The latch, its keeper pfets, the two buffer inverters and the NAND pull-up set it, and the output stages, followers and detectors add little. The same estimate on attempt B's sizes, whose latch, buffers and NAND pull-ups the final driver keeps, gives 1.9 ps.
+
+### Sizes
+
+Every device is at L = 0.15 um (lvt at 0.35 um), and the GN side mirrors the GP side.
+
+| devices | role | before | after |
+|---|---|---|---|
+| MCK | latch clock foot | 1 | 2.5 |
+| MWD, MWB | latch writes | 1 | 2.5 |
+| MKXP, MKBP | latch keeper pfets | 0.42 | 1.05 |
+| MIXN, MIBN | latch buffer, first inverter nfet | 0.42 | 1.05 |
+| MIXP, MIBP | latch buffer, first inverter pfet | 0.84 | 2.1 |
+| MBXN, MBBN | latch buffer, second inverter nfet | 0.84 | 2.1 |
+| MBXP, MBBP | latch buffer, second inverter pfet | 1.68 | 4 |
+| MAPP1, MANP1 | NAND pull-up | 1.68 | 4 |
+| MSPN, MSNN | detector nfet | 1.68 | 3 |
+| MSPP, MSNP | detector pfet (lvt) | 2/0.35 | 2.5/0.35 |
+
+The keeper nfets, MAPP2, the NAND stacks, the output stages, the follower and its supply are unchanged. The writes grow with the keeper pfets, so the write still overrides the keeper at ss. The wider detector keeps the crossing where it was after the faster NAND pull-up moved GP's fall earlier.
+
+### Attempts
+
+Each attempt was a copy of the driver's netlist with its sizes changed, run in a copy of the block deck under /tmp at the corners named. Pair current is the lower of the two edges and, in the final deck, of the two cells. The first three groups of the table were run in the earlier versions of the deck, so their pair currents read higher than the final deck's.
+
+| attempt | change from the driver of the tree | deck | pair current (%) | separation at ss_cold (mV/ps) | kept |
+|---|---|---|---|---|---|
+| A | latch, buffers and NAND stages 2.5 times wider, NAND nfets included, MOPN 3.3/0.25 | first, ss_cold | 86.7 to 87.8 | 2.55 to 2.69 | no: the wider NAND nfets load GPLOW and GNLOW, the rising gate starts late and the crossing falls to 20 mV |
+| B | as A without the NAND nfets and MOPN | first | ss_cold 90.7, ff_hot 92.2 (driver of the tree 90.7 and 93.0) | 5.0 to 6.6 | its latch and buffers are kept |
+| C1 | B, output pfets 1/0.3 | first, ss_cold | 90.8 | | no change |
+| C2 | B, MOPN 1.5 | first | ss_cold 93.9, tt 92.7, ff_hot 86.1 | | no: crosses high at ff_hot |
+| C3 | C2, MSPN 3 | first | ss_cold 92.5, ff_hot 90.0 | | |
+| C4 | B, MOPN 1.75, MSPN 2.5 | first | ss_cold 92.0, tt 93.7, ff_hot 92.5 | 5.0 to 5.6 | judged on the DAC |
+| C4 | | wiring, ss_cold | unit 90.2, quarter 88.9 | | |
+| V1, V2 | C4, output pfets 0.42/0.3 or 0.6/0.2 | wiring, quarter, ss_cold | 89.0 | | no change |
+| L1 | C4, follower 0.84 | wiring, quarter, ss_cold | 87.7 | | no |
+| L2 | C4, detector pfet 1.2 | wiring, quarter, ss_cold | 82.6 | 2.65 | no |
+| L5 | C4, follower 2 | wiring, quarter, ss_cold | 89.4 | 7.04 | |
+| L6 | C4, detector pfet 3 | wiring | ss_cold 93.0, ff_hot 81.8 | 7.44 | no: crosses at 140 mV at ff_hot |
+| L7 | C4, detector pfet 3, MSPN 4 | wiring | ss_cold 91.7, ff_hot 89.4 | | |
+| L8 | C4, detector pfet 2.5, MSPN 3 | wiring | ss_cold 90.7, tt 92.6, ff_hot 92.3 | 5.7 to 6.7 | judged on the DAC |
+| driver of the tree | | final, 4 fF | ss_cold 87.9, tt 89.6, ff_hot 89.5 | 6.8 | |
+| B | | final, 4 fF | ss_cold 87.4, ff_hot 88.6 | 6.6 | |
+| L8 | | final, 4 fF | ss_cold 89.5, ff_hot 87.0 | 5.6 | no: ff_hot |
+| M1 | L8, MOPN 1.5, MSPN 3.5 | final, 4 fF | ss_cold 89.7, ff_hot 82.9 | 5.7 | no |
+| M2 | L8, MOPN 1.5, MSPN 4, detector pfet 3 | final, 4 fF | ss_cold 89.7, ff_hot 78.3 | 5.9 | no |
+| N1 | B, detector pfet 2.5, MSPN 3 | final, 4 fF | ss_cold 88.3, ff_hot 88.8 | 6.0 | kept |
+| N2 | B, MSPN 2.5 | final, 4 fF | ss_cold 86.8, ff_hot 89.1 | 5.6 | no |
+
+The output nfet and the detector trade ss_cold against ff_hot: a slower GP fall draws less charge from the common node at ss_cold but lifts the crossing at ff_hot, where the common node sits lowest, and a wider detector pfet does the same through an earlier rise of the other gate. No size of either lifts both corners together, and the follower and the output pfets move neither. N1 has the best worst corner of the final deck's attempts.
+
+### Final driver in the block deck
+
+`ngspice -b driver_block.sp` in tests/cases at tt, and the same deck with its three corner lines changed by sed at ss_cold and ff_hot, with the tree's `make netlists`. Each cell gives the range over 4, 8 and 12 fF, the unit's figure first where the two cells differ. The tt and ff_hot runs kept two seeds.
+
+| figure | goal | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| driver energy per transition (pJ) | | 0.320 to 0.345 | 0.270 to 0.289 | 0.403 to 0.434 |
+| driver and leaf (pJ) | at most 0.55 at tt | 0.346 to 0.370 | 0.293 to 0.311 | 0.434 to 0.465 |
+| driver supply current (uA) | | 17.8 to 19.2 | 15.9 to 17.0 | 21.2 to 22.8 |
+| separation rate, unit (mV/ps) | about 4 at ss_cold | 6.47 to 6.90 | 4.86 to 5.97 | 8.06 to 8.80 |
+| pair current, unit (%) | at least 90 | 89.5 to 89.9 | 89.6 to 90.0 | 88.8 to 89.2 |
+| pair current, quarter cell (%) | at least 90 | 90.7 to 92.1 | 88.3 to 90.2 | 91.5 to 92.1 |
+| drain current, unit (%) | | 82.1 to 82.8 | 86.5 to 86.9 | 76.6 to 78.9 |
+| common-node swing (mV) | at most 50 | 14.7 to 18.2 | 16.6 to 20.6 | 13.9 to 20.5 |
+| edge skew (ps) | within 3 | -0.52 to -0.50 | -0.26 to -0.25 | -0.53 to -0.51 |
+| CK to gate crossing (ps) | | 219 to 236 | 264 to 283 | 189 to 205 |
+| CK to IOUTP current halfway, turn-on (ps) | | 230 to 248 | 269 to 287 | 205 to 221 |
+| GP at the current transfer (mV) | | 81 to 87 | 56 to 58 | 106 to 112 |
+
+The driver of the tree gives 0.233 to 0.257 pJ with its leaf at tt in the same deck. Its energy grew by about 0.11 pJ, within the 0.55 pJ budget.
+
+The seeded spread at ss_cold, 12 seeds at 8 fF, in the final deck (`block_*_ss_cold` runs of the deck, the driver of the tree against the final one):
+
+| delay from CK | driver of the tree, spread (sigma) | final, spread (sigma) |
+|---|---|---|
+| gate crossing, turn-on | 20.5 ps (5.5) | 7.5 ps (2.2) |
+| gate crossing, turn-off | 12.2 ps (4.1) | 5.2 ps (1.6) |
+| equal channel currents, turn-on | 20.7 ps (5.4) | 8.7 ps (2.7) |
+| equal channel currents, turn-off | 13.1 ps (3.9) | 4.8 ps (1.4) |
+| IOUTP current halfway, turn-on | 26.1 ps (6.5) | 9.9 ps (3.0) |
+| IOUTP current halfway, turn-off | 9.3 ps (3.5) | 4.5 ps (1.5) |
+
+The driver's own random delay fell by about 2.5 times in sigma with about 2.5 times the width in the stages that set it, because the narrow nfets' spread falls faster than their area grows. Over 66 elements a sigma of 2.2 ps spans about 11 ps, inside the 18 ps that the budget asks.
+
+### On the DAC
+
+| run (build/driver_sizing/) | driver | corner | skew_noise_pa, seeds 1 to 3 | nominal | delay_spread_ps, seeds | pair_current_pct | node_swing_mv |
+|---|---|---|---|---|---|---|---|
+| step_base | tree | ss_cold | | | | 87.80 (quarter cell; unit 89.3) | 22.4 |
+| model_ss_c4, step_ss_c4 | C4 | ss_cold | 13.72, 9.91, 12.94 | 4.57 | 26.5 to 33.2 | 88.52 (quarter; unit 89.6) | 18.6 |
+| model_ss_l8, step_ss_l8 | L8 | ss_cold | 14.34, 10.30, 13.01 | 4.69 | 24.3 to 30.7 | 89.17 (unit; quarter 90.3) | 15.2 |
+| model_tt_l8, step_tt_l8 | L8 | tt | 10.22, 7.24, 8.30 | 3.29 | 20.3 to 23.6 | 88.98 (unit) | 16.1 |
+| step_ff_l8 | L8 | ff_hot | | | | 86.15 (unit) | 17.8 |
+| model_ss_n1, step_ss_n1 | final | ss_cold | 14.79, 10.06, 13.02 | 4.73 | 25.1 to 30.5 | 88.75 (quarter; unit 89.6) | 20.6 |
+| model_tt_n1, step_tt_n1 | final | tt | 11.21, 7.56, 8.89 | 3.19 | 18.4 to 22.7 | 89.41 (unit) | 19.4 |
+| model_ff_n1, step_ff_n1 | final | ff_hot | 7.91, 5.39, 7.38 | 2.11 | 18.3 to 19.0 | 88.43 (unit) | 21.8 |
+
+The driver of the tree gave 6.5 to 9.0 pA/rtHz at tt, 11.0 to 15.9 at ss_cold and 5.4 to 6.9 at ff_hot, and 89.4, 87.8 and 89.1 % of pair current (section "The switch row in the DAC"). The sine bench at tt (`sine --corner tt`, run sine_tt_n1) gives 5.69 mW with the final driver, against 5.12 mW in the section "CI time on the drawn array".
+
+Neither goal is met, and sizing alone will not meet them:
+
+- The skew noise did not follow the driver's random delay. With the driver's own spread at a third, the worst seed at ss_cold moved from 15.9 to 14.8 pA/rtHz, and at tt it rose from 9.0 to 11.2. In the block deck a 10 mV offset on one switch's gate moves the IOUTP current's halfway point on turn-on by 0.30 to 0.34 ps/mV (L8, ss_cold, 8 fF), against 0.17 to 0.19 ps/mV for the instant of equal channel currents, because the current reaches half a few picoseconds after the transfer, while the rising gate sits on the follower's plateau near 0.1 to 0.15 V and the gates separate slowly. With about 12 mV of threshold difference between the two lvt switches of a pair, that is near 4 ps of sigma on turn-on, now larger than the driver's own 2.2 ps. The remaining term belongs to the switches and to the shape of the rising gate after the transfer, not to the area of the driver's stages.
+- The pair current is set by two dips, the unit's while GP falls and the quarter cell's while the other gate leaves the plateau and the common node recovers. The first comes mostly from the 0.117 fF between each gate line and its common node in the drawn switch cell. A slower GP fall or a later rise of the other gate helps ss_cold and costs ff_hot, and the reverse, so the best sizing found (the final driver) gains 1 % at ss_cold, loses 0.7 % at ff_hot and leaves the worst corner at 88.4 % against 87.8 %. Taking the gate line's coupling off the common node in the switch row's drawing would give back about 3 % on the unit at every corner.
+
+The goals stay in signoff/pending.
+
+## Driver row drawn
+
+The 66 switch drivers and their clock tree are drawn by layout/driver_row.tcl as one block under the switch row, at the switch row's x coordinates, so that the two GDS abut with no offset (a merged GDS of both passed signoff's DRC). spice/driver_row.spice is its SPICE level, with no wire models, and signoff/driver_row.toml its own configuration (DRC, LVS, extraction with resistance, one bench). The row order of the switch row moved into layout/row_order.tcl, which both scripts source; the unit array's extracted netlist is the same before and after, apart from comments.
+
+- The driver cell is 10 by 42.26 um, drawn from the device sizes of build/netlist/switch_driver.spice at run time in four rows of an NMOS and a PMOS band each, with fingers where a device is wider than its band allows (2.0 to 4.0 um). The GN half is the GP half drawn again mirrored about the cell's centre line. Four pairs of nets must cross that line (GPLOW and GNLOW, XBUF and XBBUF, X and XB at the keepers), each on its own metal1 track of equal length. The D inverter is the one asymmetric part, so X carries 8.14 fF of wiring against 7.41 fF on XB. GP and GN carry 4.70 and 4.68 fF of the cell's own wiring.
+- The script stops when a device does not fit its slot. It was run on the tree's sizes at 1.5 to 5 times in the latch, buffer and NAND stages at L = 0.15, and at longer L up to 0.35, all clean in DRC and LVS alone and as three abutted cells.
+- The tree has four stages, so CLK reaches every CK through four inversions: root A (4 inverters) takes CLK at the row's centre, root B (16) drives the H-tree on metal3, a branch of 4 under the middle of every eighth drives a 70 um spine, and one leaf under every driver drives its CK. The H-tree runs 170, 80 and 40 um to the eight branch drivers, and every path from the root is 299.09 um, which the script computes and checks. The LSB branch, which serves the half and quarter cells, the two LEAF inverters and four dummy leaves, is fed through a meander of the same length. The tree has 128 inverters against 130 in the schematic tree.
+- VDDD and VSS are a metal5 band each over the row (VDDD over the drivers' upper half, VSS over the lower), a 1.6 um metal4 stripe of each net in every cell, and a metal3 rail over every metal1 rail of the cells, joined by via stacks in every cell.
+
+The row is 662 by 75.5 um. Its checks (`signoff run signoff/driver_row.toml`): DRC 29 s, LVS 58 s, extraction with resistance 173 s, which writes 114 617 resistors, 35 899 capacitors and 3358 devices. About 90 % of the resistors are on VDDD and VSS, about half of them above 100 kohm, in the wells and the substrate under the drivers. A stand-in driver cell gave about 21 thousand.
+
+The failures met on the way:
+
+- The bench first took the CK edge and the gates' crossings from the solver's own time points, which crossed a 60 ps edge in two or three points 50 to 75 ps apart. The quarter pattern's units then read 38 ps later than in the full pattern, and the CK edge 80 ps at tt, from interpolation alone (CK itself arrived 3.5 ps later at tt and 17 ps at ss_cold on the same coarse points). The bench now forces a time point every 25 ps through every edge that it measures, which costs about three times the points.
+- The first droop was the worst over an even sample of every piece of VDDD and VSS, 57 to 97 mV. The extraction's pieces include the wells and the substrate under the devices' bulk terminals, which bounce more than the metal that feeds the devices, so the droop is now taken over the pieces on a device's drain or source (about 1700 of VDDD and 1250 of VSS), of which every second or third is saved.
+- ngspice refused one `save` line of 4000 vectors ("too many args"), so saves and wrdata go in groups of 100. VDDD and VSS are the row's ports, so their own nodes belong to the level above and only their pieces are probed.
+- On Sparse 1.3 the row's bench spent over four minutes without finishing its operating point, so it runs on KLU, which finished it in under a minute.
+
+The row is not yet in the DAC's configuration. On its capacitance-only extraction (`signoff sim signoff/caddis_nest.toml step --corner tt` and `tester --corner tt --samples 0`, with the row listed in place of switch_driver and clock_inverter), a whole-core run held 3.08 GB (step) and 3.19 GB (tester) against 2.94 GB before, the step run took 8.4 minutes against 2.7 to 3.0, and the tester's first operating points fell into true gmin stepping (five times in its three sweeps) and the run was stopped after more than 10 minutes, against 1.4 to 1.8. The same four nodesets a driver were in place under the extraction's names (xdrv<k>_x), and a single driver with its leaf needs gmin stepping from a cold start with the old sizes and the new alike. The step figures at tt were settling 1.49 ns, pair current 89.85 %, subarray skew 0.58 ps and edge skew 1.17 ps. At that cost every DAC run would take two to five times longer and CI would run far past its aims, so the DAC keeps the schematic drivers and the schematic tree with their wire plan until the run cost and the operating points are mended. It is listed in signoff/pending.
