@@ -16,42 +16,43 @@ caddis-nest is an 8-bit, 100 MS/s current-steering transmit DAC hard macro in SK
 
 ## Results
 
-Every figure below comes from the `.ci/run` of commit 7615da5 in a fresh clone (its `signoff run` of signoff/caddis_nest.toml and signoff/unit_array.toml), and is the worst over the corners and seeds that its row names. The DAC's rows are judged with the drawn unit array, source matrix and switch row, extracted with capacitance only, and the drivers, clock tree and bias generator as schematic netlists with the wire plan of the floorplan. The model's rows take the model's parameters from the same runs. The datasheet (doc/datasheet.md) gives every figure with its least, typical and greatest value.
+Every figure below comes from the `.ci/run` of commit f7317c2 in a fresh clone (its `signoff run` of signoff/caddis_nest.toml, signoff/unit_array.toml and signoff/driver_row.toml), and is the worst over the corners and seeds that its row names. The DAC's rows are judged with the drawn unit array, source matrix and switch row, extracted with capacitance only, and the drivers (resized for their random delay), the clock tree and the bias generator as schematic netlists with the wire plan of the floorplan. signoff therefore labels every DAC figure "met on the schematic", because it labels a figure "met on the layout" only when every cell that the configuration lists is drawn; the status column gives that label. The driver row is drawn and signed off alone (below), and the bias generator is not drawn yet (signoff/pending). The model's rows take the model's parameters from the same runs. The datasheet (doc/datasheet.md) gives every figure with its least, typical and greatest value.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| DNL, pointer frozen, 5 seeds a corner | at most 0.5 LSB | 0.054 LSB | ss_cold seed 1 | met on the extracted array |
-| INL, endpoint line, 5 seeds a corner | at most 0.8 LSB | 0.052 LSB | ss_cold seed 1 | met on the extracted array |
-| output noise at 10 MHz, code 128, 5 seeds a corner (.noise estimate in RSS with the DEM redraw noise) | at most 50 pA/rtHz | 28.3 pA/rtHz | ss_cold seed 3 | met on the extracted array |
-| full-scale step settling to 0.5 LSB | at most 4.0 ns | 1.44 ns | ss_cold | met on the extracted array |
-| tester reconstruction, 5 seeds | at most 0.05 LSB | 0.00013 LSB | tt seed 2 | met on the extracted array |
-| SFDR, DEM on, 3 seeds a corner | at least 56 dBc | 66.9 dBc | ss_cold seed 3 | met by the model |
-| SFDR stretch | at least 62 dBc | 66.9 dBc | ss_cold seed 3 | met by the model |
-| DEM gain (stretch) | at least 6 dB | -0.05 dB | ss_cold seed 3 | missed by the model, out of reach (signoff/pending) |
-| power, DEM on, full-scale sine | at most 10 mW | 5.12 mW | tt | met on the extracted array |
+| DNL, pointer frozen, 5 seeds a corner | at most 0.5 LSB | 0.054 LSB | ss_cold seed 1 | met on the schematic |
+| INL, endpoint line, 5 seeds a corner | at most 0.8 LSB | 0.052 LSB | ss_cold seed 1 | met on the schematic |
+| output noise at 10 MHz, code 128, 5 seeds a corner (.noise estimate in RSS with the DEM redraw noise) | at most 50 pA/rtHz | 28.3 pA/rtHz | ss_cold seed 3 | met on the schematic |
+| full-scale step settling to 0.5 LSB | at most 4.0 ns | 1.41 ns | ss_cold | met on the schematic |
+| tester reconstruction, 5 seeds | at most 0.05 LSB | 0.00013 LSB | tt seed 2 | met on the schematic |
+| SFDR, DEM on, 3 seeds a corner | at least 56 dBc | 67.0 dBc | ss_cold seed 3 | met by the model |
+| SFDR stretch | at least 62 dBc | 67.0 dBc | ss_cold seed 3 | met by the model |
+| DEM gain (stretch) | at least 6 dB | -0.04 dB | ss_cold seed 3 | missed by the model, out of reach (signoff/pending) |
+| power, DEM on, full-scale sine | at most 10 mW | 5.69 mW | tt | met on the schematic |
 | model against the transistors, every tested code | at most 0.15 LSB | 0.0016 LSB | ss_cold seed 1 | met |
-| sine error against the best-fit line, whole circuit with the encoder | at most 1 LSB | 0.0026 LSB | ss_cold | met on the extracted array |
+| sine error against the best-fit line, whole circuit with the encoder | at most 1 LSB | 0.0026 LSB | ss_cold | met on the schematic |
 | encoder's self-checking bench and reset test | 0 failures, 0 unknowns | 0 of 78 868 checks, 0 | | met |
 | encoder flow: routing violations, slack slow and fast | 0, at least 0 ns | 0, 0.365 ns, 0.217 ns | | met |
-| systematic INL of the drawn array alone, nominal devices | at most 0.8 LSB | 0.0030 LSB | ss_cold | met on the extracted array (resistance included) |
+| systematic INL of the drawn array alone, nominal devices | at most 0.8 LSB | 0.0030 LSB | ss_cold | met on the layout, array alone (resistance included) |
+| spread of the eight subarrays' mean switching times, drawn driver row alone, nominal devices | at most 2 ps | 0.90 ps | ss_cold | met on the layout, row alone (resistance included) |
 
-Power at the three corners, sine bench with DEM on (same run, extracted array):
+Power at the three corners, sine bench with DEM on (same run, extracted array, schematic drivers):
 
 | corner | VDDA | VDDD | total |
 |---|---|---|---|
-| tt, 1.8 V, 27 C | 3.68 mW | 1.44 mW | 5.12 mW |
-| ss_cold, 1.7 V, -40 C | 3.43 mW | 1.28 mW | 4.71 mW |
-| ff_hot, 1.9 V, 85 C | 3.91 mW | 1.80 mW | 5.71 mW |
+| tt, 1.8 V, 27 C | 3.68 mW | 2.01 mW | 5.69 mW |
+| ss_cold, 1.7 V, -40 C | 3.43 mW | 1.71 mW | 5.14 mW |
+| ff_hot, 1.9 V, 85 C | 3.91 mW | 2.54 mW | 6.46 mW |
 
-The power at tt is inside the plan's budget of 7 mW (a goal), against 12.2 mW on the first drawing (signoff run of commit afeba1b), whose gate lines ran the whole height of the array.
+The power at tt is inside the plan's budget of 7 mW (a goal). The drivers' resize for their random delay raised it from 5.12 mW (CI run of commit 7615da5), against 12.2 mW on the first drawing (signoff run of commit afeba1b), whose gate lines ran the whole height of the array.
 
-The noise splits into a thermal part of 9.4 to 10.8 pA/rtHz (the worse output, every corner) and a redraw part of up to 26.6 pA/rtHz over the 15 seeds, from each seed's own subarray currents. With the unit sigma measured in each run (up to 0.138 %), the part that 99 % of parts stay under gives at most 43.7 pA/rtHz in RSS with the thermal part (goal at most 47.9 pA/rtHz). The redraw noise of the drawn array's IR drop is 0.48 to 0.59 pA/rtHz (extracted array alone, with resistance). The redraw noise of the switching times, from the model with measured delays and equal currents, is 0.5 to 2.1 pA/rtHz at nominal devices and 5.3 to 15.8 pA/rtHz over the nine seeded runs (goal at most 10, unmet at ss_cold and listed in signoff/pending). With every term at its worst, from different runs (10.8 thermal, 26.6 mismatch redraw, 0.59 IR, 15.8 skew), the RSS is 32.8 pA/rtHz, under the limit of 50.
+The noise splits into a thermal part of 9.4 to 10.8 pA/rtHz (the worse output, every corner) and a redraw part of up to 26.6 pA/rtHz over the 15 seeds, from each seed's own subarray currents. With the unit sigma measured in each run (up to 0.138 %), the part that 99 % of parts stay under gives at most 43.7 pA/rtHz in RSS with the thermal part (goal at most 47.9 pA/rtHz). The redraw noise of the drawn array's IR drop is 0.48 to 0.59 pA/rtHz (extracted array alone, with resistance). The redraw noise of the switching times, from the model with measured delays and equal currents, is 2.1 to 4.7 pA/rtHz at nominal devices and 5.4 to 14.8 pA/rtHz over the nine seeded runs (goal at most 10, unmet at tt and ss_cold and listed in signoff/pending). With every term at its worst, from different runs (10.8 thermal, 26.6 mismatch redraw, 0.59 IR, 14.8 skew), the RSS is 32.3 pA/rtHz, under the limit of 50.
 
-The project's own figures, with goals, worst over the three corners: full scale 1.946 to 1.992 mA (goal 1.892 to 2.092 mA), least Vds - Vdsat 200.4 mV at nominal tt and 141.0 mV over the seeds (goal at least 100 mV), VBP kick 0.0034 mV (goal at most 0.05 mV), common-node swing 26.6 mV (goal at most 50 mV), pair current 87.8 % (goal at least 90 %, unmet and listed in signoff/pending), skew between the subarrays' mean switching times 0.038 ps (goal at most 6 ps) and between a pair's turn-on and turn-off 1.13 ps (goal at most 3 ps). Every ramp, tester and noise run converged without gmin or source stepping (op_aids 0 in all 41 runs). The net glitch impulse of the mid-scale carry (code 127 to 128 and back, pointer frozen, whole core) is at most 0.058 pV s into 50 ohm on either output or their difference (ss_cold; goal at most 0.5 pV s). The drawn array alone gives a source supply spread of 0.021 mV (goal at most 0.3 mV) and a spread of the subarray means of 0.0021 mV (goal at most 0.025 mV).
+The project's own figures, with goals, worst over the three corners: full scale 1.946 to 1.992 mA (goal 1.892 to 2.092 mA), least Vds - Vdsat 200.4 mV at nominal tt and 141.0 mV over the seeds (goal at least 100 mV), VBP kick 0.0033 mV (goal at most 0.05 mV), common-node swing 21.9 mV (goal at most 50 mV), pair current 88.4 % (goal at least 90 %, unmet and listed in signoff/pending), skew between the subarrays' mean switching times 0.036 ps (goal at most 6 ps) and between a pair's turn-on and turn-off 0.95 ps (goal at most 3 ps). Every ramp, tester and noise run converged without gmin or source stepping (op_aids 0 in all 41 runs). The net glitch impulse of the mid-scale carry (code 127 to 128 and back, pointer frozen, whole core) is at most 0.073 pV s into 50 ohm on either output or their difference (ss_cold; goal at most 0.5 pV s). The drawn array alone gives a source supply spread of 0.021 mV (goal at most 0.3 mV) and a spread of the subarray means of 0.0021 mV (goal at most 0.025 mV).
 
 The sine error at nominal devices does not include mismatch, because the sine bench runs without seeds; DEM then has nothing to average.
 
-The drivers were sized again for the switch row's gate lines (tests/cases/driver_line.sp): in the block deck they draw 0.23 to 0.26 pJ a transition at tt with their leaf, against the plan's 0.55 pJ, and separate the two gates at 5.6 to 6.6 mV/ps at ss_cold. doc/design_notes.md records the attempts. The crossings of the specification's ranges, run on the drawn array, are in doc/crossings.md: every noise and step figure meets its limit or goal there except the pair current, and at ff -40 C 1.9 V the noise bench's operating points need gmin stepping (listed in signoff/pending).
+The drivers were resized for their own random delay (tests/cases/driver_block.sp, with the switch pair, the cascode, the extracted common-node wiring and a stand-in of the array's output step): the latch, its buffers and the NAND pull-ups are 2.5 times wider, which cut the driver's CK-to-crossing spread at ss_cold from 20.5 to 7.5 ps over 12 seeds, at 0.35 to 0.37 pJ a transition at tt with the leaf (plan 0.55 pJ). doc/design_notes.md records the attempts. The crossings of the specification's ranges, run on the drawn array with the drivers before the resize, are in doc/crossings.md: every noise and step figure meets its limit or goal there except the pair current, and at ff -40 C 1.9 V the noise bench's operating points need gmin stepping (listed in signoff/pending).
 
 ## Layout
 
@@ -91,7 +92,7 @@ Extracted loads of the row (`signoff run signoff/driver_row.toml`, extraction wi
 | CK at a driver, wiring | 2.95 fF | 3.06 fF |
 | D, wiring from the bottom edge to the driver | 9.3 fF | 10.1 fF |
 
-The drawn row is signed off alone (its own configuration). The DAC's configuration still simulates the schematic drivers and the schematic clock tree with their wire plan (signoff/pending, driver_row_in_dac), so signoff labels every DAC figure "met on the schematic".
+The row's own bench (`.ci/run` of commit f7317c2, nominal devices, every corner) gives a spread of the eight subarrays' mean switching times from CLK of 0.44 to 0.90 ps (row at most 2 ps) and of all 66 of 5.2 to 6.6 ps, CK edges at the drivers of 54 to 66 ps from 20 to 80 % (goal at most 80 ps at ss_cold), and 0.04 to 0.75 mV of change in the rail droop between every driver toggling and a quarter of them (goal at most 3 mV), with 0.6 to 1.2 ps of delay shift. The droop at the devices' drains and sources is 57 to 96 mV on VDDD and 56 to 79 mV on VSS in both patterns alike, because the clock tree, which toggles in both, draws most of the current, and the row is fed at its centre pins only. The drawn row is signed off alone (its own configuration). The DAC's configuration still simulates the schematic drivers and the schematic clock tree with their wire plan (signoff/pending, driver_row_in_dac), so signoff labels every DAC figure "met on the schematic".
 
 ## Set-up
 
@@ -125,7 +126,7 @@ IOUTN carries four LSB more than the complement of IOUTP, because unit 7 of the 
 
 | tool | use |
 |---|---|
-| signoff | the project's sign-off; `signoff run signoff/caddis_nest.toml` runs every bench at every corner and holds each figure to the specification's limits, and `signoff run signoff/unit_array.toml` checks the drawn array. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. |
+| signoff | the project's sign-off; `signoff run signoff/caddis_nest.toml` runs every bench at every corner and holds each figure to the specification's limits, and `signoff run signoff/unit_array.toml` and `signoff run signoff/driver_row.toml` check the drawn array and the drawn driver row. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. |
 | ngspice 45 with KLU and XSPICE d_cosim | benches |
 | xschem 3.4 | leaf schematics, netlisted by the Makefile |
 | Verilator 5 | the encoder library for d_cosim (`ngspice vlnggen`) |
@@ -138,43 +139,44 @@ The kit is sky130A under `$PDK_ROOT` (default /opt/pdk). `make sim` and `make te
 
 ## Run time
 
-The whole of `.ci/run` of commit 7615da5 in a fresh clone with an empty HOME took 1281 s (21.4 minutes) on this 8-core machine and exited 0: caddis_nest SIGNOFF OPEN (spec 16 of 16, goals 13 of 15 with the two open goals in signoff/pending, faults 3 of 3), unit_array SIGNOFF PASS, 388 tests passed. Its processes used 107.0 CPU minutes of user time and 4.4 of system time, 111 in all, against the aims of 30 minutes and 180 CPU minutes. Memory in use peaked at 17.2 GB, and the largest ngspice process held 2.81 GB at a 5 s sample. The run of the commit before it (97e0ff2, without the glitch bench) took 1646 s and 140 CPU minutes while other work shared the machine. The CI run of commit 1553693, which only moves a helper of the model bench, took 1370 s and 120 CPU minutes with a peak of 17.3 GB, and printed every figure of doc/summary.py unchanged; its model runs took 2.0 to 2.5 minutes. The CI run of commit 7e8ba09, whose transient decks take the encoder's outputs and drive resistors from shared includes, took 1204 s and 107 CPU minutes with a peak of 17.7 GB, again with every figure unchanged; its model runs took 1.8 to 2.5 minutes.
+The whole of `.ci/run` of commit f7317c2 in a fresh clone with an empty HOME took 2758 s (46 minutes) on this 8-core machine and exited 0: caddis_nest SIGNOFF OPEN (spec 16 of 16, goals 13 of 15 with the two open goals in signoff/pending, faults 3 of 3), unit_array SIGNOFF PASS, driver_row SIGNOFF PASS, 430 tests passed. Its processes used 193.2 CPU minutes of user time and 4.9 of system time, 198 in all. That is over both aims, 30 minutes and 180 CPU minutes: the driver row's own bench takes 18 to 20 minutes a corner on its extraction with resistance (114 617 resistors, about 90 % of them on VDDD and VSS), and its lane holds three runs of 3.15 GB at once, which leaves the DAC's configuration three runs at once instead of six. Memory in use peaked at 19.0 GB, and the largest ngspice process held 3.00 GB at a 5 s sample. The CI run of commit 7e8ba09, before the driver row, took 1204 s and 107 CPU minutes.
 
-The DAC's configuration runs six sign-off runs at once, and the tests and the array's own configuration run beside it, one process each. The time of each run below comes from its run folder's file times in the CI run of commit 7615da5. Every run is one single-threaded process on its own core, and the folder times add up to about 114 minutes against the 111 CPU minutes of the whole run, so they are close to each run's CPU time.
+The DAC's configuration runs three sign-off runs at once, and beside it run the tests and one lane for each single block's configuration. The time of each run below comes from its run folder's file times in the CI run of commit f7317c2; every run is one single-threaded process, so these are close to its CPU time.
 
 | part | runs | minutes per run | minutes in all |
 |---|---|---|---|
-| ramp | 18 (3 corners, 5 seeds, and nominal) | 0.8 to 1.3 | 18.8 |
-| noise | 18 | 0.5 to 1.0 | 13.7 |
-| step | 3 (tt 2.7, ss_cold 2.8, ff_hot 3.0) | 2.7 to 3.0 | 8.4 |
-| tester | 5 (tt, 5 seeds) | 1.4 to 1.8 | 7.5 |
-| sine | 3 | 3.2 to 3.5 | 9.8 |
-| glitch | 3 | 1.2 to 1.3 | 3.8 |
-| model | 12 (3 corners, 3 seeds, and nominal) | 1.8 to 2.5 | 26.4 |
+| ramp | 18 (3 corners, 5 seeds, and nominal) | 0.9 to 1.5 | 22.5 |
+| noise | 18 | 0.6 to 1.9 | 24.1 |
+| step | 3 | 3.6 to 3.8 | 11.1 |
+| tester | 5 (tt, 5 seeds) | 1.4 to 1.8 | 7.9 |
+| sine | 3 | 3.9 to 4.5 | 12.6 |
+| glitch | 3 | 1.3 to 1.4 | 3.9 |
+| model | 12 (3 corners, 3 seeds, and nominal) | 2.0 to 2.6 | 27.7 |
 | logic | 1 | 0.1 | 0.1 |
-| flow | 1 (two threads) | 3.3 | 3.3 |
-| faults | sine at tt, model at 3 corners, logic | 0.1 to 3.1 | 9.4 (272 s of the run) |
-| unit array alone (signoff/unit_array.toml) | DRC, LVS, extraction with resistance, 3 bench runs, 1 fault | | about 9.6 (575 s beside the DAC's run) |
-| tests | 388, one process | | 2.7 (164 s beside the DAC's run) |
-| builds | netlists, the encoder library, the layout | | under 1 |
+| flow | 1 (two threads) | 3.9 | 3.9 |
+| faults | sine at tt, model at 3 corners, logic | | 417 s of the run |
+| driver row alone (signoff/driver_row.toml) | DRC 28 s, LVS 52 s, extraction with resistance 192 s, 3 bench runs at once, 2 faults 54 s | 17.7 to 19.6 | 55.4 for the bench, 1366 s of the run |
+| unit array alone (signoff/unit_array.toml) | DRC 212 s, LVS 32 s, extraction with resistance 204 s, 3 bench runs 257 s, 1 fault 37 s | | about 12 |
+| tests | 430, one process | | 3.5 (213 s beside the DAC's run) |
+| builds | netlists, the encoder library, both layouts, the virtual environment | | about 1 |
 
-The model bench meets its aim of 2 CPU minutes a run only when it runs alone. At tt on an idle machine its run folder spans 116 s (`signoff sim signoff/caddis_nest.toml model --corner tt --samples 0`): the sweep of 200 codes 43 s (about 12 s of it reading the kit, the rest about 36 Newton iterations at each code that flips a driver), the 50 ns skew transient 59 s (about 830 time points, most of them near the ten clock edges) and Icarus with the figures 14 s. With six runs sharing the machine in CI the model's runs took 1.8 to 2.5 minutes. Looser step control moved the delays by up to 6 ps (design notes, CI time on the drawn array), so neither of its simulations is cut further. The step run at ss_cold takes 1.01 times the tt run.
+The model bench took 2.0 to 2.6 minutes a run beside the other runs; alone at tt it took 116 s before the drivers' resize (design notes, CI time on the drawn array).
 
-Every run holds 2.6 to 2.9 GB (`/usr/bin/time` on `signoff sim` of each bench at tt: tester 2.94 GB, the largest), so the Makefile budgets 3.39 GB a run (that plus 15 %) and keeps 2 GiB of the machine free for the tests and the array's own runs, which gives six runs at once on 23 GiB.
+A whole-core run holds up to 3.0 GB with the schematic drivers (the largest process of this CI run), and 3.08 GB (step) to 3.19 GB (tester) with the driver row's capacitance-only extraction, measured on the first extracted row before anything else was drawn (design notes, Driver row drawn). The Makefile budgets 3.39 GB a run (the earlier largest run, 2.94 GB, plus 15 %) and reserves 2 GiB for the tests and the unit array's lane and three runs for the driver row's lane, which gives the DAC three runs at once on 23 GiB.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | xschem/ | leaf schematics: unit_cell, half_cell, quarter_cell, switch_driver, clock_inverter, bias_gen |
-| spice/ | hand-written levels: unit_array (also the drawn array's LVS schematic), clock_tree with the wire plan, caddis_nest (analog core) |
+| spice/ | hand-written levels: unit_array and driver_row (also the drawn blocks' LVS schematics), clock_tree with the wire plan, caddis_nest (analog core) |
 | rtl/ | dem_encoder and its d_cosim wrapper |
 | model/ | caddis_nest_model, the real-number model |
 | flow/ | the encoder's ORFS configuration, constraints and timing script |
 | benches/ | ngspice decks of the sign-off benches |
-| caddis/ | measurements, the DEM redraw noise, the production tester procedure, the array's device probes, the sine stimulus generator, the model bench and runner, the logic and flow benches |
-| layout/ | Magic Tcl script of the unit array and the script of its picture |
-| signoff/ | sign-off configurations (the macro, and the drawn array alone), the locked limits and the pending list |
+| caddis/ | measurements, the driver row's bench, the DEM redraw noise, the production tester procedure, the array's device probes, the sine stimulus generator, the model bench and runner, the logic and flow benches |
+| layout/ | Magic Tcl scripts of the unit array and the driver row, the switch row's order they share, and the script of their pictures |
+| signoff/ | sign-off configurations (the macro, the drawn array alone and the drawn driver row alone), the locked limits and the pending list |
 | tests/ | unit tests, block decks (tests/cases), planted faults (tests/faults) and planted measurement slips (tests/slips) |
 | crossings/ | configuration of the crossings run, `make crossings`, outside CI |
 | doc/ | datasheet with its plots and their scripts (plots.py, summary.py), design review, design notes, crossings and the layout picture |

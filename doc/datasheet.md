@@ -56,7 +56,7 @@ The corners of the sign-off run are tt (1.8 V, 27 C), ss_cold (ss devices, 1.7 V
 
 ## Electrical characteristics
 
-Every figure comes from the `signoff run` of signoff/caddis_nest.toml and signoff/unit_array.toml in the `.ci/run` of commit 7615da5 in a fresh clone, collected by doc/summary.py. Typical is tt with nominal devices, and min and max run over the three corners and, where a row has seeds, over the seeds. The DAC's figures are simulated with the drawn array (source matrix and switch row) extracted with capacitance only, and the drivers, clock tree, bias generator and wires as schematic netlists with the wire plan of the floorplan. The model's figures come from the real-number model with each run's measured element currents, delays and glitch charges.
+Every figure comes from the `signoff run` of signoff/caddis_nest.toml and signoff/unit_array.toml in the `.ci/run` of commit f7317c2 in a fresh clone, collected by doc/summary.py. Typical is tt with nominal devices, and min and max run over the three corners and, where a row has seeds, over the seeds. The DAC's figures are simulated with the drawn array (source matrix and switch row) extracted with capacitance only, and the drivers (resized for their random delay), clock tree, bias generator and wires as schematic netlists with the wire plan of the floorplan, so signoff labels them "met on the schematic". The model's figures come from the real-number model with each run's measured element currents, delays and glitch charges.
 
 | parameter | conditions | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
@@ -65,23 +65,23 @@ Every figure comes from the `signoff run` of signoff/caddis_nest.toml and signof
 | DNL | pointer frozen, every code | | 0.0012 | 0.054 | LSB | extracted array |
 | INL | endpoint line, pointer frozen | | 0.0014 | 0.052 | LSB | extracted array |
 | INL of the drawn array alone | nominal extracted unit currents, pointer 0 | 0.0024 | 0.0026 | 0.0030 | LSB | extracted array alone |
-| settling to 0.5 LSB | full-scale step, both edges and outputs | 1.21 | 1.28 | 1.44 | ns | extracted array |
-| glitch impulse | mid-scale carry, 127 to 128 and back, either output or the difference, into 50 ohm, nominal devices | 0.053 | 0.053 | 0.058 | pV s | extracted array |
-| subarray skew | spread of the eight subarrays' mean switching times | 0.026 | 0.038 | 0.038 | ps | extracted array |
-| edge skew | turn-on against turn-off delay of a pair | 0.28 | 0.53 | 1.13 | ps | extracted array |
-| common-node swing | full-scale step | 21.1 | 21.1 | 26.6 | mV | extracted array |
-| least pair current | full-scale step, against steady | 87.8 | 89.4 | | % | extracted array |
-| VBP kick | full-scale step | 0.0017 | 0.0019 | 0.0034 | mV | extracted array |
+| settling to 0.5 LSB | full-scale step, both edges and outputs | 1.19 | 1.27 | 1.41 | ns | extracted array |
+| glitch impulse | mid-scale carry, 127 to 128 and back, either output or the difference, into 50 ohm, nominal devices | 0.062 | 0.066 | 0.073 | pV s | extracted array |
+| subarray skew | spread of the eight subarrays' mean switching times | 0.031 | 0.032 | 0.036 | ps | extracted array |
+| edge skew | turn-on against turn-off delay of a pair | 0.70 | 0.77 | 0.95 | ps | extracted array |
+| common-node swing | full-scale step | 19.4 | 19.4 | 21.9 | mV | extracted array |
+| least pair current | full-scale step, against steady | 88.4 | 89.4 | | % | extracted array |
+| VBP kick | full-scale step | 0.0015 | 0.0019 | 0.0033 | mV | extracted array |
 | least Vds - Vdsat | source, cascode, switch, bias sinks, code 128 | 141.0 | 200.4 | | mV | extracted array |
 | sine error | whole circuit with the encoder, DEM on, best-fit line | 0.0019 | 0.0019 | 0.0026 | LSB | extracted array |
-| SFDR, DEM on | 1843/4096 fs, 4096 samples | 66.9 | 67.1 | 67.1 | dBc | model |
-| SFDR, pointer frozen | worst of the eight pointers | 67.0 | 67.1 | 67.1 | dBc | model |
-| DEM gain | SFDR with DEM on less frozen | -0.05 | 0.00 | 0.00 | dB | model |
+| SFDR, DEM on | 1843/4096 fs, 4096 samples | 67.0 | 67.1 | 67.2 | dBc | model |
+| SFDR, pointer frozen | worst of the eight pointers | 67.0 | 67.1 | 67.2 | dBc | model |
+| DEM gain | SFDR with DEM on less frozen | -0.04 | 0.00 | 0.01 | dB | model |
 | model against transistors | every tested code, pointer 0 | 0.0007 | 0.0007 | 0.0016 | LSB | model and extracted array |
 | tester reconstruction | unit and LSB currents, tt, 5 seeds | 0.00013 | | 0.00013 | LSB | extracted array |
-| power | analog blocks and clock tree, DEM on, full-scale sine | 4.71 | 5.12 | 5.71 | mW | extracted array |
+| power | analog blocks and clock tree, DEM on, full-scale sine | 5.14 | 5.69 | 6.46 | mW | extracted array |
 | power from VDDA | array and bias | 3.43 | 3.68 | 3.91 | mW | extracted array |
-| power from VDDD | drivers and clock tree | 1.28 | 1.44 | 1.80 | mW | extracted array |
+| power from VDDD | drivers and clock tree | 1.71 | 2.01 | 2.54 | mW | extracted array |
 
 The power at tt, 1.8 V, 27 C is the specification's condition. The power at ss_cold and ff_hot is at 1.7 V and 1.9 V. The drawn array's source supplies spread by 0.021 mV and its subarray means by 0.0021 mV at full scale (extracted with resistance).
 
@@ -89,42 +89,42 @@ The encoder passes its self-checking bench (0 failures in 78 868 checks) and its
 
 ## Noise
 
-The output noise at 10 MHz, code 128, DEM on, has four parts. The thermal part is the .noise estimate over |Zout| on the worse output. The mismatch redraw part is the noise that DEM makes of the subarrays' unequal currents, from the noise bench's own element sweep and, beside it, from the model with the tester-recovered currents of the same seed. The IR redraw part comes from the drawn array's nominal extracted subarray currents, and the skew redraw part from the model with the measured delays and equal currents. All in pA/rtHz, `.ci/run` of commit 7615da5, extracted array.
+The output noise at 10 MHz, code 128, DEM on, has four parts. The thermal part is the .noise estimate over |Zout| on the worse output. The mismatch redraw part is the noise that DEM makes of the subarrays' unequal currents, from the noise bench's own element sweep and, beside it, from the model with the tester-recovered currents of the same seed. The IR redraw part comes from the drawn array's nominal extracted subarray currents, and the skew redraw part from the model with the measured delays and equal currents. All in pA/rtHz, `.ci/run` of commit f7317c2, extracted array, schematic drivers.
 
 | corner and seed | thermal | mismatch redraw, noise bench | mismatch redraw, model | IR redraw | skew redraw | RSS |
 |---|---|---|---|---|---|---|
-| tt nominal | 10.23 | 0.00 | 0.00 | 0.52 | 1.03 | 10.30 |
-| tt seed 1 | 10.23 | 19.29 | 19.24 | 0.52 | 8.66 | 23.50 |
-| tt seed 2 | 10.23 | 17.69 | 17.80 | 0.52 | 6.85 | 21.56 |
-| tt seed 3 | 10.23 | 23.59 | 23.61 | 0.52 | 8.84 | 27.20 |
-| ss_cold nominal | 9.52 | 0.01 | 0.00 | 0.59 | 2.09 | 9.77 |
-| ss_cold seed 1 | 9.52 | 22.70 | 22.61 | 0.59 | 15.82 | 29.26 |
-| ss_cold seed 2 | 9.52 | 20.02 | 20.22 | 0.59 | 10.14 | 24.38 |
-| ss_cold seed 3 | 9.51 | 26.61 | 26.64 | 0.59 | 14.02 | 31.55 |
-| ff_hot nominal | 10.76 | 0.00 | 0.00 | 0.48 | 0.53 | 10.78 |
-| ff_hot seed 1 | 10.76 | 17.38 | 17.35 | 0.48 | 7.31 | 21.72 |
-| ff_hot seed 2 | 10.76 | 16.27 | 16.35 | 0.48 | 5.31 | 20.22 |
-| ff_hot seed 3 | 10.75 | 21.73 | 21.75 | 0.48 | 6.82 | 25.19 |
+| tt nominal | 10.23 | 0.00 | 0.00 | 0.52 | 3.19 | 10.73 |
+| tt seed 1 | 10.23 | 19.29 | 19.24 | 0.52 | 11.21 | 24.55 |
+| tt seed 2 | 10.23 | 17.69 | 17.80 | 0.52 | 7.56 | 21.80 |
+| tt seed 3 | 10.23 | 23.59 | 23.61 | 0.52 | 8.89 | 27.22 |
+| ss_cold nominal | 9.52 | 0.01 | 0.00 | 0.59 | 4.73 | 10.65 |
+| ss_cold seed 1 | 9.52 | 22.70 | 22.61 | 0.59 | 14.79 | 28.72 |
+| ss_cold seed 2 | 9.52 | 20.02 | 20.22 | 0.59 | 10.06 | 24.35 |
+| ss_cold seed 3 | 9.51 | 26.61 | 26.64 | 0.59 | 13.02 | 31.12 |
+| ff_hot nominal | 10.76 | 0.00 | 0.00 | 0.48 | 2.11 | 10.97 |
+| ff_hot seed 1 | 10.76 | 17.38 | 17.35 | 0.48 | 7.91 | 21.92 |
+| ff_hot seed 2 | 10.76 | 16.27 | 16.35 | 0.48 | 5.39 | 20.24 |
+| ff_hot seed 3 | 10.75 | 21.73 | 21.75 | 0.48 | 7.38 | 25.35 |
 
-The bench's and the model's mismatch redraw agree within 1.0 % in every seed. The noise row itself runs five seeds a corner and is worst at ss_cold seed 3, with 28.26 pA/rtHz (9.51 thermal, 26.61 redraw), the same part as the model's seed 3. With every term at its worst, from different runs (10.76 thermal, 26.61 mismatch redraw, 0.59 IR, 15.82 skew), the RSS is 32.8 pA/rtHz, under the limit of 50.
+The bench's and the model's mismatch redraw agree within 1.0 % in every seed. The noise row itself runs five seeds a corner and is worst at ss_cold seed 3, with 28.26 pA/rtHz (9.51 thermal, 26.61 redraw), the same part as the model's seed 3. With every term at its worst, from different runs (10.76 thermal, 26.61 mismatch redraw, 0.59 IR, 14.79 skew), the RSS is 32.3 pA/rtHz, under the limit of 50.
 
 With FREEZE high the redraw parts are gone and the output noise is the thermal part alone, 9.5 to 10.8 pA/rtHz, while the mismatch then stays in place as static error (DNL and INL above) and SFDR is the frozen figure above. DEM on and frozen give the same SFDR within 0.06 dB at this matching, because the 8-bit quantizer's 67.4 dBc on this record bounds both.
 
 ## Glitch impulse
 
-The net glitch impulse of the mid-scale carry, code 127 to 128 and back at frozen pointer 0, into 50 ohm: the area of each output over the clock period after the carry, less an ideal one-LSB step placed at the array's own delay (the halfway crossing of the 0 to 127 step one clock earlier in the same transient). The whole core is simulated with the drawn array (glitch bench, capacitance-only extraction, nominal devices, `.ci/run` of commit 7615da5). All in pV s.
+The net glitch impulse of the mid-scale carry, code 127 to 128 and back at frozen pointer 0, into 50 ohm: the area of each output over the clock period after the carry, less an ideal one-LSB step placed at the array's own delay (the halfway crossing of the 0 to 127 step one clock earlier in the same transient). The whole core is simulated with the drawn array (glitch bench, capacitance-only extraction, nominal devices, `.ci/run` of commit f7317c2). All in pV s.
 
 | corner | delay | IOUTP, up | IOUTN, up | difference, up | IOUTP, down | IOUTN, down | difference, down |
 |---|---|---|---|---|---|---|---|
-| tt | 588 ps | -0.006 | 0.006 | -0.012 | 0.027 | -0.026 | 0.053 |
-| ss_cold | 714 ps | 0.023 | -0.023 | 0.046 | 0.030 | -0.028 | 0.058 |
-| ff_hot | 512 ps | -0.013 | 0.012 | -0.025 | 0.028 | -0.027 | 0.054 |
+| tt | 561 ps | -0.000 | 0.000 | -0.001 | 0.033 | -0.033 | 0.066 |
+| ss_cold | 667 ps | 0.013 | -0.013 | 0.027 | 0.037 | -0.036 | 0.073 |
+| ff_hot | 495 ps | -0.007 | 0.007 | -0.014 | 0.031 | -0.031 | 0.062 |
 
-The units that turn on and those that turn off put nearly equal and opposite gate feedthrough on each output, so the net impulse stays under 0.06 pV s, less than 2 % of one LSB held for a clock period (3.9 pV s). The model, which adds each element's delay and charge as measured on a full-scale toggle and places the ideal step at their current-weighted mean delay, gives -0.006 (IOUTP, up) and 0.014 (IOUTP, down) at tt and up to 0.10 pV s over the seeded runs (model bench, same run). The settling of the full-scale step is in the table above.
+The units that turn on and those that turn off put nearly equal and opposite gate feedthrough on each output, so the net impulse stays under 0.08 pV s, about 2 % of one LSB held for a clock period (3.9 pV s). The model, which adds each element's delay and charge as measured on a full-scale toggle and places the ideal step at their current-weighted mean delay, gives 0.001 (IOUTP, up) and 0.022 (IOUTP, down) at tt and up to 0.073 pV s over the seeded runs (model bench, same run). The settling of the full-scale step is in the table above.
 
 ## Plots
 
-The plots are drawn by doc/plots.py from the run folders of the signoff run in the `.ci/run` of commit 7615da5, and each title names the array that its run simulated: DNL and INL of the worst seed (ramp bench, extracted array), the full-scale step at the three corners (step bench, extracted array), and the model's spectrum of a 1843/4096 fs sine in the run with the highest spur, with DEM on and at the worst frozen pointer. The layout picture is drawn by layout/render_png.py from the GDS of layout/unit_array.tcl.
+The plots are drawn by doc/plots.py from the run folders of the signoff run in the `.ci/run` of commit f7317c2, and each title names the array that its run simulated: DNL and INL of the worst seed (ramp bench, extracted array), the full-scale step at the three corners (step bench, extracted array), and the model's spectrum of a 1843/4096 fs sine in the run with the highest spur, with DEM on and at the worst frozen pointer. The layout pictures are drawn by layout/render_png.py from the GDS of layout/unit_array.tcl and layout/driver_row.tcl.
 
 ![DNL and INL](linearity.png)
 
@@ -134,9 +134,29 @@ The plots are drawn by doc/plots.py from the run folders of the signoff run in t
 
 ![unit array layout](unit_array.png)
 
+![driver row layout](driver_row.png)
+
+## Driver row
+
+The drivers and their clock tree are drawn as one block of 662 by 75.5 um under the switch row (layout/driver_row.tcl) and signed off alone in signoff/driver_row.toml, on an extraction with resistance, with the array's schematic as the load of every gate line and CLK driven from its pin. Its figures come from the same `.ci/run` as the tables above. The DAC's configuration does not simulate the drawn row yet (signoff/pending), so the DAC's figures above come from the schematic drivers and tree.
+
+| parameter | conditions | min | typ | max | unit | source |
+|---|---|---|---|---|---|---|
+| spread of the eight subarrays' mean switching times | from the CLK pin, every driver switching, both edges, nominal devices | 0.44 | 0.54 | 0.90 | ps | extracted row alone |
+| spread of all 66 switching times | same | 5.2 | 5.6 | 6.6 | ps | extracted row alone |
+| CLK pin to gate crossing | mean over the 66 pairs | 609 | 721 | 913 | ps | extracted row alone |
+| CK edge at a driver | 20 to 80 %, either direction, slowest driver | 53.9 | 57.1 | 66.0 | ps | extracted row alone |
+| droop change | every driver against a quarter toggling, worst of VDDD and VSS | 0.04 | 0.75 | 0.75 | mV | extracted row alone |
+| delay shift | the quarter's units, full against quarter activity | 0.60 | 0.88 | 1.23 | ps | extracted row alone |
+| GP or GN load | drawn wiring and switch gate | 6.47 | | 10.21 | fF | extracted row alone |
+| GP against GN of one pair | | | 0.25 | 0.25 | % | extracted row alone |
+
+The droop at the devices' drains and sources is 57 to 96 mV on VDDD and 56 to 79 mV on VSS with either pattern, because the clock tree, which toggles in both, draws most of the current and the row is fed at its centre pins only.
+
 ## Limitations
 
-- The least pair current on a full-scale step is 87.8 to 89.4 % against the project's goal of 90 % (extracted array). Every cell dips at the same instant while the falling gate forms the turning-on switch's channel from the common node (doc/design_notes.md).
-- The redraw noise of the switching times with mismatch reaches 15.8 pA/rtHz against a goal of 10 (ss_cold seed 1, model). The switch-row drivers separate the gates about five times faster than the lane drivers did, and the spread left comes from the drivers' own small stages. The noise limit is still met with it in RSS.
+- The least pair current on a full-scale step is 88.4 to 89.4 % against the project's goal of 90 % (extracted array). Every cell dips at the same instant while the falling gate forms the turning-on switch's channel from the common node, and about 3 % of the dip comes from the coupling between each gate line and its common node in the drawn switch cell (doc/design_notes.md).
+- The redraw noise of the switching times with mismatch reaches 14.8 pA/rtHz against a goal of 10 (model). The drivers were resized for their own random delay, whose spread at ss_cold fell from 20.5 to 7.5 ps, and the switch pair's threshold difference now sets most of it. The noise limit is still met with it in RSS.
+- The DAC's figures are simulated with the schematic drivers and clock tree. The drawn driver row passes its own sign-off, but on its extraction a whole-core run took two to five times longer and some operating points needed gmin stepping (doc/design_notes.md, Driver row drawn).
 - The DEM gain is at most 0.003 dB (model) against the stretch goal of 6 dB. The quantizer, not the mismatch, sets the SFDR at this matching, so DEM has no spur to remove. The same model with the units' deviations scaled up shows DEM gaining 3.8 dB at three times the present unit sigma and 12.5 dB at ten times, where the noise row would fail (doc/design_notes.md).
-- At ff, -40 C, 1.9 V (a crossing of the specification's ranges, outside CI) the noise bench's operating points need gmin stepping, because one switch driver's DC solution is not reached by Newton from the junction start when the devices are cold and strong; the run converges and meets its figures (doc/crossings.md, `make crossings` on the drawn array). The pair current misses its goal at four of the six crossings (85.1 to 91.2 %); every other figure of the noise and step benches meets its limit or goal at every crossing.
+- The crossings were last run with the drivers before their resize. At ff, -40 C, 1.9 V (a crossing of the specification's ranges, outside CI) the noise bench's operating points need gmin stepping, because one switch driver's DC solution is not reached by Newton from the junction start when the devices are cold and strong; the run converges and meets its figures (doc/crossings.md, `make crossings` on the drawn array). The pair current misses its goal at four of the six crossings (85.1 to 91.2 %); every other figure of the noise and step benches meets its limit or goal at every crossing.
