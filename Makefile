@@ -27,11 +27,12 @@ SIDE_CONFIGS := $(filter-out $(CONFIG),$(CONFIGS))
 # One a core, within the free memory less the lanes' reserve, at the largest whole-core
 # ngspice run's measured size plus 15 % (RUN_KB, README's run-time table). The reserve
 # holds 2 GiB for the tests and the unit array's lane, and the driver row's lane, which
-# runs its three corners at once at up to 3.15 GB each (RUN_KB apiece), because one
-# corner of its bench takes about 20 minutes.
+# runs its three corners at once, because one corner of its bench takes about 20 minutes,
+# each at its own largest run (3.14 GB) plus 15 % (ROW_RUN_KB).
 RUN_KB ?= 3390000
+ROW_RUN_KB := 3610000
 ROW_LANE_JOBS := 3
-RESERVE_KB := $(shell echo $$((2097152 + $(ROW_LANE_JOBS) * $(RUN_KB))))
+RESERVE_KB := $(shell echo $$((2097152 + $(ROW_LANE_JOBS) * $(ROW_RUN_KB))))
 JOBS ?= $(shell awk -v cores=$$(nproc) -v run=$(RUN_KB) -v reserve=$(RESERVE_KB) '/^MemAvailable/ {jobs = int(($$2 - reserve) / run); if (jobs > cores) jobs = cores; if (jobs < 1) jobs = 1; print jobs}' /proc/meminfo)
 BENCH ?= sine
 CORNER ?= tt

@@ -81,7 +81,7 @@ IOUTP carries 25 fF more than IOUTN, because its bus runs beside the cascodes. T
 
 The 66 switch drivers and their clock tree are drawn by layout/driver_row.tcl as one block of 662 by 75.5 um directly below the switch row, at its x coordinates, so the two abut with no route between them. Each driver cell (10 by 42.26 um) sits under its own switch cell, with its GP and GN halves mirror-symmetric about the cell's centre line, and its GP and GN pins meet the switch cell's gate pins at the top edge. Below the drivers are a leaf inverter under each driver, a branch of four inverters under the middle of each eighth of the row, and the root at the centre, where CLK enters. The root drives the eight branches through an H-tree on metal3 whose paths are all 299.09 um long, and the LSB branch in the middle serves the half and quarter cells and LEAF. VDDD and VSS are metal5 bands over the row, fed through a metal4 stripe of each net in every cell. The D pins leave the bottom edge at the driver pitch in the switch row's order, and CLK and LEAF leave it at the centre.
 
-Extracted loads of the row (`signoff run signoff/driver_row.toml`, extraction with resistance, every capacitor on the net and its pieces summed; the switch gate from the operating point of the array's schematic in the row's bench):
+Extracted loads of the row (`signoff run signoff/driver_row.toml` on the layout of commit f7317c2, extraction with resistance, every capacitor on the net and its pieces summed; the switch gate from the operating point of the array's schematic in the row's bench):
 
 | line | least | largest |
 |---|---|---|
@@ -162,7 +162,7 @@ The DAC's configuration runs three sign-off runs at once, and beside it run the 
 
 The model bench took 2.0 to 2.6 minutes a run beside the other runs; alone at tt it took 116 s before the drivers' resize (design notes, CI time on the drawn array).
 
-A whole-core run holds up to 3.0 GB with the schematic drivers (the largest process of this CI run), and 3.08 GB (step) to 3.19 GB (tester) with the driver row's capacitance-only extraction, measured on the first extracted row before anything else was drawn (design notes, Driver row drawn). The Makefile budgets 3.39 GB a run (the earlier largest run, 2.94 GB, plus 15 %) and reserves 2 GiB for the tests and the unit array's lane and three runs for the driver row's lane, which gives the DAC three runs at once on 23 GiB.
+A whole-core run holds up to 3.0 GB with the schematic drivers (the largest process of this CI run), and 3.08 GB (step) to 3.19 GB (tester) with the driver row's capacitance-only extraction, measured on the first extracted row before anything else was drawn (design notes, Driver row drawn). The Makefile budgets 3.39 GB a run (the earlier largest run, 2.94 GB, plus 15 %) and reserves 2 GiB for the tests and the unit array's lane and three runs of 3.61 GB (its largest run, 3.14 GB, plus 15 %) for the driver row's lane, which gives the DAC three runs at once on 23 GiB.
 
 ## Layout of the repository
 

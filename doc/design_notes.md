@@ -477,3 +477,7 @@ The failures met on the way:
 The row is not yet in the DAC's configuration. On its capacitance-only extraction (`signoff sim signoff/caddis_nest.toml step --corner tt` and `tester --corner tt --samples 0`, with the row listed in place of switch_driver and clock_inverter), a whole-core run held 3.08 GB (step) and 3.19 GB (tester) against 2.94 GB before, the step run took 8.4 minutes against 2.7 to 3.0, and the tester's first operating points fell into true gmin stepping (five times in its three sweeps) and the run was stopped after more than 10 minutes, against 1.4 to 1.8. The same four nodesets a driver were in place under the extraction's names (xdrv<k>_x), and a single driver with its leaf needs gmin stepping from a cold start with the old sizes and the new alike. The step figures at tt were settling 1.49 ns, pair current 89.85 %, subarray skew 0.58 ps and edge skew 1.17 ps. At that cost every DAC run would take two to five times longer and CI would run far past its aims, so the DAC keeps the schematic drivers and the schematic tree with their wire plan until the run cost and the operating points are mended. It is listed in signoff/pending.
 
 The row's bench in the CI run of commit f7317c2 (`signoff run signoff/driver_row.toml`, three corners at once) gives a spread of the subarray means of 0.44 to 0.90 ps (row at most 2 ps), CK edges of 54 to 66 ps (goal 80 ps), a droop change of 0.04 to 0.75 mV between the two patterns (goal 3 mV) and 0.6 to 1.2 ps of delay shift. The droop itself is 57 to 96 mV on VDDD and 56 to 79 mV on VSS at the devices' drains and sources with either pattern, because the clock tree draws most of the current and toggles in both, and the row is fed only at its centre pins, where the core will later feed it from its edge. Each corner of the bench takes 18 to 20 minutes and 3.15 GB, so the row's lane runs its three corners at once, which leaves the DAC's configuration three runs at once. That CI run took 2758 s and 198 CPU minutes, over the aims of 30 minutes and 180 CPU minutes. The row's resistor count, mostly the wells and substrate under the drivers, is the first cut to make.
+
+## Python on a system interpreter
+
+On a machine whose only python3 is Debian's own (3.13), `.ci/run` stopped at its first step, because pip refuses to install into an externally managed interpreter. The Makefile now makes a virtual environment in build/venv from the first python3 on the PATH and installs requirements.txt into it, and puts it first on the PATH of every recipe, so signoff's benches run their python3 from it too. `make deps` and `make sim BENCH=logic` passed in a fresh clone from a shell with only /usr/bin on the PATH and an empty HOME. The environment is remade after `make clean` in about 15 s.
