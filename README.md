@@ -122,6 +122,8 @@ Run the tests, which are the measurement unit tests followed by the whole sign-o
 
 IOUTN carries four LSB more than the complement of IOUTP, because unit 7 of the ULSB subarray always steers to IOUTN. The latency from the CODE pins to the output is one falling CLK edge (the encoder's register) and the next rising edge (the retiming latches).
 
+The outputs are valid only once VBP has settled after power-up or after IREF returns. IREF alone charges VBP, which carries the gates of every source segment and its MIM capacitors, so this takes far longer than a clock period. The start-up time is not characterised.
+
 ## Tools
 
 | tool | use |

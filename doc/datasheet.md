@@ -54,6 +54,8 @@ The latency from the CODE pins to the outputs is one falling CLK edge (the encod
 
 The corners of the sign-off run are tt (1.8 V, 27 C), ss_cold (ss devices, 1.7 V, -40 C, resistance and capacitance high) and ff_hot (ff devices, 1.9 V, 85 C, resistance and capacitance low).
 
+The outputs are valid only once VBP has settled after power-up or after IREF returns. IREF alone charges VBP, which carries the gates of every source segment and its MIM capacitors, so this takes far longer than a clock period. The start-up time is not characterised.
+
 ## Electrical characteristics
 
 Every figure comes from the `signoff run` of signoff/caddis_nest.toml and signoff/unit_array.toml in the `.ci/run` of commit f7317c2 in a fresh clone, collected by doc/summary.py. Typical is tt with nominal devices, and min and max run over the three corners and, where a row has seeds, over the seeds. The DAC's figures are simulated with the drawn array (source matrix and switch row) extracted with capacitance only, and the drivers (resized for their random delay), clock tree, bias generator and wires as schematic netlists with the wire plan of the floorplan, so signoff labels them "met on the schematic". The model's figures come from the real-number model with each run's measured element currents, delays and glitch charges.
