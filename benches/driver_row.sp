@@ -1,6 +1,6 @@
 * caddis-nest driver row alone, its clock tree from the CLK pin and its switch pairs as the load
-* KLU, because Sparse 1.3 spent minutes on the operating point of the row's 114 thousand
-* resistors
+* KLU, because Sparse 1.3 spent minutes on the operating point of the row's extraction with
+* resistance (then 114 thousand resistors)
 .option klu
 .option rshunt=1e12
 

@@ -19,6 +19,10 @@ namespace eval switch_driver {
     variable top_rail -0.5
     variable bottom_margin 0.2
     variable d_column 2.0
+    # rail tap contacts: two groups of three cuts (0.85 um), a quarter of the width
+    # from each edge, so no point of a band is more than 3 um along the rail from a tap
+    variable tap_groups {2.5 7.5}
+    variable tap_group_half 0.425
 }
 
 # GEOMETRY HELPERS
@@ -490,6 +494,8 @@ proc switch_driver::draw_centre {} {
     variable column
     variable bottom
     variable d_column
+    variable tap_groups
+    variable tap_group_half
     variable mirror 0
     array set c [array get column]
     set middle [expr {$width / 2.0}]
@@ -503,9 +509,16 @@ proc switch_driver::draw_centre {} {
         # n-taps stop short of the cell edge, where the n-well ends
         set inset [expr {$net eq "VSS" ? 0.0 : 0.2}]
         rect $kind $inset [expr {$y - 0.17}] [expr {$width - $inset}] [expr {$y + 0.17}]
-        rect ${kind}cont 0.35 [expr {$y - 0.085}] [expr {$width - 0.35}] [expr {$y + 0.085}]
-        rect locali 0.27 [expr {$y - 0.085}] [expr {$width - 0.27}] [expr {$y + 0.085}]
-        rect viali 0.35 [expr {$y - 0.085}] [expr {$width - 0.35}] [expr {$y + 0.085}]
+        # Contacts in two short groups, mirrored about the centre line: a tap carries
+        # only the bulk's leakage, and every contact cut is a node of the resistance
+        # extraction (a contact along the whole rail gave about 130 a rail and cell).
+        foreach centre $tap_groups {
+            set x0 [expr {$centre - $tap_group_half}]
+            set x1 [expr {$centre + $tap_group_half}]
+            rect ${kind}cont $x0 [expr {$y - 0.085}] $x1 [expr {$y + 0.085}]
+            rect locali [expr {$x0 - 0.08}] [expr {$y - 0.085}] [expr {$x1 + 0.08}] [expr {$y + 0.085}]
+            rect viali $x0 [expr {$y - 0.085}] $x1 [expr {$y + 0.085}]
+        }
     }
     foreach {top bottom_well} $wells {
         rect nwell 0 $bottom_well $width $top

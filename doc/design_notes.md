@@ -478,6 +478,15 @@ The row is not yet in the DAC's configuration. On its capacitance-only extractio
 
 The row's bench in the CI run of commit f7317c2 (`signoff run signoff/driver_row.toml`, three corners at once) gives a spread of the subarray means of 0.44 to 0.90 ps (row at most 2 ps), CK edges of 54 to 66 ps (goal 80 ps), a droop change of 0.04 to 0.75 mV between the two patterns (goal 3 mV) and 0.6 to 1.2 ps of delay shift. The droop itself is 57 to 96 mV on VDDD and 56 to 79 mV on VSS at the devices' drains and sources with either pattern, because the clock tree draws most of the current and toggles in both, and the row is fed only at its centre pins, where the core will later feed it from its edge. Each corner of the bench takes 18 to 20 minutes and 3.15 GB, so the row's lane runs its three corners at once, which leaves the DAC's configuration three runs at once. That CI run took 2758 s and 198 CPU minutes, over the aims of 30 minutes and 180 CPU minutes. The row's resistor count, mostly the wells and substrate under the drivers, is the first cut to make.
 
+## Driver row bench past its time-out
+
+On a host about 1.65 times slower than the one of the CI run of commit f7317c2, the row's bench ran past signoff's 30 minutes at every corner, in CI and alone on an idle machine, so driver_row failed. Not mended yet. What was measured (`signoff sim signoff/driver_row.toml row --corner tt` and ngspice runs of its deck, cut short, with `rusage all`):
+
+- The tap contacts ran along every driver rail, and each contact cut is a node of the resistance extraction, about 130 a rail and cell. They are now two groups of three cuts a rail and cell, mirrored about the cell's centre line, no point of a band more than about 2.1 um along the rail from a tap. The extraction fell from 114 617 to 64 982 resistors and from about 3.5 to 2.3 minutes, and DRC and LVS pass (`signoff run signoff/driver_row.toml --only drc,lvs`). The bench still ran past 30 minutes at tt.
+- The deck's fixed cost is about 6 minutes before the operating point, in ngspice's subcircuit and parameter expansion, with or without the extracted resistors and capacitors (337 s with the devices alone, 373 s with all), so the 3358 kit devices of the flat row cause it.
+- The transient is all matrix factoring: 38 323 equations, 1.46 million fill-ins, about 0.43 s a factoring with KLU. The first 14 ns took 470 time points with the forced grid and 127 without it. Every forced corner is a breakpoint, after which ngspice restarts at a tenth of the interval, so each 25 ps interval costs four points.
+- A fill count of the row's graph (minimum degree on A + A^T) gives 1.63 million, 0.42 million with each supply net's pieces merged into one node, 0.63 million with only the pieces in the drivers' part merged, and 0.87 million without the coupling capacitors, so the supply pieces inside the driver cells set most of the cost.
+
 ## Python on a system interpreter
 
 On a machine whose only python3 is Debian's own (3.13), `.ci/run` stopped at its first step, because pip refuses to install into an externally managed interpreter. The Makefile now makes a virtual environment in build/venv from the first python3 on the PATH and installs requirements.txt into it, and puts it first on the PATH of every recipe, so signoff's benches run their python3 from it too. `make deps` and `make sim BENCH=logic` passed in a fresh clone from a shell with only /usr/bin on the PATH and an empty HOME. The environment is remade after `make clean` in about 15 s.
