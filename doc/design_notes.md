@@ -483,7 +483,7 @@ The row's bench in the CI run of commit f7317c2 (`signoff run signoff/driver_row
 On a host about 1.65 times slower than the one of the CI run of commit f7317c2, the row's bench ran past signoff's 30 minutes at every corner, in CI and alone on an idle machine, so driver_row failed. Not mended yet. What was measured (`signoff sim signoff/driver_row.toml row --corner tt` and ngspice runs of its deck, cut short, with `rusage all`):
 
 - The tap contacts ran along every driver rail, and each contact cut is a node of the resistance extraction, about 130 a rail and cell. They are now two groups of three cuts a rail and cell, mirrored about the cell's centre line, no point of a band more than about 2.1 um along the rail from a tap. The extraction fell from 114 617 to 64 982 resistors and from about 3.5 to 2.3 minutes, and DRC and LVS pass (`signoff run signoff/driver_row.toml --only drc,lvs`). The bench still ran past 30 minutes at tt.
-- The deck's fixed cost is about 6 minutes before the operating point, in ngspice's subcircuit and parameter expansion, with or without the extracted resistors and capacitors (337 s with the devices alone, 373 s with all), so the 3358 kit devices of the flat row cause it.
+- The deck's fixed cost is about 6 minutes before the operating point, in ngspice's subcircuit and parameter expansion, with or without the extracted resistors and capacitors (337 s with the devices alone, 373 s with all), so the 3358 kit devices of the flat row cause it; the same deck with the row's subcircuit written out flat at the top level still spent 307 s there.
 - The transient is all matrix factoring: 38 323 equations, 1.46 million fill-ins, about 0.43 s a factoring with KLU. The first 14 ns took 470 time points with the forced grid and 127 without it. Every forced corner is a breakpoint, after which ngspice restarts at a tenth of the interval, so each 25 ps interval costs four points.
 - A fill count of the row's graph (minimum degree on A + A^T) gives 1.63 million, 0.42 million with each supply net's pieces merged into one node, 0.63 million with only the pieces in the drivers' part merged, and 0.87 million without the coupling capacitors, so the supply pieces inside the driver cells set most of the cost.
 
