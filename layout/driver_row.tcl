@@ -20,7 +20,8 @@ namespace eval switch_driver {
     variable bottom_margin 0.2
     variable d_column 2.0
     # rail tap contacts: two groups of three cuts (0.85 um), a quarter of the width
-    # from each edge, so no point of a band is more than 3 um along the rail from a tap
+    # from each edge, so no point of a band is more than about 2.1 um along the rail
+    # from a tap
     variable tap_groups {2.5 7.5}
     variable tap_group_half 0.425
 }
@@ -510,8 +511,8 @@ proc switch_driver::draw_centre {} {
         set inset [expr {$net eq "VSS" ? 0.0 : 0.2}]
         rect $kind $inset [expr {$y - 0.17}] [expr {$width - $inset}] [expr {$y + 0.17}]
         # Contacts in two short groups, mirrored about the centre line: a tap carries
-        # only the bulk's leakage, and every contact cut is a node of the resistance
-        # extraction (a contact along the whole rail gave about 130 a rail and cell).
+        # only bulk current, never a device's supply current, and every contact cut is
+        # a node of the resistance extraction.
         foreach centre $tap_groups {
             set x0 [expr {$centre - $tap_group_half}]
             set x1 [expr {$centre + $tap_group_half}]
