@@ -16,7 +16,7 @@ caddis-nest is an 8-bit, 100 MS/s current-steering transmit DAC hard macro in SK
 
 ## Results
 
-Every figure below comes from the `.ci/run` of commit f7317c2 in a fresh clone (its `signoff run` of signoff/caddis_nest.toml, signoff/unit_array.toml and signoff/driver_row.toml), and is the worst over the corners and seeds that its row names. The DAC's rows are judged with the drawn unit array, source matrix and switch row, extracted with capacitance only, and the drivers (resized for their random delay), the clock tree and the bias generator as schematic netlists with the wire plan of the floorplan. signoff therefore labels every DAC figure "met on the schematic", because it labels a figure "met on the layout" only when every cell that the configuration lists is drawn; the status column gives that label. The driver row is drawn and signed off alone (below), and the bias generator is not drawn yet (signoff/pending). The model's rows take the model's parameters from the same runs. The datasheet (doc/datasheet.md) gives every figure with its least, typical and greatest value.
+Every figure below comes from the `.ci/run` of commit f7317c2 in a fresh clone (its `signoff run` of signoff/caddis_nest.toml, signoff/unit_array.toml and signoff/driver_row.toml), except the driver row's own figures, which come from the `.ci/run` of commit cbdfdaa after its rail tap contacts were redrawn, and each is the worst over the corners and seeds that its row names. The DAC's rows are judged with the drawn unit array, source matrix and switch row, extracted with capacitance only, and the drivers (resized for their random delay), the clock tree and the bias generator as schematic netlists with the wire plan of the floorplan. signoff therefore labels every DAC figure "met on the schematic", because it labels a figure "met on the layout" only when every cell that the configuration lists is drawn; the status column gives that label. The driver row is drawn and signed off alone (below), and the bias generator is not drawn yet (signoff/pending). The model's rows take the model's parameters from the same runs. The datasheet (doc/datasheet.md) gives every figure with its least, typical and greatest value.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
@@ -34,7 +34,7 @@ Every figure below comes from the `.ci/run` of commit f7317c2 in a fresh clone (
 | encoder's self-checking bench and reset test | 0 failures, 0 unknowns | 0 of 78 868 checks, 0 | | met |
 | encoder flow: routing violations, slack slow and fast | 0, at least 0 ns | 0, 0.365 ns, 0.217 ns | | met |
 | systematic INL of the drawn array alone, nominal devices | at most 0.8 LSB | 0.0030 LSB | ss_cold | met on the layout, array alone (resistance included) |
-| spread of the eight subarrays' mean switching times, drawn driver row alone, nominal devices | at most 2 ps | 0.90 ps | ss_cold | met on the layout, row alone (resistance included) |
+| spread of the eight subarrays' mean switching times, drawn driver row alone, nominal devices | at most 2 ps | 0.93 ps | ss_cold | met on the layout, row alone (resistance included) |
 
 Power at the three corners, sine bench with DEM on (same run, extracted array, schematic drivers):
 
@@ -92,7 +92,7 @@ Extracted loads of the row (`signoff run signoff/driver_row.toml` on the layout 
 | CK at a driver, wiring | 2.95 fF | 3.06 fF |
 | D, wiring from the bottom edge to the driver | 9.3 fF | 10.1 fF |
 
-The row's own bench (`.ci/run` of commit f7317c2, nominal devices, every corner) gives a spread of the eight subarrays' mean switching times from CLK of 0.44 to 0.90 ps (row at most 2 ps) and of all 66 of 5.2 to 6.6 ps, CK edges at the drivers of 54 to 66 ps from 20 to 80 % (goal at most 80 ps at ss_cold), and 0.04 to 0.75 mV of change in the rail droop between every driver toggling and a quarter of them (goal at most 3 mV), with 0.6 to 1.2 ps of delay shift. The droop at the devices' drains and sources is 57 to 96 mV on VDDD and 56 to 79 mV on VSS in both patterns alike, because the clock tree, which toggles in both, draws most of the current, and the row is fed at its centre pins only. The drawn row is signed off alone (its own configuration). The DAC's configuration still simulates the schematic drivers and the schematic clock tree with their wire plan (signoff/pending, driver_row_in_dac), so signoff labels every DAC figure "met on the schematic".
+The row's own bench (`.ci/run` of commit cbdfdaa, nominal devices, every corner) gives a spread of the eight subarrays' mean switching times from CLK of 0.47 to 0.93 ps (row at most 2 ps) and of all 66 of 5.2 to 6.6 ps, CK edges at the drivers of 54 to 66 ps from 20 to 80 % (goal at most 80 ps at ss_cold), and 0.02 to 0.69 mV of change in the rail droop between every driver toggling and a quarter of them (goal at most 3 mV), with 0.6 to 1.2 ps of delay shift. The droop at the devices' drains and sources is 57 to 96 mV on VDDD and 56 to 79 mV on VSS in both patterns alike, because the clock tree, which toggles in both, draws most of the current, and the row is fed at its centre pins only. The drawn row is signed off alone (its own configuration). The DAC's configuration still simulates the schematic drivers and the schematic clock tree with their wire plan (signoff/pending, driver_row_in_dac), so signoff labels every DAC figure "met on the schematic".
 
 ## Set-up
 
@@ -141,30 +141,30 @@ The kit is sky130A under `$PDK_ROOT` (default /opt/pdk). `make sim` and `make te
 
 ## Run time
 
-The whole of `.ci/run` of commit f7317c2 in a fresh clone with an empty HOME took 2758 s (46 minutes) on this 8-core machine and exited 0: caddis_nest SIGNOFF OPEN (spec 16 of 16, goals 13 of 15 with the two open goals in signoff/pending, faults 3 of 3), unit_array SIGNOFF PASS, driver_row SIGNOFF PASS, 430 tests passed. Its processes used 193.2 CPU minutes of user time and 4.9 of system time, 198 in all. That is over both aims, 30 minutes and 180 CPU minutes: the driver row's own bench takes 18 to 20 minutes a corner on its extraction with resistance (114 617 resistors, about 90 % of them on VDDD and VSS), and its lane holds three runs of 3.15 GB at once, which leaves the DAC's configuration three runs at once instead of six. Memory in use peaked at 19.0 GB, and the largest ngspice process held 3.00 GB at a 5 s sample. The CI run of commit 7e8ba09, before the driver row, took 1204 s and 107 CPU minutes.
+The whole of `.ci/run` of commit cbdfdaa in a fresh clone with an empty HOME took 5276 s (88 minutes) on this 8-core machine and exited 0: caddis_nest SIGNOFF OPEN (spec 16 of 16, goals 13 of 15 with the two open goals in signoff/pending, faults 3 of 3), unit_array SIGNOFF PASS, driver_row SIGNOFF PASS, 430 tests passed. Its processes used 390.4 CPU minutes of user time and 6.2 of system time, 397 in all. That is far over both aims, 30 minutes and 180 CPU minutes: the driver row's own bench takes 40 to 48 minutes a corner on its extraction with resistance (64 982 resistors), its lane holds three runs of 3.1 GB at once, which leaves the DAC's configuration three runs at once instead of six, and every run took about twice as long as in the CI run of commit f7317c2 (2758 s and 198 CPU minutes, with the row's bench at 18 to 20 minutes a corner on 114 617 resistors). The row's bench has a time-out of 90 minutes (`minutes` of its bench in signoff/driver_row.toml), about twice its slowest corner here. Memory in use peaked at 18.8 GB, and the largest ngspice process held 2.96 GB at a 5 s sample. The CI run of commit 7e8ba09, before the driver row, took 1204 s and 107 CPU minutes.
 
-The DAC's configuration runs three sign-off runs at once, and beside it run the tests and one lane for each single block's configuration. The time of each run below comes from its run folder's file times in the CI run of commit f7317c2; every run is one single-threaded process, so these are close to its CPU time.
+The DAC's configuration runs three sign-off runs at once, and beside it run the tests and one lane for each single block's configuration. The time of each run below comes from its run folder's file times in the CI run of commit cbdfdaa; every run is one single-threaded process, so these are close to its CPU time.
 
 | part | runs | minutes per run | minutes in all |
 |---|---|---|---|
-| ramp | 18 (3 corners, 5 seeds, and nominal) | 0.9 to 1.5 | 22.5 |
-| noise | 18 | 0.6 to 1.9 | 24.1 |
-| step | 3 | 3.6 to 3.8 | 11.1 |
-| tester | 5 (tt, 5 seeds) | 1.4 to 1.8 | 7.9 |
-| sine | 3 | 3.9 to 4.5 | 12.6 |
-| glitch | 3 | 1.3 to 1.4 | 3.9 |
-| model | 12 (3 corners, 3 seeds, and nominal) | 2.0 to 2.6 | 27.7 |
-| logic | 1 | 0.1 | 0.1 |
-| flow | 1 (two threads) | 3.9 | 3.9 |
-| faults | sine at tt, model at 3 corners, logic | | 417 s of the run |
-| driver row alone (signoff/driver_row.toml) | DRC 28 s, LVS 52 s, extraction with resistance 192 s, 3 bench runs at once, 2 faults 54 s | 17.7 to 19.6 | 55.4 for the bench, 1366 s of the run |
-| unit array alone (signoff/unit_array.toml) | DRC 212 s, LVS 32 s, extraction with resistance 204 s, 3 bench runs 257 s, 1 fault 37 s | | about 12 |
-| tests | 430, one process | | 3.5 (213 s beside the DAC's run) |
+| ramp | 18 (3 corners, 5 seeds, and nominal) | 2.1 to 3.2 | 48.5 |
+| noise | 18 | 1.4 to 2.9 | 43.2 |
+| step | 3 | 5.6 to 5.8 | 17.1 |
+| tester | 5 (tt, 5 seeds) | 3.6 to 4.1 | 19.2 |
+| sine | 3 | 5.6 to 6.1 | 17.4 |
+| glitch | 3 | 2.4 to 2.6 | 7.6 |
+| model | 12 (3 corners, 3 seeds, and nominal) | 3.9 to 5.9 | 56.1 |
+| logic | 1 | 0.2 | 0.2 |
+| flow | 1 (two threads) | 6.7 | 6.7 |
+| faults | sine at tt, model at 3 corners, logic | | 810 s of the run |
+| driver row alone (signoff/driver_row.toml) | DRC 31 s, LVS 59 s, extraction with resistance 222 s, 3 bench runs at once, 2 faults 79 s | 39.5 to 47.8 | 130.9 for the bench, 3094 s of the run |
+| unit array alone (signoff/unit_array.toml) | DRC 199 s, LVS 52 s, extraction with resistance 386 s, 3 bench runs, 1 fault 68 s | 0.6 to 1.3 | 3.1 for the bench, 1205 s of the run |
+| tests | 430, one process | | 6.6 (398 s beside the DAC's run) |
 | builds | netlists, the encoder library, both layouts, the virtual environment | | about 1 |
 
-The model bench took 2.0 to 2.6 minutes a run beside the other runs; alone at tt it took 116 s before the drivers' resize (design notes, CI time on the drawn array).
+The model bench took 3.9 to 5.9 minutes a run beside the other runs; alone at tt it took 116 s before the drivers' resize (design notes, CI time on the drawn array).
 
-A whole-core run holds up to 3.0 GB with the schematic drivers (the largest process of this CI run), and 3.08 GB (step) to 3.19 GB (tester) with the driver row's capacitance-only extraction, measured on the first extracted row before anything else was drawn (design notes, Driver row drawn). The Makefile budgets 3.39 GB a run (the earlier largest run, 2.94 GB, plus 15 %) and reserves 2 GiB for the tests and the unit array's lane and three runs of 3.61 GB (its largest run, 3.14 GB, plus 15 %) for the driver row's lane, which gives the DAC three runs at once on 23 GiB.
+A whole-core run holds up to 3.0 GB with the schematic drivers (the largest process of this CI run), and 3.08 GB (step) to 3.19 GB (tester) with the driver row's capacitance-only extraction, measured on the first extracted row before anything else was drawn (design notes, Driver row drawn). The Makefile budgets 3.39 GB a run (the earlier largest run, 2.94 GB, plus 15 %) and reserves 2 GiB for the tests and the unit array's lane and three runs of 3.61 GB (its largest run, 3.14 GB, plus 15 %; the largest process of this CI run held 3.10 GB by /usr/bin/time around `.ci/run`) for the driver row's lane, which gives the DAC three runs at once on 23 GiB.
 
 ## Layout of the repository
 

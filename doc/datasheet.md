@@ -140,20 +140,20 @@ The plots are drawn by doc/plots.py from the run folders of the signoff run in t
 
 ## Driver row
 
-The drivers and their clock tree are drawn as one block of 662 by 75.5 um under the switch row (layout/driver_row.tcl) and signed off alone in signoff/driver_row.toml, on an extraction with resistance, with the array's schematic as the load of every gate line and CLK driven from its pin. Its figures come from the same `.ci/run` as the tables above. The DAC's configuration does not simulate the drawn row yet (signoff/pending), so the DAC's figures above come from the schematic drivers and tree.
+The drivers and their clock tree are drawn as one block of 662 by 75.5 um under the switch row (layout/driver_row.tcl) and signed off alone in signoff/driver_row.toml, on an extraction with resistance, with the array's schematic as the load of every gate line and CLK driven from its pin. Its figures come from the `.ci/run` of commit cbdfdaa, on the rail tap contacts drawn since the tables above were run. The DAC's configuration does not simulate the drawn row yet (signoff/pending), so the DAC's figures above come from the schematic drivers and tree.
 
 | parameter | conditions | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
-| spread of the eight subarrays' mean switching times | from the CLK pin, every driver switching, both edges, nominal devices | 0.44 | 0.54 | 0.90 | ps | extracted row alone |
-| spread of all 66 switching times | same | 5.2 | 5.6 | 6.6 | ps | extracted row alone |
-| CLK pin to gate crossing | mean over the 66 pairs | 609 | 721 | 913 | ps | extracted row alone |
-| CK edge at a driver | 20 to 80 %, either direction, slowest driver | 53.9 | 57.1 | 66.0 | ps | extracted row alone |
-| droop change | every driver against a quarter toggling, worst of VDDD and VSS | 0.04 | 0.75 | 0.75 | mV | extracted row alone |
-| delay shift | the quarter's units, full against quarter activity | 0.60 | 0.88 | 1.23 | ps | extracted row alone |
-| GP or GN load | drawn wiring and switch gate | 6.47 | | 10.21 | fF | extracted row alone |
-| GP against GN of one pair | | | 0.25 | 0.25 | % | extracted row alone |
+| spread of the eight subarrays' mean switching times | from the CLK pin, every driver switching, both edges, nominal devices | 0.47 | 0.56 | 0.93 | ps | extracted row alone |
+| spread of all 66 switching times | same | 5.2 | 5.5 | 6.6 | ps | extracted row alone |
+| CLK pin to gate crossing | mean over the 66 pairs | 609 | 722 | 913 | ps | extracted row alone |
+| CK edge at a driver | 20 to 80 %, either direction, slowest driver | 53.9 | 57.2 | 66.2 | ps | extracted row alone |
+| droop change | every driver against a quarter toggling, worst of VDDD and VSS | 0.02 | 0.69 | 0.69 | mV | extracted row alone |
+| delay shift | the quarter's units, full against quarter activity | 0.60 | 1.22 | 1.22 | ps | extracted row alone |
+| GP or GN load | drawn wiring and switch gate | 6.46 | | 10.21 | fF | extracted row alone |
+| GP against GN of one pair | | | 0.25 | 0.26 | % | extracted row alone |
 
-The droop at the devices' drains and sources is 57 to 96 mV on VDDD and 56 to 79 mV on VSS with either pattern, because the clock tree, which toggles in both, draws most of the current and the row is fed at its centre pins only.
+The droop at the devices' drains and sources is 57 to 96 mV on VDDD and 56 to 79 mV on VSS with either pattern, because the clock tree, which toggles in both, draws most of the current and the row is fed at its centre pins only. The droop change is the difference of two such peaks read on a sample of the rail pieces, so it moves by up to about a millivolt with the sample and the time step (doc/design_notes.md, Driver row bench past its time-out).
 
 ## Limitations
 

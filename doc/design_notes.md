@@ -480,12 +480,15 @@ The row's bench in the CI run of commit f7317c2 (`signoff run signoff/driver_row
 
 ## Driver row bench past its time-out
 
-On a host about 1.65 times slower than the one of the CI run of commit f7317c2, the row's bench ran past signoff's 30 minutes at every corner, in CI and alone on an idle machine, so driver_row failed. Not mended yet. What was measured (`signoff sim signoff/driver_row.toml row --corner tt` and ngspice runs of its deck, cut short, with `rusage all`):
+On a host about 1.65 times slower than the one of the CI run of commit f7317c2, the row's bench ran past signoff's default 30 minutes at every corner, in CI and alone on an idle machine, so driver_row failed. What was measured (`signoff sim signoff/driver_row.toml row --corner tt`, and ngspice runs of its deck with `rusage all`):
 
 - The tap contacts ran along every driver rail, and each contact cut is a node of the resistance extraction, about 130 a rail and cell. They are now two groups of three cuts a rail and cell, mirrored about the cell's centre line, no point of a band more than about 2.1 um along the rail from a tap. The extraction fell from 114 617 to 64 982 resistors and from about 3.5 to 2.3 minutes, and DRC and LVS pass (`signoff run signoff/driver_row.toml --only drc,lvs`). The bench still ran past 30 minutes at tt.
-- The deck's fixed cost is about 6 minutes before the operating point, in ngspice's subcircuit and parameter expansion, with or without the extracted resistors and capacitors (337 s with the devices alone, 373 s with all), so the 3358 kit devices of the flat row cause it; the same deck with the row's subcircuit written out flat at the top level still spent 307 s there.
-- The transient is all matrix factoring: 38 323 equations, 1.46 million fill-ins, about 0.43 s a factoring with KLU. The first 14 ns took 470 time points with the forced grid and 127 without it. Every forced corner is a breakpoint, after which ngspice restarts at a tenth of the interval, so each 25 ps interval costs four points.
-- A fill count of the row's graph (minimum degree on A + A^T) gives 1.63 million, 0.42 million with each supply net's pieces merged into one node, 0.63 million with only the pieces in the drivers' part merged, and 0.87 million without the coupling capacitors, so the supply pieces inside the driver cells set most of the cost.
+- A first profile showed about 6 minutes of subcircuit and parameter expansion, but that deck was run by hand without signoff's .spiceinit. With its `ngbehavior=hsa` ngspice drops the kit's unused binned models, and the expansion takes seconds (1200 nfet_01v8 instances: 2.0 s against 89 s without it); the bench's own run had its operating point about two minutes after it started.
+- The transient is all matrix factoring: 38 323 equations, 1.46 million fill-ins, about 0.43 s a factoring with KLU on an idle machine and about 2.9 factorings a point. The bench's deck at tt, run by hand with signoff's .spiceinit, took 1514 time points and 40 minutes beside three other runs of the row. Every forced corner is a breakpoint, after which ngspice restarts at a tenth of the interval, so each 25 ps interval costs four points.
+- A fill count of the row's graph (minimum degree on A + A^T) gives 1.63 million, 0.42 million with each supply net's pieces merged into one node, 0.63 million with only the pieces in the drivers' part merged, and 0.87 million without the coupling capacitors, so the supply pieces inside the driver cells set most of the cost. signoff hands the bench a netlist with 18 926 wire nodes where Magic's own network has 49 666, and it counts 1.67 million fill-ins against 1.21 million for Magic's network, so the reduction adds about 40 % but does not set the cost.
+- A forced grid of 60 ps (sub-steps up to 24 ps) cut the run to 823 points and about 26 minutes, but at tt it read the subarray skew as 0.72 ps against 0.53 ps with 25 ps, the CK edge as 59.3 ps against 57.2 ps and the droop change as 0.09 mV against 1.47 mV (the bench with its grid step changed in a scratch copy, on the same extraction, figures read by the bench's own code). The crossings and the droop peaks are not resolved at 60 ps, so the grid stays at 25 ps.
+
+Fix: the bench's time-out is 90 minutes (`minutes` of the row bench in signoff/driver_row.toml), over twice the 40 minutes measured at tt, because CI runs the three corners at once beside the DAC's runs. The droop change is the difference of two peaks of about 70 mV read on the forced time points, so it moves by about a millivolt with the time step; it is a stretch row with a goal of 3 mV. It also moves with the sample of rail pieces that the bench saves (600 a rail, 1200 of the 2962 that feed a device, evenly over their sorted names): two extractions of the same layout, with the same resistor and capacitor totals but numbered differently, gave 1.47 mV (the hand run above) and 0.69 mV (the CI run of commit cbdfdaa) at tt. Saving every piece, or a sample chosen by place, would make it repeatable; that is not done yet.
 
 ## Python on a system interpreter
 
