@@ -153,7 +153,7 @@ The drivers and their clock tree are drawn as one block of 662 by 75.5 um under 
 | GP or GN load | drawn wiring and switch gate | 6.46 | | 10.21 | fF | extracted row alone |
 | GP against GN of one pair | | | 0.25 | 0.26 | % | extracted row alone |
 
-The droop at the devices' drains and sources is 57 to 96 mV on VDDD and 56 to 79 mV on VSS with either pattern, because the clock tree, which toggles in both, draws most of the current and the row is fed at its centre pins only. The droop change is the difference of two such peaks read on a sample of the rail pieces, so it moves by up to about a millivolt with the sample and the time step (doc/design_notes.md, Driver row bench past its time-out).
+The droop at the devices' drains and sources is 57 to 96 mV on VDDD and 56 to 79 mV on VSS with either pattern, because the clock tree, which toggles in both, draws most of the current and the row is fed at its centre pins only. The droop change is the difference of two such peaks read on a sample of the rail pieces, so it moves by up to about a millivolt with the sample, which follows the extraction's numbering of the pieces (doc/design_notes.md, Driver row bench past its time-out).
 
 ## Limitations
 

@@ -486,9 +486,9 @@ On a host about 1.65 times slower than the one of the CI run of commit f7317c2, 
 - A first profile showed about 6 minutes of subcircuit and parameter expansion, but that deck was run by hand without signoff's .spiceinit. With its `ngbehavior=hsa` ngspice drops the kit's unused binned models, and the expansion takes seconds (1200 nfet_01v8 instances: 2.0 s against 89 s without it); the bench's own run had its operating point about two minutes after it started.
 - The transient is all matrix factoring: 38 323 equations, 1.46 million fill-ins, about 0.43 s a factoring with KLU on an idle machine and about 2.9 factorings a point. The bench's deck at tt, run by hand with signoff's .spiceinit, took 1514 time points and 40 minutes beside three other runs of the row. Every forced corner is a breakpoint, after which ngspice restarts at a tenth of the interval, so each 25 ps interval costs four points.
 - A fill count of the row's graph (minimum degree on A + A^T) gives 1.63 million, 0.42 million with each supply net's pieces merged into one node, 0.63 million with only the pieces in the drivers' part merged, and 0.87 million without the coupling capacitors, so the supply pieces inside the driver cells set most of the cost. signoff hands the bench a netlist with 18 926 wire nodes where Magic's own network has 49 666, and it counts 1.67 million fill-ins against 1.21 million for Magic's network, so the reduction adds about 40 % but does not set the cost.
-- A forced grid of 60 ps (sub-steps up to 24 ps) cut the run to 823 points and about 26 minutes, but at tt it read the subarray skew as 0.72 ps against 0.53 ps with 25 ps, the CK edge as 59.3 ps against 57.2 ps and the droop change as 0.09 mV against 1.47 mV (the bench with its grid step changed in a scratch copy, on the same extraction, figures read by the bench's own code). The crossings and the droop peaks are not resolved at 60 ps, so the grid stays at 25 ps.
+- A forced grid of 60 ps (sub-steps up to 24 ps) cut the run to 823 points and about 26 minutes, but at tt it read the subarray skew as 0.72 ps against 0.53 and 0.56 ps in two runs with 25 ps, and the CK edge as 59.3 ps against 57.2 ps in both (the bench with its grid step changed in a scratch copy; each run extracted the layout afresh, and the figures were read by the bench's own code). The crossings are not resolved at 60 ps, so the grid stays at 25 ps. Its droop change, 0.09 mV against 1.47 and 0.69 mV, says nothing of the grid, because each extraction numbered the rail pieces differently and so saved a different sample of them (below).
 
-Fix: the bench's time-out is 90 minutes (`minutes` of the row bench in signoff/driver_row.toml), over twice the 40 minutes measured at tt, because CI runs the three corners at once beside the DAC's runs. The droop change is the difference of two peaks of about 70 mV read on the forced time points, so it moves by about a millivolt with the time step; it is a stretch row with a goal of 3 mV. It also moves with the sample of rail pieces that the bench saves (600 a rail, 1200 of the 2962 that feed a device, evenly over their sorted names): two extractions of the same layout, with the same resistor and capacitor totals but numbered differently, gave 1.47 mV (the hand run above) and 0.69 mV (the CI run of commit cbdfdaa) at tt. Saving every piece, or a sample chosen by place, would make it repeatable; that is not done yet.
+Fix: the bench's time-out is 90 minutes (`minutes` of the row bench in signoff/driver_row.toml), because CI runs the three corners at once beside the DAC's runs; in the CI run of commit cbdfdaa they took 39.5 to 47.8 minutes, and driver_row passed. The droop change is the difference of two peaks of about 70 mV, and it is a stretch row with a goal of 3 mV. It moves with the sample of rail pieces that the bench saves (600 a rail, 1200 of the 2962 that feed a device, evenly over their sorted names): two extractions of the same layout, with the same resistor and capacitor totals but numbered differently, gave 1.47 mV (the hand run above) and 0.69 mV (the CI run of commit cbdfdaa) at tt. Saving every piece, or a sample chosen by place, would make it repeatable; that is not done yet.
 
 ## Python on a system interpreter
 
