@@ -27,7 +27,7 @@ SIDE_CONFIGS := $(filter-out $(CONFIG),$(CONFIGS))
 # One a core, within the free memory less the lanes' reserve, at the largest whole-core
 # ngspice run's measured size plus 15 % (RUN_KB, README's run-time table). The reserve
 # holds 2 GiB for the tests and the unit array's lane, and the driver row's lane, which
-# runs its three corners at once, because one corner of its bench takes up to 40 minutes,
+# runs its three corners at once, because one corner of its bench takes 40 to 53 minutes in CI,
 # each at its own largest run (3.14 GB) plus 15 % (ROW_RUN_KB).
 RUN_KB ?= 3390000
 ROW_RUN_KB := 3610000
